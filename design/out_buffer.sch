@@ -1,0 +1,97 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {==============================================================================
+out_buffer.sch    Non-inverting buffer from ZB to OUT
+==============================================================================} -420 -520 0 0 0.3 0.3 {}
+T {First inverter} -420 -400 0 0 0.25 0.25 {}
+T {Output inverter} 360 -400 0 0 0.25 0.25 {}
+T {W=0.55 L=0.15, the z_gain pair again, which
+keeps the load on ZB light and the crowbar
+small while ZB crosses slowly} 40 -350 0 0 0.18 0.18 {}
+T {W=0.42 L=0.6, lengthened to match the
+pfet as in z_gain} 40 -190 0 0 0.18 0.18 {}
+T {W=0.84 L=0.15, the minimum 2:1 inverter
+already drives inv_1 and 5 fF of wire with
+edges under 0.2 ns at ss, 1.71 V, -40 C} 440 -350 0 0 0.18 0.18 {}
+T {W=0.42 L=0.15. A wider pair would only raise
+the crowbar spike while Z crosses slowly} 440 -190 0 0 0.18 0.18 {}
+C {iopin.sym} -380 -460 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -380 -440 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -300 -460 0 0 {name=p3 lab=ZB}
+C {opin.sym} -220 -460 0 0 {name=p4 lab=OUT}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -320 0 0 {name=Mfirst_p
+W=0.55
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -350 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 -320 0 0 {name=l2 sig_type=std_logic lab=ZB}
+C {lab_pin.sym} 20 -320 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -290 0 1 {name=l4 sig_type=std_logic lab=ZBUF}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -160 0 0 {name=Mfirst_n
+W=0.42
+L=0.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -190 0 1 {name=l5 sig_type=std_logic lab=ZBUF}
+C {lab_pin.sym} -20 -160 0 0 {name=l6 sig_type=std_logic lab=ZB}
+C {lab_pin.sym} 20 -160 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 -130 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -320 0 0 {name=Mdrive_p
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -350 0 1 {name=l9 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 -320 0 0 {name=l10 sig_type=std_logic lab=ZBUF}
+C {lab_pin.sym} 420 -320 0 1 {name=l11 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 -290 0 1 {name=l12 sig_type=std_logic lab=OUT}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -160 0 0 {name=Mdrive_n
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -190 0 1 {name=l13 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 380 -160 0 0 {name=l14 sig_type=std_logic lab=ZBUF}
+C {lab_pin.sym} 420 -160 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 -130 0 1 {name=l16 sig_type=std_logic lab=VSS}
