@@ -2,26 +2,38 @@
 # Makefile    Build, main run and tests of the slicer
 # ==============================================================================
 
-CELLS    := bias conveyor_core fold z_gain out_buffer
+CELLS    := bias conveyor_core fold servo z_gain out_buffer
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 STIMULUS := build/stimulus/prbs.inc
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT   := build/layout/conveyor_core.gds
 
 # The PRBS run starts after a 1 us supply ramp and 4 us of settling.
 PRBS_START := 5e-6
 
-.PHONY: all build netlists stimulus test pytest signoff clean
+CORNERS   := tt ss_cold ff_hot
+CROSSINGS := sf_cold_low sf_cold_high sf_hot_low sf_hot_high \
+             fs_cold_low fs_cold_high fs_hot_low fs_hot_high \
+             ss_cold_high ss_hot_low ff_hot_low ff_cold_high \
+             ss_cold_low_rc ff_hot_high_rc
+SWEEPS    := build/sweeps
+REVISION   = $(shell git describe --always --dirty)
+
+.PHONY: all build netlists stimulus layout test pytest signoff oppoint crossings level clean
 
 all: build
 	signoff sim signoff/slicer.toml prbs --corner tt
 
-build: netlists stimulus
+build: netlists stimulus layout
 
 netlists: $(NETLISTS)
 
 stimulus: $(STIMULUS)
+
+layout: $(LAYOUT)
 
 # ------------------------------------------------------------------------------
 # Leaf netlists
@@ -35,6 +47,21 @@ build/netlists/%.spice: design/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(@F) $< > $@.log 2>&1
 	@grep -qi '^\.subckt $*' $@ || { cat $@.log; rm -f $@; echo "no netlist for $*"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Layout of the conveyor core
+# ------------------------------------------------------------------------------
+
+# Magic exits 0 after most errors, so a run that leaves no GDS fails here.
+$(LAYOUT): layout/conveyor_core.tcl layout/conveyor_core_table.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/conveyor_core.tcl \
+	  < /dev/null > $(@D)/conveyor_core.log 2>&1 || { cat $(@D)/conveyor_core.log; exit 1; }
+	@test -s $@ || { cat $(@D)/conveyor_core.log; echo "no layout for conveyor_core"; exit 1; }
+
+doc/conveyor_core.png: $(LAYOUT) layout/png.py
+	klayout -zz -r layout/png.py
 
 # ------------------------------------------------------------------------------
 # Stimulus
@@ -59,6 +86,38 @@ signoff: build
 	done; \
 	echo; echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Sweeps outside CI, one bench at one corner a run
+# ------------------------------------------------------------------------------
+
+# A run that fails leaves 'no figure' in the table and its log in build/sweeps.
+oppoint: build
+	@mkdir -p $(SWEEPS)/oppoint
+	@for corner in $(CORNERS) $(CROSSINGS); do echo $$corner; done | xargs -P 4 -I{} sh -c \
+	  'signoff sim sweeps/crossings.toml oppoint --schematic --corner {} --samples 0 -j 1 \
+	   --out $(SWEEPS)/oppoint/{} > $(SWEEPS)/oppoint/{}.log 2>&1 || echo "oppoint failed at {}"'
+	$(PYTHON) scripts/sweep.py $(SWEEPS) --title "Operating point" --command "make oppoint" \
+	  --revision $(REVISION) --name oppoint --benches oppoint --corners $(CORNERS) $(CROSSINGS) > doc/oppoint.rst
+
+crossings: build
+	@mkdir -p $(SWEEPS)/zx $(SWEEPS)/delay $(SWEEPS)/prbs
+	@for bench in zx delay prbs; do for corner in $(CORNERS) $(CROSSINGS); do echo $$bench $$corner; done; done \
+	  | xargs -P 4 -L 1 sh -c 'signoff sim sweeps/crossings.toml $$0 --corner $$1 --samples 0 -j 1 \
+	    --out $(SWEEPS)/$$0/$$1 > $(SWEEPS)/$$0/$$1.log 2>&1 || echo "$$0 failed at $$1"'
+	$(PYTHON) scripts/sweep.py $(SWEEPS) --title "Corner crossings" --command "make crossings" \
+	  --revision $(REVISION) --name crossings --benches zx delay prbs --corners $(CORNERS) $(CROSSINGS) > doc/crossings.rst
+
+# R_X against the loop's level: Y at 0.8, 0.9 and 1.0 V with the servo active
+LEVELS := tt_yref_0.8 tt_yref_0.9 tt_yref_1.0 ff_hot_yref_0.8 ff_hot_yref_0.9 ff_hot_yref_1.0
+
+level: build
+	@mkdir -p $(SWEEPS)/level/zx
+	@for corner in tt ff_hot; do for yref in 0.8 0.9 1.0; do echo $$corner $$yref; done; done \
+	  | xargs -P 4 -L 1 sh -c 'signoff sim signoff/slicer.toml zx --corner $$0 --at yref=$$1 --samples 0 -j 1 \
+	    --out $(SWEEPS)/level/zx/$${0}_yref_$$1 > $(SWEEPS)/level/zx/$${0}_yref_$$1.log 2>&1 || echo "zx failed at $$0, Y = $$1"'
+	$(PYTHON) scripts/sweep.py $(SWEEPS)/level --title "Loop level" --command "make level" \
+	  --revision $(REVISION) --name level --benches zx --corners $(LEVELS) > doc/level.rst
 
 clean:
 	rm -rf build spec

@@ -5,9 +5,12 @@
 
 .include design/slicer.spice
 
+.param yref=0.9
+
 * Supplies and references
+* Y is 0.9 V. Sweeps of the loop's level move it with --at yref=...
 vdd  vdd 0 {vdd}
-vy   y   0 0.9
+vy   y   0 {yref}
 iref 0   iref 10u
 
 * Device under test and its load
@@ -29,7 +32,8 @@ ac dec 20 1 1g
 let zre  = real(v(x))
 let zim  = imag(v(x))
 let zmag = mag(v(x))
-meas ac rx_dc_ohm    find zre  at=1
+meas ac re_10k_ohm   find zre  at=10k
+meas ac rx_100k_ohm  find zre  at=100k
 meas ac re_1mhz_ohm  find zre  at=1meg
 meas ac im_1mhz_ohm  find zim  at=1meg
 meas ac mag_1mhz_ohm find zmag at=1meg

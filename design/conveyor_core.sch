@@ -6,57 +6,26 @@ S {}
 E {}
 T {==============================================================================
 conveyor_core.sch    Class AB translinear conveyor with current feedback
-==============================================================================} -420 -760 0 0 0.3 0.3 {}
-T {Translinear loop} -420 -560 0 0 0.25 0.25 {}
-T {Follower bias at A and B} -420 -300 0 0 0.25 0.25 {}
-T {N mirror} -420 -80 0 0 0.25 0.25 {}
-T {P mirror} 660 -80 0 0 0.25 0.25 {}
-T {Estimated wire loads} 1260 -560 0 0 0.25 0.25 {}
-T {Cascode bias decoupling} 1260 -80 0 0 0.25 0.25 {}
-T {W=6 L=10, about 0.5 pF each. Z's swing couples into
-the shared cascode gates, and without these the
-loop peaks near 5 MHz and Re(Z_X) dips.} 1340 20 0 0 0.15 0.15 {}
-T {Bodies of Mn1 and Mn2 go to their own sources, in isolated p-wells,
-so that A near 0.45 V and X at 0.9 V see no body effect.} -420 -520 0 0 0.18 0.18 {}
-T {W=140 L=0.5 nf=14, low density so that
-A stays near 0.45 V, 70 um2 for matching} 40 -470 0 0 0.15 0.15 {}
-T {W=120 L=0.5 nf=12, wide and short so that
-Vsg stays near 0.6 V at ss_cold, 60 um2} 240 -470 0 0 0.15 0.15 {}
-T {W=200 L=0.5 nf=20, 1.43 x Mn1 so that
-I_q meets I_1 against Mn1's larger Vds} 440 -470 0 0 0.15 0.15 {}
-T {W=168 L=0.5 nf=16, 1.40 x Mp1, the last
-trim of the loop gain (R_X about 120 ohm)} 640 -470 0 0 0.15 0.15 {}
-T {4 n units: sinks I_1 less the feedback DC,
-which takes the place of a separate cancelling source} 40 -250 0 0 0.15 0.15 {}
-T {4 p units: the same at B} 240 -250 0 0 0.15 0.15 {}
-T {W=2 L=0.5, VCN puts DNI near A so that
-input and feedback units see the same Vds} 40 -20 0 0 0.15 0.15 {}
-T {W=2 L=0.5, Z-side twin of the input cascode} 240 -20 0 0 0.15 0.15 {}
-T {14 units W=0.5 L=1: 0.5 um2 each keeps
-the gate bus near 0.3 pF for a 50 MHz pole} 40 130 0 0 0.15 0.15 {}
-T {14 units: Z ratio 1} 240 130 0 0 0.15 0.15 {}
-T {15 units: k = 15/14, which the drain
-conductance of Mn2 and Mp2 brings to
-an effective 0.95} 440 130 0 0 0.15 0.15 {}
-T {14 units W=0.5 L=1, as the N mirror} 740 40 0 0 0.15 0.15 {}
-T {14 units: Z ratio 1} 940 40 0 0 0.15 0.15 {}
-T {15 units: k = 15/14} 1140 40 0 0 0.15 0.15 {}
-T {W=4 L=0.5, VCP puts DPI near B} 740 190 0 0 0.15 0.15 {}
-T {W=4 L=0.5, Z-side twin} 940 190 0 0 0.15 0.15 {}
-C {iopin.sym} -380 -700 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -380 -680 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -300 -700 0 0 {name=p3 lab=X}
-C {ipin.sym} -300 -680 0 0 {name=p4 lab=Y}
-C {ipin.sym} -220 -700 0 0 {name=p5 lab=VBN}
-C {ipin.sym} -220 -680 0 0 {name=p6 lab=VBP}
-C {ipin.sym} -140 -700 0 0 {name=p7 lab=VCN}
-C {ipin.sym} -140 -680 0 0 {name=p8 lab=VCP}
-C {iopin.sym} -60 -700 0 0 {name=p9 lab=FN}
-C {iopin.sym} -60 -680 0 0 {name=p10 lab=FP}
-C {iopin.sym} 20 -700 0 0 {name=p11 lab=MN}
-C {iopin.sym} 20 -680 0 0 {name=p12 lab=MP}
-C {opin.sym} 100 -700 0 0 {name=p13 lab=Z}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=Mn1
+==============================================================================} -420 -1180 0 0 0.3 0.3 {}
+C {iopin.sym} -380 -1100 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -380 -1080 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -300 -1100 0 0 {name=p3 lab=X}
+C {ipin.sym} -300 -1080 0 0 {name=p4 lab=YS}
+C {ipin.sym} -220 -1100 0 0 {name=p5 lab=VBN}
+C {ipin.sym} -220 -1080 0 0 {name=p6 lab=VBP}
+C {ipin.sym} -140 -1100 0 0 {name=p7 lab=VCN}
+C {ipin.sym} -140 -1080 0 0 {name=p8 lab=VCP}
+C {iopin.sym} -60 -1100 0 0 {name=p9 lab=FN}
+C {iopin.sym} -60 -1080 0 0 {name=p10 lab=FP}
+C {iopin.sym} 20 -1100 0 0 {name=p11 lab=MN}
+C {iopin.sym} 20 -1080 0 0 {name=p12 lab=MP}
+C {opin.sym} 100 -1100 0 0 {name=p13 lab=Z}
+T {Translinear loop} -420 -1000 0 0 0.25 0.25 {}
+T {Each loop device is a composite of a lower device and a stacked upper device on the same gate.
+The upper device holds the lower one at a few tens of mV of drain voltage, so the drain voltages
+of the followers and of the output devices no longer set the ratio I_q / I_1 through DIBL, and
+the fold sees a high output resistance. Bodies of Mn1 and Mn2 sit in isolated p-wells on A and X.} -420 -970 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -820 0 0 {name=Mn1c
 W=140
 L=0.5
 nf=14
@@ -70,32 +39,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -430 0 1 {name=l1 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 -400 0 0 {name=l2 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 20 -400 0 1 {name=l3 sig_type=std_logic lab=A}
-C {lab_pin.sym} 20 -370 0 1 {name=l4 sig_type=std_logic lab=A}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=Mp1
-W=120
+C {lab_pin.sym} 20 -850 0 1 {name=l1 sig_type=std_logic lab=DN1}
+C {lab_pin.sym} -20 -820 0 0 {name=l2 sig_type=std_logic lab=YS}
+C {lab_pin.sym} 20 -820 0 1 {name=l3 sig_type=std_logic lab=A}
+C {lab_pin.sym} 20 -790 0 1 {name=l4 sig_type=std_logic lab=N1M}
+T {upper device of Mn1, same size} 40 -880 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -660 0 0 {name=Mn1
+W=140
 L=0.5
-nf=12
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 220 -430 0 1 {name=l5 sig_type=std_logic lab=B}
-C {lab_pin.sym} 180 -400 0 0 {name=l6 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 220 -400 0 1 {name=l7 sig_type=std_logic lab=B}
-C {lab_pin.sym} 220 -370 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -400 0 0 {name=Mn2
-W=200
-L=0.5
-nf=20
+nf=14
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -106,14 +58,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -430 0 1 {name=l9 sig_type=std_logic lab=FN}
-C {lab_pin.sym} 380 -400 0 0 {name=l10 sig_type=std_logic lab=B}
-C {lab_pin.sym} 420 -400 0 1 {name=l11 sig_type=std_logic lab=X}
-C {lab_pin.sym} 420 -370 0 1 {name=l12 sig_type=std_logic lab=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=Mp2
-W=168
+C {lab_pin.sym} 20 -690 0 1 {name=l5 sig_type=std_logic lab=N1M}
+C {lab_pin.sym} -20 -660 0 0 {name=l6 sig_type=std_logic lab=YS}
+C {lab_pin.sym} 20 -660 0 1 {name=l7 sig_type=std_logic lab=A}
+C {lab_pin.sym} 20 -630 0 1 {name=l8 sig_type=std_logic lab=A}
+T {W=140 L=0.5 in 14 fingers, moderate
+inversion at 27 uA. The size is a trade of
+matching against the coupling of A into YS} 40 -720 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -820 0 0 {name=Mp1
+W=200
 L=0.5
-nf=16
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -124,13 +79,136 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -430 0 1 {name=l13 sig_type=std_logic lab=X}
-C {lab_pin.sym} 580 -400 0 0 {name=l14 sig_type=std_logic lab=A}
-C {lab_pin.sym} 620 -400 0 1 {name=l15 sig_type=std_logic lab=X}
-C {lab_pin.sym} 620 -370 0 1 {name=l16 sig_type=std_logic lab=FP}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=Mbias_a[1:4]
-W=4
-L=8
+C {lab_pin.sym} 340 -850 0 1 {name=l9 sig_type=std_logic lab=B}
+C {lab_pin.sym} 300 -820 0 0 {name=l10 sig_type=std_logic lab=YS}
+C {lab_pin.sym} 340 -820 0 1 {name=l11 sig_type=std_logic lab=B}
+C {lab_pin.sym} 340 -790 0 1 {name=l12 sig_type=std_logic lab=P1M}
+T {W=200 L=0.5 in 20 fingers. A wider pfet
+gains little gm/I and loads X and YS} 360 -880 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -660 0 0 {name=Mp1c
+W=200
+L=0.35
+nf=20
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 340 -690 0 1 {name=l13 sig_type=std_logic lab=P1M}
+C {lab_pin.sym} 300 -660 0 0 {name=l14 sig_type=std_logic lab=YS}
+C {lab_pin.sym} 340 -660 0 1 {name=l15 sig_type=std_logic lab=B}
+C {lab_pin.sym} 340 -630 0 1 {name=l16 sig_type=std_logic lab=DP1}
+T {upper device of Mp1 at L=0.35, whose
+lower threshold holds Mp1 near 0.1 V} 360 -720 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 -820 0 0 {name=Mn2c
+W=130
+L=0.5
+nf=13
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 660 -850 0 1 {name=l17 sig_type=std_logic lab=FN}
+C {lab_pin.sym} 620 -820 0 0 {name=l18 sig_type=std_logic lab=B}
+C {lab_pin.sym} 660 -820 0 1 {name=l19 sig_type=std_logic lab=X}
+C {lab_pin.sym} 660 -790 0 1 {name=l20 sig_type=std_logic lab=N2M}
+T {upper device of Mn2} 680 -880 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 -660 0 0 {name=Mn2
+W=130
+L=0.5
+nf=13
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 660 -690 0 1 {name=l21 sig_type=std_logic lab=N2M}
+C {lab_pin.sym} 620 -660 0 0 {name=l22 sig_type=std_logic lab=B}
+C {lab_pin.sym} 660 -660 0 1 {name=l23 sig_type=std_logic lab=X}
+C {lab_pin.sym} 660 -630 0 1 {name=l24 sig_type=std_logic lab=X}
+T {13 of Mn1's 14 fingers. With Mp2's 18 of 20
+the ratio r, near 0.92, sets I_q against I_1
+and, with k, the loop gain. Kept small because
+the gate-to-body capacitance at X sets Re(Z_X) at 1 GHz} 680 -720 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -820 0 0 {name=Mp2
+W=180
+L=0.5
+nf=18
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 980 -850 0 1 {name=l25 sig_type=std_logic lab=X}
+C {lab_pin.sym} 940 -820 0 0 {name=l26 sig_type=std_logic lab=A}
+C {lab_pin.sym} 980 -820 0 1 {name=l27 sig_type=std_logic lab=X}
+C {lab_pin.sym} 980 -790 0 1 {name=l28 sig_type=std_logic lab=P2M}
+T {18 of Mp1's 20 fingers} 1000 -880 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -660 0 0 {name=Mp2c
+W=180
+L=0.35
+nf=18
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 980 -690 0 1 {name=l29 sig_type=std_logic lab=P2M}
+C {lab_pin.sym} 940 -660 0 0 {name=l30 sig_type=std_logic lab=A}
+C {lab_pin.sym} 980 -660 0 1 {name=l31 sig_type=std_logic lab=X}
+C {lab_pin.sym} 980 -630 0 1 {name=l32 sig_type=std_logic lab=FP}
+T {upper device of Mp2} 1000 -720 0 0 0.15 0.15 {}
+T {Follower drain levels} 1260 -1000 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -820 0 0 {name=Mdrain_n1
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 -850 0 1 {name=l33 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1280 -820 0 0 {name=l34 sig_type=std_logic lab=DN1}
+C {lab_pin.sym} 1320 -820 0 1 {name=l35 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1320 -790 0 1 {name=l36 sig_type=std_logic lab=DN1}
+T {W=2 L=0.5 diode, about 0.85 V at 27 uA, puts
+Mn1's composite near the drain voltage of
+Mn2's, which the fold sets} 1340 -880 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -660 0 0 {name=Mdrain_p1
+W=2
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -142,11 +220,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -230 0 1 {name=l17 sig_type=std_logic lab=A}
-C {lab_pin.sym} -20 -200 0 0 {name=l18 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 20 -200 0 1 {name=l19 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 -170 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=Mbias_b[1:4]
+C {lab_pin.sym} 1320 -690 0 1 {name=l37 sig_type=std_logic lab=DP1}
+C {lab_pin.sym} 1280 -660 0 0 {name=l38 sig_type=std_logic lab=DP1}
+C {lab_pin.sym} 1320 -660 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 -630 0 1 {name=l40 sig_type=std_logic lab=VSS}
+T {W=2 L=0.5 diode, about 0.85 V, the same
+for Mp1 against Mp2} 1340 -720 0 0 0.15 0.15 {}
+T {Follower bias at A and B} -420 -520 0 0 0.25 0.25 {}
+T {Ten sinks at A and ten sources at B carry I_1 less the feedback DC k (I_F - I_q). They run from
+their own low-density diodes so that every device at A and B keeps Vdsat near 0.1 V.} -420 -490 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -360 0 0 {name=Mfeed_gan
 W=4
 L=4
 nf=1
@@ -160,11 +243,112 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -230 0 1 {name=l21 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 180 -200 0 0 {name=l22 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 220 -200 0 1 {name=l23 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 -170 0 1 {name=l24 sig_type=std_logic lab=B}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mcas_n_in
+C {lab_pin.sym} 20 -390 0 1 {name=l41 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 -360 0 0 {name=l42 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 20 -360 0 1 {name=l43 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -330 0 1 {name=l44 sig_type=std_logic lab=GAN}
+T {one p unit, 2.5 uA} 40 -420 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=Mdiode_gan
+W=16
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -230 0 1 {name=l45 sig_type=std_logic lab=GAN}
+C {lab_pin.sym} -20 -200 0 0 {name=l46 sig_type=std_logic lab=GAN}
+C {lab_pin.sym} 20 -200 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 -170 0 1 {name=l48 sig_type=std_logic lab=VSS}
+T {W=16 L=8, four times the n unit's width,
+so the sinks at A sit near 0.1 V of Vdsat} 40 -260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 -200 0 0 {name=Mbias_a[1:10]
+W=16
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 340 -230 0 1 {name=l49 sig_type=std_logic lab=A}
+C {lab_pin.sym} 300 -200 0 0 {name=l50 sig_type=std_logic lab=GAN}
+C {lab_pin.sym} 340 -200 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 340 -170 0 1 {name=l52 sig_type=std_logic lab=VSS}
+T {10 units, 25 uA} 360 -260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 -360 0 0 {name=Mfeed_gbp
+W=4
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 660 -390 0 1 {name=l53 sig_type=std_logic lab=GBP}
+C {lab_pin.sym} 620 -360 0 0 {name=l54 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 660 -360 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 660 -330 0 1 {name=l56 sig_type=std_logic lab=VSS}
+T {one n unit, 2.5 uA} 680 -420 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 -200 0 0 {name=Mdiode_gbp
+W=16
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 660 -230 0 1 {name=l57 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 -200 0 0 {name=l58 sig_type=std_logic lab=GBP}
+C {lab_pin.sym} 660 -200 0 1 {name=l59 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 660 -170 0 1 {name=l60 sig_type=std_logic lab=GBP}
+T {W=16 L=4, four times the p unit's width} 680 -260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 -200 0 0 {name=Mbias_b[1:10]
+W=16
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 980 -230 0 1 {name=l61 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 940 -200 0 0 {name=l62 sig_type=std_logic lab=GBP}
+C {lab_pin.sym} 980 -200 0 1 {name=l63 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 980 -170 0 1 {name=l64 sig_type=std_logic lab=B}
+T {10 units, 25 uA} 1000 -260 0 0 0.15 0.15 {}
+T {N mirror} -420 -60 0 0 0.25 0.25 {}
+T {P mirror} 660 -60 0 0 0.25 0.25 {}
+T {All units of a mirror share one gate. The feedback units give k = 19/20, which with r near 0.92 and
+the coupling of A and B into YS sets the loop gain near 0.89.} -420 -30 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=Mcas_n_in
 W=2
 L=0.5
 nf=1
@@ -178,11 +362,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 1 {name=l25 sig_type=std_logic lab=MN}
-C {lab_pin.sym} -20 0 0 0 {name=l26 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 20 0 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 30 0 1 {name=l28 sig_type=std_logic lab=DNI}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=Mcas_n_z
+C {lab_pin.sym} 20 30 0 1 {name=l65 sig_type=std_logic lab=MN}
+C {lab_pin.sym} -20 60 0 0 {name=l66 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 20 60 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 90 0 1 {name=l68 sig_type=std_logic lab=DNI}
+T {W=2 L=0.5, VCN puts DNI near A so that
+input and feedback units see similar Vds} 40 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 60 0 0 {name=Mcas_n_z
 W=2
 L=0.5
 nf=1
@@ -196,11 +382,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -30 0 1 {name=l29 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 180 0 0 0 {name=l30 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 220 0 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 30 0 1 {name=l32 sig_type=std_logic lab=DNZ}
-C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=Mn_in[1:14]
+C {lab_pin.sym} 340 30 0 1 {name=l69 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 300 60 0 0 {name=l70 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 340 60 0 1 {name=l71 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 340 90 0 1 {name=l72 sig_type=std_logic lab=DNZ}
+T {W=2 L=0.5, Z-side twin of the input cascode} 360 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=Mn_in[1:20]
 W=0.5
 L=1
 nf=1
@@ -214,11 +401,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 120 0 1 {name=l33 sig_type=std_logic lab=DNI}
-C {lab_pin.sym} -20 150 0 0 {name=l34 sig_type=std_logic lab=MN}
-C {lab_pin.sym} 20 150 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 180 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 150 0 0 {name=Mn_z[1:14]
+C {lab_pin.sym} 20 190 0 1 {name=l73 sig_type=std_logic lab=DNI}
+C {lab_pin.sym} -20 220 0 0 {name=l74 sig_type=std_logic lab=MN}
+C {lab_pin.sym} 20 220 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 250 0 1 {name=l76 sig_type=std_logic lab=VSS}
+T {20 units W=0.5 L=1: 0.5 um2 each keeps the
+gate bus small for a fast mirror pole} 40 160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 220 0 0 {name=Mn_z[1:20]
 W=0.5
 L=1
 nf=1
@@ -232,11 +421,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 220 120 0 1 {name=l37 sig_type=std_logic lab=DNZ}
-C {lab_pin.sym} 180 150 0 0 {name=l38 sig_type=std_logic lab=MN}
-C {lab_pin.sym} 220 150 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 180 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=Mn_fb[1:15]
+C {lab_pin.sym} 340 190 0 1 {name=l77 sig_type=std_logic lab=DNZ}
+C {lab_pin.sym} 300 220 0 0 {name=l78 sig_type=std_logic lab=MN}
+C {lab_pin.sym} 340 220 0 1 {name=l79 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 340 250 0 1 {name=l80 sig_type=std_logic lab=VSS}
+T {20 units: Z ratio 1} 360 160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 220 0 0 {name=Mn_fb[1:19]
 W=0.5
 L=1
 nf=1
@@ -250,11 +440,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 120 0 1 {name=l41 sig_type=std_logic lab=A}
-C {lab_pin.sym} 380 150 0 0 {name=l42 sig_type=std_logic lab=MN}
-C {lab_pin.sym} 420 150 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 180 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=Mp_in[1:14]
+C {lab_pin.sym} 660 190 0 1 {name=l81 sig_type=std_logic lab=A}
+C {lab_pin.sym} 620 220 0 0 {name=l82 sig_type=std_logic lab=MN}
+C {lab_pin.sym} 660 220 0 1 {name=l83 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 660 250 0 1 {name=l84 sig_type=std_logic lab=VSS}
+T {19 units: k = 19/20} 680 160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 60 0 0 {name=Mp_in[1:20]
 W=0.5
 L=1
 nf=1
@@ -268,11 +459,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 720 -30 0 1 {name=l45 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 680 0 0 0 {name=l46 sig_type=std_logic lab=MP}
-C {lab_pin.sym} 720 0 0 1 {name=l47 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 720 30 0 1 {name=l48 sig_type=std_logic lab=DPI}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=Mp_z[1:14]
+C {lab_pin.sym} 1020 30 0 1 {name=l85 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 980 60 0 0 {name=l86 sig_type=std_logic lab=MP}
+C {lab_pin.sym} 1020 60 0 1 {name=l87 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 90 0 1 {name=l88 sig_type=std_logic lab=DPI}
+T {20 units W=0.5 L=1, as the N mirror} 1040 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 60 0 0 {name=Mp_z[1:20]
 W=0.5
 L=1
 nf=1
@@ -286,11 +478,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 -30 0 1 {name=l49 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 880 0 0 0 {name=l50 sig_type=std_logic lab=MP}
-C {lab_pin.sym} 920 0 0 1 {name=l51 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 920 30 0 1 {name=l52 sig_type=std_logic lab=DPZ}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=Mp_fb[1:15]
+C {lab_pin.sym} 1340 30 0 1 {name=l89 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1300 60 0 0 {name=l90 sig_type=std_logic lab=MP}
+C {lab_pin.sym} 1340 60 0 1 {name=l91 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1340 90 0 1 {name=l92 sig_type=std_logic lab=DPZ}
+T {20 units: Z ratio 1} 1360 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 60 0 0 {name=Mp_fb[1:19]
 W=0.5
 L=1
 nf=1
@@ -304,11 +497,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1120 -30 0 1 {name=l53 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1080 0 0 0 {name=l54 sig_type=std_logic lab=MP}
-C {lab_pin.sym} 1120 0 0 1 {name=l55 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1120 30 0 1 {name=l56 sig_type=std_logic lab=B}
-C {sky130_fd_pr/pfet_01v8.sym} 700 150 0 0 {name=Mcas_p_in
+C {lab_pin.sym} 1660 30 0 1 {name=l93 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 60 0 0 {name=l94 sig_type=std_logic lab=MP}
+C {lab_pin.sym} 1660 60 0 1 {name=l95 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1660 90 0 1 {name=l96 sig_type=std_logic lab=B}
+T {19 units: k = 19/20} 1680 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 220 0 0 {name=Mcas_p_in
 W=4
 L=0.5
 nf=1
@@ -322,11 +516,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 720 120 0 1 {name=l57 sig_type=std_logic lab=DPI}
-C {lab_pin.sym} 680 150 0 0 {name=l58 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 720 150 0 1 {name=l59 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 720 180 0 1 {name=l60 sig_type=std_logic lab=MP}
-C {sky130_fd_pr/pfet_01v8.sym} 900 150 0 0 {name=Mcas_p_z
+C {lab_pin.sym} 1020 190 0 1 {name=l97 sig_type=std_logic lab=DPI}
+C {lab_pin.sym} 980 220 0 0 {name=l98 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 1020 220 0 1 {name=l99 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 250 0 1 {name=l100 sig_type=std_logic lab=MP}
+T {W=4 L=0.5, VCP puts DPI near B} 1040 160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 220 0 0 {name=Mcas_p_z
 W=4
 L=0.5
 nf=1
@@ -340,44 +535,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 120 0 1 {name=l61 sig_type=std_logic lab=DPZ}
-C {lab_pin.sym} 880 150 0 0 {name=l62 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 920 150 0 1 {name=l63 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 920 180 0 1 {name=l64 sig_type=std_logic lab=Z}
-C {capa.sym} 1300 -480 0 0 {name=Cwire_a value=10f}
-C {lab_pin.sym} 1300 -510 0 0 {name=l65 sig_type=std_logic lab=A}
-C {lab_pin.sym} 1300 -450 0 0 {name=l66 sig_type=std_logic lab=VSS}
-C {capa.sym} 1380 -480 0 0 {name=Cwire_b value=10f}
-C {lab_pin.sym} 1380 -510 0 0 {name=l67 sig_type=std_logic lab=B}
-C {lab_pin.sym} 1380 -450 0 0 {name=l68 sig_type=std_logic lab=VSS}
-C {capa.sym} 1460 -480 0 0 {name=Cwire_x value=10f}
-C {lab_pin.sym} 1460 -510 0 0 {name=l69 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1460 -450 0 0 {name=l70 sig_type=std_logic lab=VSS}
-C {capa.sym} 1540 -480 0 0 {name=Cwire_mn value=15f}
-C {lab_pin.sym} 1540 -510 0 0 {name=l71 sig_type=std_logic lab=MN}
-C {lab_pin.sym} 1540 -450 0 0 {name=l72 sig_type=std_logic lab=VSS}
-C {capa.sym} 1620 -480 0 0 {name=Cwire_mp value=15f}
-C {lab_pin.sym} 1620 -510 0 0 {name=l73 sig_type=std_logic lab=MP}
-C {lab_pin.sym} 1620 -450 0 0 {name=l74 sig_type=std_logic lab=VSS}
-C {capa.sym} 1300 -380 0 0 {name=Cwire_dni value=2f}
-C {lab_pin.sym} 1300 -410 0 0 {name=l75 sig_type=std_logic lab=DNI}
-C {lab_pin.sym} 1300 -350 0 0 {name=l76 sig_type=std_logic lab=VSS}
-C {capa.sym} 1380 -380 0 0 {name=Cwire_dnz value=2f}
-C {lab_pin.sym} 1380 -410 0 0 {name=l77 sig_type=std_logic lab=DNZ}
-C {lab_pin.sym} 1380 -350 0 0 {name=l78 sig_type=std_logic lab=VSS}
-C {capa.sym} 1460 -380 0 0 {name=Cwire_dpi value=2f}
-C {lab_pin.sym} 1460 -410 0 0 {name=l79 sig_type=std_logic lab=DPI}
-C {lab_pin.sym} 1460 -350 0 0 {name=l80 sig_type=std_logic lab=VSS}
-C {capa.sym} 1540 -380 0 0 {name=Cwire_dpz value=2f}
-C {lab_pin.sym} 1540 -410 0 0 {name=l81 sig_type=std_logic lab=DPZ}
-C {lab_pin.sym} 1540 -350 0 0 {name=l82 sig_type=std_logic lab=VSS}
-C {capa.sym} 1620 -380 0 0 {name=Cwire_z value=2f}
-C {lab_pin.sym} 1620 -410 0 0 {name=l83 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 1620 -350 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {Gate buses of 43 units and the loop
-gates get the larger estimates. All go
-when the core is drawn and extracted.} 1300 -320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=Mdecouple_vcn
+C {lab_pin.sym} 1340 190 0 1 {name=l101 sig_type=std_logic lab=DPZ}
+C {lab_pin.sym} 1300 220 0 0 {name=l102 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 1340 220 0 1 {name=l103 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1340 250 0 1 {name=l104 sig_type=std_logic lab=Z}
+T {W=4 L=0.5, Z-side twin} 1360 160 0 0 0.15 0.15 {}
+T {Cascode bias decoupling} 1700 -1000 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 -840 0 0 {name=Mdecouple_vcn
 W=6
 L=10
 nf=1
@@ -391,11 +555,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 -30 0 1 {name=ldna sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 0 0 0 {name=ldnb sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 1320 0 0 1 {name=ldnc sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 30 0 1 {name=ldnd sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 150 0 0 {name=Mdecouple_vcp
+C {lab_pin.sym} 1760 -870 0 1 {name=l105 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1720 -840 0 0 {name=l106 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 1760 -840 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1760 -810 0 1 {name=l108 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -840 0 0 {name=Mdecouple_vcp
 W=6
 L=10
 nf=1
@@ -409,7 +573,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 120 0 1 {name=ldpa sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1280 150 0 0 {name=ldpb sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 1320 150 0 1 {name=ldpc sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1320 180 0 1 {name=ldpd sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 -870 0 1 {name=l109 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1980 -840 0 0 {name=l110 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 2020 -840 0 1 {name=l111 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 -810 0 1 {name=l112 sig_type=std_logic lab=VDD}
+T {W=6 L=10, about 0.5 pF each. Z's swing couples into the
+shared cascode gates, and without these the loop peaks
+near 5 MHz and Re(Z_X) dips.} 1740 -740 0 0 0.15 0.15 {}

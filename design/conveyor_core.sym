@@ -27,7 +27,7 @@ L 4 80 -40 100 -40 {}
 B 5 -102.5 -122.5 -97.5 -117.5 {name=VDD dir=inout}
 B 5 -102.5 -102.5 -97.5 -97.5 {name=VSS dir=inout}
 B 5 -102.5 -82.5 -97.5 -77.5 {name=X dir=inout}
-B 5 -102.5 -62.5 -97.5 -57.5 {name=Y dir=in}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=YS dir=in}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=VBN dir=in}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=VBP dir=in}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VCN dir=in}
@@ -42,7 +42,7 @@ T {@name} -30 145 0 0 0.2 0.2 {}
 T {VDD} -75 -126 0 0 0.15 0.15 {}
 T {VSS} -75 -106 0 0 0.15 0.15 {}
 T {X} -75 -86 0 0 0.15 0.15 {}
-T {Y} -75 -66 0 0 0.15 0.15 {}
+T {YS} -75 -66 0 0 0.15 0.15 {}
 T {VBN} -75 -46 0 0 0.15 0.15 {}
 T {VBP} -75 -26 0 0 0.15 0.15 {}
 T {VCN} -75 -6 0 0 0.15 0.15 {}

@@ -7,19 +7,19 @@ E {}
 T {==============================================================================
 fold.sch    Folding sources and common-gate devices
 ==============================================================================} -420 -520 0 0 0.3 0.3 {}
-T {Folding sources, 8 units of 2.5 uA} -420 -400 0 0 0.25 0.25 {}
+T {Folding sources, 12 units of 2.5 uA} -420 -400 0 0 0.25 0.25 {}
 T {Common-gate devices} -420 -160 0 0 0.25 0.25 {}
 T {Gate decoupling} 760 -160 0 0 0.25 0.25 {}
 T {W=6 L=10, about 0.5 pF each, so that the
 common-gate bias lines stay quiet} 840 -20 0 0 0.18 0.18 {}
-T {W=4 L=4, the p unit of bias, so I_F is 20 uA
+T {W=4 L=4, the p unit of bias, so I_F is 30 uA
 and VDD - FN keeps 0.1 V over its saturation} 60 -340 0 0 0.18 0.18 {}
 T {W=20 L=0.5 for gm of about 150 uS, which
 keeps FN low-ohmic against the drain
 conductance of the core's Mn2} 60 -140 0 0 0.18 0.18 {}
 T {W=10 L=0.5 for the same reason at FP,
 where the core's Mp2 conducts more} 460 -140 0 0 0.18 0.18 {}
-T {W=4 L=8, the n unit of bias, so I_F is 20 uA
+T {W=4 L=8, the n unit of bias, so I_F is 30 uA
 and the pair sets the sink side of the offset} 460 110 0 0 0.18 0.18 {}
 C {iopin.sym} -400 -460 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -430 0 0 {name=p2 lab=VSS}
@@ -31,7 +31,7 @@ C {iopin.sym} 20 -460 0 0 {name=p7 lab=FN}
 C {iopin.sym} 20 -430 0 0 {name=p8 lab=FP}
 C {iopin.sym} 160 -460 0 0 {name=p9 lab=MN}
 C {iopin.sym} 160 -430 0 0 {name=p10 lab=MP}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -320 0 0 {name=Msource[1:8]
+C {sky130_fd_pr/pfet_01v8.sym} 0 -320 0 0 {name=Msource[1:12]
 W=4
 L=4
 nf=1
@@ -85,7 +85,7 @@ C {lab_pin.sym} 420 -110 0 1 {name=l9 sig_type=std_logic lab=MP}
 C {lab_pin.sym} 380 -80 0 0 {name=l10 sig_type=std_logic lab=VFN}
 C {lab_pin.sym} 420 -80 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -50 0 1 {name=l12 sig_type=std_logic lab=FP}
-C {sky130_fd_pr/nfet_01v8.sym} 400 120 0 0 {name=Msink[1:8]
+C {sky130_fd_pr/nfet_01v8.sym} 400 120 0 0 {name=Msink[1:12]
 W=4
 L=8
 nf=1

@@ -7,7 +7,8 @@
 
 * Blocks
 xbias   VDD VSS IREF VBN VBP VCN VCP VFN VFP          bias
-xcore   VDD VSS X Y VBN VBP VCN VCP FN FP MN MP Z     conveyor_core
+xcore   VDD VSS X YS VBN VBP VCN VCP FN FP MN MP Z    conveyor_core
+xservo  VDD VSS X Y YS VBN VBP                        servo
 xfold   VDD VSS VBN VBP VFN VFP FN FP MN MP           fold
 xzgain  VDD VSS Z ZB                                  z_gain
 xbuffer VDD VSS ZB OUT                                out_buffer
@@ -17,6 +18,7 @@ xbuffer VDD VSS ZB OUT                                out_buffer
 * larger estimate. Z and ZB are kept short to hold the decision delay.
 cwire_x    X    VSS  5f
 cwire_y    Y    VSS  5f
+cwire_ys   YS   VSS  5f
 cwire_iref IREF VSS  5f
 cwire_vbn  VBN  VSS 10f
 cwire_vbp  VBP  VSS 10f

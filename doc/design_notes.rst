@@ -5,9 +5,11 @@
 Design notes
 ============
 
-Each failure below was met while the first cut was sized at typical. Figures
-come from ngspice runs of the schematic (typical corner unless stated) with the
-estimated wire loads of the time.
+Notes 1 to 8 were met while the first cut was sized at typical, and notes 9
+onward while the loop was revised, the servo and the Z clamp were added and the
+core was drawn. Figures come from ngspice runs (typical corner unless stated),
+on the schematic with the estimated wire loads of the time unless a note says
+that the core was extracted.
 
 1. Latched operating point with X held
 --------------------------------------
@@ -89,3 +91,180 @@ at B at ss_cold asks for a wide, short Mp1 (Vsg 0.39 V at typical), while
 ``nfet_01v8_lvt`` at 15 uA keeps a Vgs of 0.42 V or more at any practical
 size. The null and the headroom cannot both be met with this loop, so the null
 is left open for the corner work.
+
+9. Loop gain set by drain voltages
+----------------------------------
+
+With single loop devices, the followers work at 1.3 V of drain voltage and the
+output devices at about 0.5 V. DIBL of ``pfet_01v8_lvt`` at L = 0.5 um is about
+39 mV/V and of ``nfet_01v8_lvt`` about 13 mV/V (single-device sweeps at 15 uA),
+so the ratio I_q / I_1, and with it the loop gain, moved with supply, corner and
+the level of X. Each loop device is now a composite of a lower device and an
+upper device on the same gate (the pfet's upper device at L = 0.35 um). The
+composite's DIBL is about 3 mV/V (n) and 6 mV/V (p), and diodes on the followers'
+drains bring their composites near the output composites' drain voltage. The
+loop gain with YS held then stayed between 0.716 and 0.723 over five corners
+and crossings (scratch runs of an earlier sizing), and R_X on the schematic lies
+within 87 to 164 Ohm over every corner and crossing.
+
+10. Followers coupling A and B into YS
+--------------------------------------
+
+The followers' gate capacitance, much of it gate to body and source on A and B,
+couples A and B into YS. With the servo's first capacitor of 10.3 pF, R_X at
+100 kHz fell from 118 to 51 Ohm at tt and went to -63 Ohm at ff_hot (servo cell
+runs on the first-cut core). A and B move together for an input current, so
+the coupling adds to the loop gain and cannot be cancelled between them. The
+servo capacitor is now 20.6 pF and the followers were made smaller. The
+coupling then adds about 0.1 to the loop gain above the servo band, and the
+mirror ratio k = 19/20 is chosen with it counted (L is 0.78 with YS held, 0.89
+with the servo, at tt).
+
+11. Real part of Z_X at 1 GHz
+-----------------------------
+
+Wide output composites in weak inversion put about 0.8 pF on X, mostly gate to
+body, and the least Re(Z_X), at 1 GHz, fell to 17.8 Ohm on the schematic. The
+loop devices were made smaller (Mn2 130 um, Mp2 180 um) and run nearer moderate
+inversion. X then carries about 0.53 pF on the schematic, and the least Re(Z_X)
+is 40 to 60 Ohm on the schematic and 24 to 28 Ohm with the core extracted,
+where the wells on X add about 140 fF.
+
+12. Z coupling in the extracted core
+------------------------------------
+
+The first extraction read R_X = -7.6 Ohm at ff_hot against 126 Ohm on the
+schematic with the same operating point. At the zx operating point Z had no
+load but the mirror outputs, and about 1 fF of layout coupling from Z into YS,
+A and B carried the large Z swing back into the loop. Loading Z with 20 kOhm in
+a scratch copy restored 119 Ohm. The Z clamp (note 13) defines Z near the
+z_gain threshold, and the extracted R_X is now 115 to 119 Ohm at the three
+corners.
+
+13. Decision delay with Z at the rails
+--------------------------------------
+
+With Z swinging to the rails, the Z-side cascodes leave saturation and Z picks up
+the source straps of the mirror arrays (about 55 fF each when extracted). The
+extracted delay was 25.5 ns at tt. LVT followers from ZB back to Z now clamp Z
+within about 0.23 V of the z_gain threshold, and the extracted delay is 9.5 to
+10.9 ns at the three corners. A scratch trial of a transmission gate from ZB to
+Z, added to define Z at the zx operating point, made the loop of z_gain and the
+followers oscillate with no input (Z between 0.52 and 1.28 V), so it was not
+used.
+
+14. Offset, three attempts
+--------------------------
+
+The offset row is missed. The attempts, each measured with the offset bench at
+tt over 40 mismatch runs:
+
+1. First cut: 346 nA (schematic).
+2. This revision: 339 nA with the core extracted. An operating-point estimate
+   with ideal folding sources gives 275 nA, so the Z mirror units (0.5 um2 at
+   about 0.2 uA each, gm/I near 20) carry most of it and the folding sources and
+   their bias diodes about 150 nA.
+3. Every bias unit (VBN and VBP and each device that mirrors them) given four
+   times the area at the same W/L: 278 nA, in a scratch copy. It was not taken,
+   because the folding sources' drain capacitance on FN and FP raises the delay
+   at ff_hot from 10.9 to 12.8 ns and |Z_X| at 1 MHz from 148 to 174 Ohm.
+
+Mirror units of 1 um2 (L = 2 um) gave 235 nA in an operating-point estimate
+but added 40 Ohm to Im(Z_X) at 1 MHz at tt and took |Z_X| to 219 Ohm at the
+ss, 1.71 V, 85 C crossing. A lower mirror current (I_F - I_q of 2 uA) gave
+185 nA but let the loop gain fall to 0.70 to 0.74, because the fold's
+common-gate devices then have too little gm. The row stays open with its best
+figure.
+
+15. Offset bench run time
+-------------------------
+
+With the extracted core, one 412 us run of the offset bench took about 125 s at
+a 10 ns step. A 50 ns step gives -368.0 nA against -367.6 nA at 10 ns on the
+same mismatch sample and takes 17 s, so the bench now uses 50 ns.
+
+16. Servo offset and load length
+--------------------------------
+
+The servo's first input pair (W = 0.5 um, L = 16 um) gave 2.32 mV of offset
+sigma, because the kit scales threshold mismatch up at narrow widths (by about
+1.46 at W = 0.5 um). A pair of the same area at W = 1 um, L = 8 um gives
+1.95 mV. A pfet load at L = 32 um failed, since the kit has no ``pfet_01v8``
+model above L = 20.2 um, so the load is W = 4 um, L = 16 um.
+
+17. Z clamp out of rail at ss_cold
+----------------------------------
+
+The first clamp used standard-threshold followers (W = 0.42 um, L = 0.15 um).
+At ss_cold it left Z 431 mV above the z_gain threshold with ZB already at VSS,
+because the pfet follower, with its body on VDD, needs about 1.2 V of Vsg at
+5 uA. LVT followers, the pfet at W = 1 um and L = 0.35 um, hold Z within 0.23 V
+over the corners and crossings. A wider pfet (1.5 um) held Z closer at sf,
+-40 C but raised ZB's low level at fs and ff, 85 C, where the out_buffer then
+drew 3.5 uA.
+
+18. Layout table slips
+----------------------
+
+The drain diode of Mn1 was first typed into the layout table as ``pfet_01v8``
+where the schematic has ``pfet_01v8_lvt``. It was found by an LVS run against a
+netlist typed separately from the device list. In the first routing, a strap on
+every finger left no room for trunk landings, and the X trunk ran about 60 um
+past the array. Source and drain bars with sparse straps put it back beside
+the devices.
+
+19. Terms of the spreads
+------------------------
+
+The terms below are estimates from device sigma (the kit's threshold constants)
+and gm/I from ``make oppoint`` at tt, set beside the spreads that the CI run
+measured over 40 mismatch runs with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Spread
+     - Term
+     - Estimate
+     - Measured
+   * - sigma of R_X at 100 kHz
+     - loop thresholds (1.84 mV around the loop, gm/I near 18)
+     - 15.8 Ohm
+     - 25.1 Ohm at tt (22.7 at ss_cold, 26.3 at ff_hot)
+   * - 
+     - mirror ratio k (2.95 % N, 3.70 % P)
+     - 22.5 Ohm
+     - 
+   * - 
+     - DC cancel error at A and B (bias units 0.15 % and 0.29 % of I_B)
+     - about 1 Ohm
+     - 
+   * - offset sigma
+     - Z mirrors (3.6 and 3.8 uA through 0.5 um2 units)
+     - 174 nA
+     - 339 nA at tt
+   * - 
+     - folding sources and their bias diodes
+     - about 150 nA
+     - 
+   * - 
+     - servo (1.95 mV through 100 kOhm)
+     - 20 nA
+     - 
+
+The R_X terms add to 27.5 Ohm against the 25.1 Ohm measured. The offset terms
+add to about 232 nA against 339 nA. The folding-source figure comes from a
+scratch operating-point estimate with ideal folding sources, which gave
+275 nA against 313 nA with the real ones, so the Z path holds more than the
+unit estimate shows. The rest was not separated.
+
+20. Loop delay over its budget
+------------------------------
+
+Im(Z_X) at 1 MHz is 54 Ohm on the schematic and 61 Ohm extracted at tt, which
+with L = 0.888 and R0 = 1071 Ohm gives a loop delay Im / (omega L R0) of 9.0 ns
+and 10.2 ns, against the budget of 5 ns on the schematic. Halving the mirror
+units' length cut Im by about 20 Ohm in a scratch run, at the cost of the
+offset (note 14). |Z_X| at 1 MHz still meets its limit with margin (at most
+148 Ohm at the three corners and 188 Ohm over the crossings, extracted)
+because R_X is near 120 Ohm, so the budget miss is left open.

@@ -147,3 +147,148 @@ run that shows it.
      - ``zx`` at ss_cold, ``headroom_b``.
      - Holds in part: VDD - B is 0.23 V, but the loop gain falls and
        \|Z_X\| is 222 Ohm at ss_cold (pending).
+
+4. Review of the revision after the first cut
+---------------------------------------------
+
+The first cut was read as netlists, operating points and waveforms and run at
+the corners and at eight crossings, and the revised plan went to one fresh
+review. Its findings (V1 to V6) are listed below with the revision's results.
+Unless a cell says otherwise, the results come from the CI run
+``signoff run signoff/slicer.toml`` with the core extracted, from
+``make crossings`` (zx, delay and prbs at 14 crossings, core extracted),
+``make oppoint`` (schematic, device probes) and ``make level`` (zx with Y at
+0.8 and 1.0 V, core extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 25 20 25
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+     - Result
+   * - V1
+     - Feedback units near triode at B (0.18 to 0.23 V of room) lose 8 to
+       16 % of their current, and R_X reaches 200 to 285 Ohm.
+     - Devices at A and B at Vdsat of 0.1 V or less with 50 mV of margin;
+       own low-density diodes for the sinks at A and sources at B.
+     - ``headroom_a``, ``headroom_b``; ``make oppoint``.
+     - A and VDD - B are at least 0.198 and 0.237 V over every corner and
+       crossing, and every device at A and B keeps at least 0.118 V of
+       margin. Vdsat of the P feedback units and of the bias units is
+       0.10 to 0.14 V, over the 0.1 V budget (open, see the design notes).
+   * - V2
+     - The mismatch budget did not add up: 26 Ohm of sigma from the loop
+       alone, and R_X of 240 Ohm with L = 0.92 at R0 of 3 kOhm.
+     - R_X per corner of 100 to 160 Ohm, R_X / sigma of 7 or more, margin
+       from 1 - L.
+     - ``zx_real_mismatch``, ``zx_real_mismatch_corners``.
+     - Both rows met (least Re(Z_X) 24.4 Ohm, set at 1 GHz). R_X at
+       100 kHz is 115 to 119 Ohm at the three corners and 84 to 161 Ohm
+       over the crossings (the 100 to 160 Ohm budget is missed at the fast-n
+       cold crossings and at ss, 1.71 V, 85 C). Sigma of R_X is 22.7 to
+       26.3 Ohm extracted, so R_X / sigma is 4.7 to 5.5 against the budget
+       of 7 (section 5, finding Q2).
+   * - V3
+     - Loop delay already over budget, and larger Z units, deep n-well at A
+       and extraction push \|Z_X\| at 1 MHz to 200 to 225 Ohm.
+     - Z units at the delay-limited size; the top level keeps its wire
+       estimates on nets between the core and the schematic blocks.
+     - ``zx_1mhz`` extracted; ``make crossings``.
+     - Met. \|Z_X\| at 1 MHz is 140 to 148 Ohm at the three corners and at
+       most 188 Ohm over the crossings (ss, 1.71 V, 85 C), all extracted.
+       Im(Z_X) at 1 MHz is 47 to 80 Ohm, a loop delay of 9.0 ns on the
+       schematic at tt against the 5 ns budget (design notes, note 20).
+   * - V4
+     - X - Y spans -299 to +181 mV, which sizing cannot remove.
+     - Servo on YS, the common gate of Mn1 and Mp1, range of 0.3 V.
+     - Own row ``x_minus_y``; bench ``servo``; ``make crossings``.
+     - Met. X - Y settled is within -2.8 to +1.2 mV over every corner and
+       crossing. The settled correction YS - Y reaches +335 mV at fs,
+       1.89 V, 85 C, past the 0.3 V range (section 5, finding Q3).
+   * - V5
+     - A fast servo nulls Re(Z_X) from 10 kHz, a capacitor to VSS powers up
+       at YS = 0, R_X read at 1 Hz reads the servo.
+     - Unity gain at most 3 kHz with 60 degrees of phase margin, capacitor
+       from YS to Y, R_X read at 100 kHz.
+     - Own rows ``servo_phase_margin`` and ``servo_bandwidth``;
+       ``zx_real`` from 10 kHz; ``prbs`` from the supply ramp.
+     - Met. Unity gain near 1.2 kHz and 89.6 degrees of phase margin at
+       tt. Re(Z_X) at 10 kHz is within 1 % of its 100 kHz value. PRBS
+       decides 100 of 100 bits at every corner and crossing while the servo
+       settles.
+   * - V6
+     - With an ideal servo on the first cut, R_X fell from 136 to 50 Ohm and
+       went negative at ff_hot.
+     - Loop gain held by ratios (composite loop devices, note 9 of the
+       design notes); R_X may move at most 10 % for Y at 0.8 and 1.0 V.
+     - ``make level``.
+     - Met at tt (+8 % and -4 %). At ff_hot R_X moves +10.8 % for
+       Y = 0.8 V and -7 % for 1.0 V, just over the budget at 0.8 V.
+
+5. Review of the composite loop and the YS coupling
+---------------------------------------------------
+
+The revision changed the architecture (composite loop devices, drain diodes
+on the followers, own bias at A and B, the coupling of A and B into YS counted
+in the loop gain, a defined Z node). The change went to one fresh review,
+which worked cases from the requirements, the plan and a short description of
+the change, and ran the project's benches in a copy of its own. Its five
+findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by and result
+   * - Q1
+     - Offset sigma 337 nA over 40 runs at tt with the core extracted,
+       against 250 nA. The folding sources and their bias diodes give about
+       200 nA, the Z mirrors about 220 nA.
+     - High
+     - Four times the bias unit area was tried (278 nA) and not taken,
+       because it raises the delay and \|Z_X\| at ff_hot (design notes,
+       note 14). No further fix without a trim.
+     - ``offset_sigma``: 339 nA, open in ``signoff/pending``.
+   * - Q2
+     - Sigma of R_X is 24 to 26 Ohm with the core extracted, so R_X /
+       sigma is 4.7 to 4.9 against the budget of 7. The worst of 40 runs at
+       ff_hot has R_X of 55 Ohm, and the least Re(Z_X) at fs, 1.89 V, 85 C is
+       21.8 Ohm.
+     - Medium
+     - The spread of k from the 0.5 um2 mirror units sets it, and larger
+       units cost loop delay. No fix taken in this revision.
+     - ``zx_real_mismatch`` and ``zx_real_mismatch_corners`` met (least
+       24.4 Ohm); ``make crossings`` least Re(Z_X) 21.8 Ohm.
+   * - Q3
+     - The servo slews at about 0.6 mV/us, so after the supply ramp it does
+       not settle within the PRBS run. X - Y stays near -357 mV at ff_hot
+       and -421 mV at fs, 1.89 V, 85 C, a standing 3.6 to 4.2 uA, and with
+       1 uA of extra input at fs, 1.89 V, 85 C, 54 of 100 bits are wrong.
+     - High
+     - Not fixed in this revision. A slew boost in the servo (a class AB
+       output or a degenerated pair with a larger tail) is the fix.
+     - ``prbs`` decides 100 of 100 bits at every corner and crossing with
+       the specified input. The case with 1 uA added was run only in the
+       review's copy.
+   * - Q4
+     - With only a 1 MOhm element from ZB to Z the extracted delay is 20.6
+       to 24.0 ns, because Z still reaches the rails.
+     - High
+     - The Z clamp of LVT followers from ZB to Z was built instead.
+     - ``delay``: 9.5 to 10.9 ns at the three corners and at most
+       11.5 ns over the crossings, extracted.
+   * - Q5
+     - R_X moves +12.5 % and +17.6 % at ss_cold for Y at 0.8 and 1.0 V,
+       +43 % at sf, 1.71 V, -40 C for Y at 0.8 V, where A falls to 0.096 V.
+     - Medium
+     - Not fixed. The headroom at A at cold slow-p corners is set by
+       Vsg of Mp2, and a lower-density Mp2 adds capacitance at X.
+     - ``make level`` covers tt and ff_hot only; the cold cases were run
+       only in the review's copy.

@@ -1,0 +1,87 @@
+# ==============================================================================
+# conveyor_core_table.tcl    Devices and floorplan of the conveyor core
+# ==============================================================================
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+# Width is per finger in um. Every unit is drawn as its own device with all of
+# its fingers.
+#   name           type           w     l     nf   units  d    g    s    b
+set devices {
+    Mn1            nfet_01v8_lvt  10    0.5   14   1      N1M  YS   A    A
+    Mn1c           nfet_01v8_lvt  10    0.5   14   1      DN1  YS   N1M  A
+    Mp1            pfet_01v8_lvt  10    0.5   20   1      P1M  YS   B    B
+    Mp1c           pfet_01v8_lvt  10    0.35  20   1      DP1  YS   P1M  B
+    Mn2            nfet_01v8_lvt  10    0.5   13   1      N2M  B    X    X
+    Mn2c           nfet_01v8_lvt  10    0.5   13   1      FN   B    N2M  X
+    Mp2            pfet_01v8_lvt  10    0.5   18   1      P2M  A    X    X
+    Mp2c           pfet_01v8_lvt  10    0.35  18   1      FP   A    P2M  X
+    Mdrain_n1      pfet_01v8_lvt  2     0.5   1    1      DN1  DN1  VDD  VDD
+    Mdrain_p1      nfet_01v8      2     0.5   1    1      DP1  DP1  VSS  VSS
+    Mfeed_gan      pfet_01v8      4     4     1    1      GAN  VBP  VDD  VDD
+    Mdiode_gan     nfet_01v8      16    8     1    1      GAN  GAN  VSS  VSS
+    Mbias_a        nfet_01v8      16    8     1    10     A    GAN  VSS  VSS
+    Mfeed_gbp      nfet_01v8      4     8     1    1      GBP  VBN  VSS  VSS
+    Mdiode_gbp     pfet_01v8      16    4     1    1      GBP  GBP  VDD  VDD
+    Mbias_b        pfet_01v8      16    4     1    10     B    GBP  VDD  VDD
+    Mn_in          nfet_01v8      0.5   1     1    20     DNI  MN   VSS  VSS
+    Mn_z           nfet_01v8      0.5   1     1    20     DNZ  MN   VSS  VSS
+    Mn_fb          nfet_01v8      0.5   1     1    19     A    MN   VSS  VSS
+    Mcas_n_in      nfet_01v8      2     0.5   1    1      MN   VCN  DNI  VSS
+    Mcas_n_z       nfet_01v8      2     0.5   1    1      Z    VCN  DNZ  VSS
+    Mp_in          pfet_01v8      0.5   1     1    20     DPI  MP   VDD  VDD
+    Mp_z           pfet_01v8      0.5   1     1    20     DPZ  MP   VDD  VDD
+    Mp_fb          pfet_01v8      0.5   1     1    19     B    MP   VDD  VDD
+    Mcas_p_in      pfet_01v8      4     0.5   1    1      MP   VCP  DPI  VDD
+    Mcas_p_z       pfet_01v8      4     0.5   1    1      Z    VCP  DPZ  VDD
+    Mdecouple_vcn  nfet_01v8      6     10    1    1      VSS  VCN  VSS  VSS
+    Mdecouple_vcp  pfet_01v8      6     10    1    1      VDD  VCP  VDD  VDD
+}
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+
+# Rows run from the bottom up, and each row holds well groups from left to
+# right. A group is a list of blocks:
+#   line DEVICE ...                         units in the order given
+#   centroid DUMMIES SPLIT DEVICE ...       common-centroid, interleaved by unit
+# SPLIT cuts every unit into that many fingered blocks. DUMMIES are copies of
+# the first device at each end, with every terminal on the group's body net.
+set floorplan {
+    n_bias {
+        { {line Mdecouple_vcn Mfeed_gbp Mdrain_p1} {centroid 0 1 Mbias_a Mdiode_gan} }
+    }
+    n_mirror {
+        { {line Mcas_n_in Mcas_n_z} {centroid 1 1 Mn_in Mn_z Mn_fb} }
+    }
+    n_loop {
+        { {centroid 0 2 Mn1 Mn1c} }
+        { {centroid 0 2 Mn2 Mn2c} }
+    }
+    p_loop {
+        { {centroid 0 2 Mp1 Mp1c} }
+        { {centroid 0 2 Mp2 Mp2c} }
+    }
+    p_mirror {
+        { {line Mcas_p_in Mcas_p_z} {centroid 1 1 Mp_in Mp_z Mp_fb} }
+    }
+    p_bias {
+        { {line Mdecouple_vcp Mfeed_gan Mdrain_n1} {centroid 0 1 Mbias_b Mdiode_gbp} }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Nets
+# ------------------------------------------------------------------------------
+
+# Ports in the order of the schematic's subcircuit
+set ports {VDD VSS X YS VBN VBP VCN VCP FN FP MN MP Z}
+
+set supply_net VDD
+set ground_net VSS
+
+# Tracks of these nets sit next to the devices, so their straps stay short
+set short_nets {A B X MN MP Z}

@@ -8,22 +8,31 @@ tourmaline-slicer is the data slicer of a SKY130 OOK receiver. It is a
 continuous-time current comparator that turns the envelope detector's ±5 µA
 baseband current into a logic bit at 2 Mb/s, with no offset trim. Its input X
 is held by a class AB translinear second-generation current conveyor of
-low-threshold devices, wrapped in current positive feedback, which lowers the X
-resistance from 1.7 kΩ to about 140 Ω while the loop gain stays near 0.92. The
-conveyor copies the input current to a high-impedance node Z, and an inverter
-gain stage and an output buffer turn the swing at Z into a logic level.
+low-threshold devices, wrapped in current positive feedback. The feedback
+lowers the X resistance from R0 of about 1.07 kΩ to about 120 Ω at a loop gain
+near 0.89 (`make oppoint`, schematic, tt). Each loop device is a composite of
+two stacked devices on one gate, so the loop gain is held by device ratios
+rather than by drain voltages. A slow servo holds X at Y through YS, the common
+gate of the Y followers. The conveyor copies the input current to a
+high-impedance node Z, which LVT followers from ZB hold near the threshold of
+the inverter gain stage, and an output buffer turns ZB into a logic level.
 
 ```
                      IREF 10 uA
                          |
-                      [ bias ] --- VBN VBP VCN VCP VFN VFP ---------------+
-                                                                          |
-  Norton source    X  +--------------------------+  FN FP MN MP  +------+ |
-  100k || 0.2p ---+---| conveyor_core            |===============| fold |-+
-  to 0.9 V        Y --| translinear loop         |               +------+
-  0.9 V from bench    | P and N mirrors          |  Z   +--------+   +------------+  OUT
-                      | feedback to gates A, B   |------| z_gain |---| out_buffer |------> inv_1 load
-                      +--------------------------+      +--------+   +------------+
+                      [ bias ] --- VBN VBP VCN VCP VFN VFP ------------------+
+                                                                             |
+  0.9 V from bench Y ------------+                                           |
+                             +---------+                                     |
+                      +------| servo   |  integrates X - Y, about 1.2 kHz    |
+                      |      +---------+                                     |
+                      |           | YS                                       |
+  Norton source    X  |  +--------------------------+  FN FP MN MP  +------+ |
+  100k || 0.2p ---+---+--| conveyor_core (drawn)    |===============| fold |-+
+  to 0.9 V               | composite loop, gates    |               +------+
+                         | of Mn1 and Mp1 on YS     |  Z   +--------+   +------------+  OUT
+                         | P and N mirrors          |------| z_gain |---| out_buffer |------> inv_1 load
+                         +--------------------------+      +--------+   +------------+
 ```
 
 ## 1. Ports
@@ -41,42 +50,72 @@ The slicer has the following ports.
 
 ## 2. Results
 
-The table below is the first cut, from `signoff run signoff/slicer.toml` on
-this revision. Every figure comes from the schematic, simulated with the kit's
-junction areas and estimated wire loads. No block is drawn yet. CI repeats the
-run and leaves the same table in `build/signoff/slicer/spec/table.md`. The
-corners are tt (1.8 V, 27 °C), ss_cold (1.71 V, −40 °C) and ff_hot (1.89 V,
-85 °C). Mismatch rows use 40 fixed-seed runs.
+The table below comes from `signoff run signoff/slicer.toml` on this revision,
+which CI repeats and leaves in `build/signoff/slicer/spec/table.md`. The
+conveyor core is simulated from its layout, extracted in the same run (Magic,
+capacitance only), and every other block from its schematic with estimated wire
+loads. The tool labels these rows "on the schematic" because some blocks are
+schematic. The corners are tt (1.8 V, 27 °C), ss_cold (1.71 V, −40 °C) and
+ff_hot (1.89 V, 85 °C). Mismatch rows use 40 fixed-seed runs.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
-| Offset, sigma of 40 runs | at most 250 nA | 346 nA | tt | missed |
-| \|Z_X\| at 1 MHz | at most 200 Ω | 222 Ω | ss_cold (tt 162 Ω) | missed |
-| Least Re(Z_X), 10 kHz to 1 GHz | at least 20 Ω | 62.7 Ω | ff_hot | met |
-| Least Re(Z_X), 40 mismatch runs | at least 20 Ω | 48.0 Ω | tt | met |
-| Least Re(Z_X), 40 mismatch runs (own row) | at least 20 Ω | 2.5 Ω | ff_hot (ss_cold 112 Ω) | missed |
-| Delay, worst edge | at most 15 ns | 14.7 ns | ff_hot (tt 11.1 ns) | met |
+| Offset, sigma of 40 runs | at most 250 nA | 339 nA | tt | missed |
+| \|Z_X\| at 1 MHz | at most 200 Ω | 148 Ω | ff_hot (tt 140 Ω) | met |
+| Least Re(Z_X), 10 kHz to 1 GHz | at least 20 Ω | 24.7 Ω | ff_hot, at 1 GHz | met |
+| Least Re(Z_X), 40 mismatch runs | at least 20 Ω | 25.9 Ω | tt | met |
+| Least Re(Z_X), 40 runs at ss_cold and ff_hot (own row) | at least 20 Ω | 24.4 Ω | ff_hot | met |
+| Delay, worst edge | at most 15 ns | 10.9 ns | ff_hot (tt 9.7 ns) | met |
 | PRBS, 100 bits at 2 Mb/s | 100 bits | 100 | every corner | met |
-| X ripple after a step | at most 1 mV | 0.016 mV | ff_hot | met |
-| Supply current | at most 300 µA | 80 µA | tt | met |
+| X ripple after a step | at most 1 mV | 0.055 mV | ss_cold | met |
+| Supply current | at most 300 µA | 129 µA | tt | met |
 | Model delay error | at most 20 % | none | no model yet | open |
-| Node A (own row) | at least 0.15 V | 0.39 V | ss_cold | met |
-| VDD − B (own row) | at least 0.15 V | 0.23 V | ss_cold | met |
-| Current gain X to Z (own row) | 0.95 to 1.05 | 0.987 | ss_cold | met |
+| Servo phase margin (own row) | at least 60° | 89.6° | ff_hot | met |
+| Servo unity gain (own row) | at most 3 kHz | 1.2 kHz | ss_cold | met |
+| X − Y, servo settled (own row) | within ±20 mV | −1.4 mV | ss_cold | met |
+| Node A (own row) | at least 0.15 V | 0.25 V | ss_cold | met |
+| VDD − B (own row) | at least 0.15 V | 0.25 V | ss_cold | met |
+| Current gain X to Z (own row) | 0.95 to 1.05 | 0.977 | ff_hot | met |
 
-Every row that is missed or not built stands in `signoff/pending` with its
-reason. The design decisions and the failures met on the way are in
-`doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
+The drawn core has its own configuration, `signoff/conveyor_core.toml`, which
+passes DRC (KLayout and Magic), LVS, extraction and its row on the core alone
+(least Re(Z_X) of 24.7 Ω, extracted, with the other blocks as schematics). The
+core measures 16,544 µm². Both planted circuit faults are caught on the
+extracted core, and the planted layout fault fails LVS.
+
+The extracted core is set against its schematic below. Both come from the zx
+and delay benches through `signoff sim` at each corner, the schematic with
+`--schematic`, where the core carries no wire estimates of its own. Extraction
+lowers the least Re(Z_X), which lies at 1 GHz, because the wells on X and the
+wiring add about 0.25 pF there.
+
+| Figure | tt | ss_cold | ff_hot |
+|--------|----|---------|--------|
+| R_X at 100 kHz, schematic / extracted | 120 / 117 Ω | 122 / 119 Ω | 122 / 115 Ω |
+| \|Z_X\| at 1 MHz, schematic / extracted | 138 / 140 Ω | 141 / 142 Ω | 146 / 148 Ω |
+| Im(Z_X) at 1 MHz, schematic / extracted | 54 / 61 Ω | 46 / 51 Ω | 68 / 79 Ω |
+| Least Re(Z_X), schematic / extracted | 50.2 / 26.2 Ω | 52.7 / 28.3 Ω | 47.6 / 24.7 Ω |
+| Delay, schematic / extracted | 7.7 / 9.7 ns | 7.7 / 9.5 ns | 8.2 / 10.9 ns |
+| Sigma of R_X over 40 runs, extracted | 25.1 Ω | 22.7 Ω | 26.3 Ω |
+
+Sweeps too long for CI are make targets, and each writes its results, misses
+too, into `doc/`: `make crossings` (zx, delay and prbs at 14 crossings,
+`doc/crossings.rst`), `make oppoint` (operating point, R0 and the loop gain at
+every corner and crossing, `doc/oppoint.rst`) and `make level` (R_X with Y at
+0.8 and 1.0 V, `doc/level.rst`). Every row that is missed or not built stands
+in `signoff/pending` with its reason. The design decisions and the failures met
+on the way are in `doc/design_notes.rst`, and the reviews in
+`doc/design_review.rst`.
 
 ## 3. Use
 
-The main run builds the leaf netlists and the stimulus, and runs the PRBS bench
-at typical:
+The main run builds the leaf netlists, the layout of the core and the
+stimulus, and runs the PRBS bench at typical:
 
     make
 
-The tests of the measurement scripts and the whole sign-off, followed by the
-list of open items:
+The tests of the measurement scripts and the whole sign-off of both
+configurations, followed by the list of open items:
 
     make test
 
@@ -85,6 +124,7 @@ list of open items:
 ## 4. Required tools
 
 The sign-off command `signoff` is required and is installed on the machine. Its
-last line is the verdict, and only SIGNOFF PASS is signed off. ngspice, xschem
-and the SKY130 PDK under `$PDK_ROOT` are required as installed. The scripts need
-Python 3 with NumPy, and the tests need pytest.
+last line is the verdict, and only SIGNOFF PASS is signed off. ngspice, xschem,
+Magic, KLayout (for the layout picture) and the SKY130 PDK under `$PDK_ROOT`
+are required as installed. The scripts need Python 3 with NumPy, and the tests
+need pytest.
