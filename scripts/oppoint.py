@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import re
-from pathlib import Path
 
 import waves
 
@@ -57,11 +56,7 @@ def main(argv):
     parser = waves.Parser(prog="oppoint.py")
     parser.add_argument("log")
     arguments = parser.parse_args(argv)
-    try:
-        text = Path(arguments.log).read_text()
-    except OSError as error:
-        raise waves.WaveError(f"cannot read {arguments.log}: {error.strerror or error}") from None
-    waves.report(table(text))
+    waves.report(table(waves.read_log(arguments.log)))
 
 
 if __name__ == "__main__":

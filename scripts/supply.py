@@ -5,7 +5,6 @@
 
 import math
 import re
-from pathlib import Path
 
 import waves
 
@@ -46,11 +45,7 @@ def main(argv):
     parser = waves.Parser(prog="supply.py")
     parser.add_argument("log")
     arguments = parser.parse_args(argv)
-    try:
-        text = Path(arguments.log).read_text(errors="replace")
-    except OSError as error:
-        raise waves.WaveError(f"cannot read {arguments.log}: {error.strerror or error}") from None
-    waves.report({"idd_ua": max(currents(text).values())})
+    waves.report({"idd_ua": max(currents(waves.read_log(arguments.log)).values())})
 
 
 if __name__ == "__main__":

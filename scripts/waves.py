@@ -81,6 +81,14 @@ def read(path, names):
     return {name: table[:, header.index(name)] for name in wanted}
 
 
+def read_log(path):
+    """Text of a simulator log, read whole."""
+    try:
+        return Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise WaveError(f"cannot read {path}: {error.strerror or error}") from None
+
+
 # ------------------------------------------------------------------------------
 # Crossings
 # ------------------------------------------------------------------------------
