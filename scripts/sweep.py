@@ -6,6 +6,7 @@
 import re
 from pathlib import Path
 
+import oppoint
 import waves
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -67,8 +68,7 @@ def table(root, bench, corners):
     return "\n".join(lines)
 
 
-DEVICES = ["mn1", "mn1c", "mp1", "mp1c", "mn2", "mn2c", "mp2", "mp2c",
-           "mn_fb", "mn_in", "mp_fb", "mp_in", "mbias_a", "mbias_b"]
+DEVICES = [name for name, _ in oppoint.DEVICES]
 AT_A_AND_B = ["mn_fb", "mp_fb", "mbias_a", "mbias_b"]
 
 
