@@ -10,6 +10,7 @@ PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT   := build/layout/conveyor_core.gds
+MODEL    := build/model/slicer.osdi
 
 # The PRBS run starts after a 1 us supply ramp and 4 us of settling.
 PRBS_START := 5e-6
@@ -22,18 +23,20 @@ CROSSINGS := sf_cold_low sf_cold_high sf_hot_low sf_hot_high \
 SWEEPS    := build/sweeps
 REVISION   = $(shell git describe --always --dirty)
 
-.PHONY: all build netlists stimulus layout test pytest signoff oppoint crossings level clean
+.PHONY: all build netlists stimulus layout model test pytest signoff oppoint crossings level clean
 
 all: build
 	signoff sim signoff/slicer.toml prbs --corner tt
 
-build: netlists stimulus layout
+build: netlists stimulus layout model
 
 netlists: $(NETLISTS)
 
 stimulus: $(STIMULUS)
 
 layout: $(LAYOUT)
+
+model: $(MODEL)
 
 # ------------------------------------------------------------------------------
 # Leaf netlists
@@ -62,6 +65,14 @@ $(LAYOUT): layout/conveyor_core.tcl layout/conveyor_core_table.tcl
 
 doc/conveyor_core.png: $(LAYOUT) layout/png.py
 	klayout -zz -r layout/png.py
+
+# ------------------------------------------------------------------------------
+# Behavioural model
+# ------------------------------------------------------------------------------
+
+$(MODEL): model/slicer.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # ------------------------------------------------------------------------------
 # Stimulus

@@ -268,3 +268,18 @@ units' length cut Im by about 20 Ohm in a scratch run, at the cost of the
 offset (note 14). |Z_X| at 1 MHz still meets its limit with margin (at most
 148 Ohm at the three corners and 188 Ohm over the crossings, extracted)
 because R_X is near 120 Ohm, so the budget miss is left open.
+
+21. Model delay from the Z node alone
+-------------------------------------
+
+The first fit of the Verilog-A model charged its Z node, 29 fF from an AC run
+of Z at the z_gain threshold, with the X current at once. Its delay at tt came
+out as 1.7 ns against 9.7 ns on the transistors (an 82 % error), because Z
+moves only 37 mV between its clamp and the threshold, so the charge takes
+0.2 ns. The transistors' delay is set by the conveyor itself, whose current
+gain from X to Z (Z shorted) is flat to 10 MHz but lags by 7.2 ns (phase at
+1 MHz). The model now passes the X current through three equal lags whose group
+delay is that figure, taken from the same block run of the Z node, and its
+delay at tt is 8.7 ns (a 9.9 % error, `signoff sim signoff/slicer.toml model
+--corner tt`, extracted core). A single lag of 7.2 ns would lose 60 % of the
+gain at 10 MHz, which the transistors keep.
