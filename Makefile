@@ -23,7 +23,7 @@ CROSSINGS := sf_cold_low sf_cold_high sf_hot_low sf_hot_high \
 SWEEPS    := build/sweeps
 REVISION   = $(shell git describe --always --dirty)
 
-.PHONY: all build netlists stimulus layout model test pytest signoff oppoint crossings level clean
+.PHONY: all build netlists stimulus layout model test pytest signoff oppoint crossings level records clean
 
 all: build
 	signoff sim signoff/slicer.toml prbs --corner tt
@@ -129,6 +129,33 @@ level: build
 	    --out $(SWEEPS)/level/zx/$${0}_yref_$$1 > $(SWEEPS)/level/zx/$${0}_yref_$$1.log 2>&1 || echo "zx failed at $$0, Y = $$1"'
 	$(PYTHON) scripts/sweep.py $(SWEEPS)/level --title "Loop level" --command "make level" \
 	  --revision $(REVISION) --name level --benches zx --corners $(LEVELS) > doc/level.rst
+
+# ------------------------------------------------------------------------------
+# Long records on the model
+# ------------------------------------------------------------------------------
+
+RECORDS    := build/records
+AMPLITUDES := 5e-6 2e-6 1e-6 0.5e-6
+
+# Each corner gets its fitted model card and its noise from the transistors
+# first, then the BER records and the toggle sweep run on the model. A run that
+# fails leaves its message in its log, and doc/records.rst lists it.
+records: build
+	@rm -rf $(RECORDS)/model $(RECORDS)/noise $(RECORDS)/ber $(RECORDS)/toggle
+	@mkdir -p $(RECORDS)/model $(RECORDS)/noise $(RECORDS)/toggle
+	@for corner in $(CORNERS); do echo $$corner; done | xargs -P 2 -I{} sh -c \
+	  'signoff sim signoff/slicer.toml model --corner {} --samples 0 -j 1 --out $(RECORDS)/model/{} \
+	     > $(RECORDS)/model/{}.log 2>&1 || echo "model failed at {}"; \
+	   signoff sim sweeps/records.toml noise --corner {} --samples 0 -j 1 --out $(RECORDS)/noise/{} \
+	     > $(RECORDS)/noise/{}.log 2>&1 || echo "noise failed at {}"'
+	@for corner in $(CORNERS); do for amplitude in $(AMPLITUDES); do echo $$corner $$amplitude; done; done \
+	  | xargs -P 2 -L 1 sh -c 'mkdir -p $(RECORDS)/ber/$$0; \
+	    $(PYTHON) scripts/records.py ber $(RECORDS) $$0 $$1 > $(RECORDS)/ber/$$0/$$1.log 2>&1 \
+	    || echo "ber failed at $$0, $$1 A"'
+	@for corner in $(CORNERS); do echo $$corner; done | xargs -P 2 -I{} sh -c \
+	  '$(PYTHON) scripts/records.py toggle $(RECORDS) {} > $(RECORDS)/toggle/{}.log 2>&1 || echo "toggle failed at {}"'
+	$(PYTHON) scripts/records.py document $(RECORDS) --corners $(CORNERS) --amplitudes $(AMPLITUDES) \
+	  --command "make records" --revision $(REVISION) > doc/records.rst
 
 clean:
 	rm -rf build spec

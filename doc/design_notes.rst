@@ -283,3 +283,17 @@ delay is that figure, taken from the same block run of the Z node, and its
 delay at tt is 8.7 ns (a 9.9 % error, `signoff sim signoff/slicer.toml model
 --corner tt`, extracted core). A single lag of 7.2 ns would lose 60 % of the
 gain at 10 MHz, which the transistors keep.
+
+22. Model toggle point off at ss_cold
+-------------------------------------
+
+The model's soft clamps first passed their exponential current at every Z
+level. At ss_cold the fitted v_soft is 26.4 mV and the threshold lies only
+28 mV above v_lo, so the low clamp still passed about 35 % of its 5 uA at the
+threshold, and the model's toggle point under a slow sweep came out at
+2027 nA against an i_os of 394 nA (`make records`). Its records at ±2 uA and
+±1 uA then failed on the card, not on the transistors. In the transistors the
+follower that clamps Z turns off as z_gain swings ZB through the threshold, so
+each model clamp now falls to zero at v_th. The toggle point is now within
+0.5 nA of i_os at the three corners, and the delay error at ss_cold fell from
+16.2 % to 7.8 %.

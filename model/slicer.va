@@ -37,7 +37,7 @@ module slicer_model(VDD, VSS, X, Y, IREF, OUT);
     parameter real idd    = 130e-6  from [0:inf);
     parameter real r_ref  = 60e3    from (0:inf);
 
-    real i_x, i_z, i_high, i_low, decide;
+    real i_x, i_z, i_high, i_low, floor_high, floor_low, decide;
 
     analog begin
 
@@ -55,14 +55,20 @@ module slicer_model(VDD, VSS, X, Y, IREF, OUT);
         I(W3, VSS) <+ V(W3, VSS) - V(W2, VSS)   + t_z / 3 * ddt(V(W3, VSS));
         i_z = gain_z * V(W3, VSS);
 
+        // Threshold of z_gain
+        decide = 0.5 * (1 + tanh((v_th - V(Z, VSS)) / v_wide));
+
         // Z: current into X, less the offset, pulls Z down
-        // Soft clamps pass i_clip at v_lo and v_hi, e-fold per v_soft.
-        i_low  = i_clip * limexp((v_lo - V(Z, VSS)) / v_soft);
-        i_high = i_clip * limexp((V(Z, VSS) - v_hi) / v_soft);
+        // Soft clamps pass i_clip at v_lo and v_hi and e-fold per v_soft. Each
+        // falls to zero at v_th, where z_gain's gain turns its follower off, so
+        // the toggle point stays at i_os.
+        floor_low  = limexp((v_lo - v_th) / v_soft);
+        floor_high = limexp((v_th - v_hi) / v_soft);
+        i_low  = i_clip * (limexp((v_lo - V(Z, VSS)) / v_soft) - floor_low) / (1 - floor_low) * decide;
+        i_high = i_clip * (limexp((V(Z, VSS) - v_hi) / v_soft) - floor_high) / (1 - floor_high) * (1 - decide);
         I(Z, VSS) <+ c_z * ddt(V(Z, VSS)) + i_z - i_low + i_high;
 
-        // Threshold and first-order output stage
-        decide = 0.5 * (1 + tanh((v_th - V(Z, VSS)) / v_wide));
+        // First-order output stage
         I(U, VSS) <+ (V(U, VSS) - decide * V(VDD, VSS)) / 1e3 + t_out / 1e3 * ddt(V(U, VSS));
         I(OUT, VSS) <+ (V(OUT, VSS) - V(U, VSS)) / r_out;
 

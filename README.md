@@ -69,7 +69,8 @@ ff_hot (1.89 V, 85 °C). Mismatch rows use 40 fixed-seed runs.
 | PRBS, 100 bits at 2 Mb/s | 100 bits | 100 | every corner | met |
 | X ripple after a step | at most 1 mV | 0.055 mV | ss_cold | met |
 | Supply current | at most 300 µA | 129 µA | tt | met |
-| Model delay error | at most 20 % | none | no model yet | open |
+| Model delay error | at most 20 % | 9.9 % | tt (ss_cold 16.2 %, ff_hot 10.6 %) | met |
+| Model R_X (own row) | at least 20 Ω | 114.6 Ω | ff_hot | met |
 | Servo phase margin (own row) | at least 60° | 89.6° | ff_hot | met |
 | Servo unity gain (own row) | at most 3 kHz | 1.2 kHz | ss_cold | met |
 | X − Y, servo settled (own row) | within ±20 mV | −1.4 mV | ss_cold | met |
@@ -107,7 +108,29 @@ in `signoff/pending` with its reason. The design decisions and the failures met
 on the way are in `doc/design_notes.rst`, and the reviews in
 `doc/design_review.rst`.
 
-## 3. Use
+## 3. Model
+
+`model/slicer.va` is a behavioural model of the slicer in Verilog-A for
+OpenVAF, with the slicer's ports and no event functions. `make` compiles it into
+`build/model/slicer.osdi`, which a deck loads with `pre_osdi`. Its parameters
+come from block runs of the transistors at the same corner, made by the `model`
+bench (`scripts/model.py`), which then compares the model's delay with the
+transistors' on the same steps. The bench leaves the fitted card
+`slicer_model.inc` in its run folder. The parameters and the block run that
+gives each are listed in the datasheet.
+
+| Parameter | Meaning | Block run |
+|-----------|---------|-----------|
+| r_x, l_x, r_p | X resistance, inductance and its damping | AC run of X at 100 kHz and 10 MHz |
+| i_os | input offset current | slow ramps, no mismatch |
+| gain_z, t_z | current gain and delay from X to Z | Z held at the threshold, DC and AC at 1 MHz |
+| c_z | Z node capacitance | AC run of Z at the threshold, 10 MHz |
+| v_hi, v_lo, v_soft | Z clamp levels at 5 µA and their softness | DC runs at 5 µA and 2 µA |
+| v_th, v_wide | threshold and width of z_gain with out_buffer | DC run of Z |
+| t_out | output stage time constant | Z ramped through the threshold, z_gain, out_buffer and inv_1 |
+| idd | supply current | operating point |
+
+## 4. Use
 
 The main run builds the leaf netlists, the layout of the core and the
 stimulus, and runs the PRBS bench at typical:
@@ -121,10 +144,10 @@ configurations, followed by the list of open items:
 
 `.ci/run` installs what the project uses and calls `make test`.
 
-## 4. Required tools
+## 5. Required tools
 
 The sign-off command `signoff` is required and is installed on the machine. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. ngspice, xschem,
-Magic, KLayout (for the layout picture) and the SKY130 PDK under `$PDK_ROOT`
+Magic, OpenVAF, KLayout (for the layout picture) and the SKY130 PDK under `$PDK_ROOT`
 are required as installed. The scripts need Python 3 with NumPy, and the tests
 need pytest.
