@@ -23,7 +23,7 @@ CROSSINGS := sf_cold_low sf_cold_high sf_hot_low sf_hot_high \
 SWEEPS    := build/sweeps
 REVISION   = $(shell git describe --always --dirty)
 
-.PHONY: all build netlists stimulus layout model test pytest signoff oppoint crossings level records clean
+.PHONY: all build netlists stimulus layout model test pytest signoff oppoint crossings level records datasheet clean
 
 all: build
 	signoff sim signoff/slicer.toml prbs --corner tt
@@ -156,6 +156,36 @@ records: build
 	  '$(PYTHON) scripts/records.py toggle $(RECORDS) {} > $(RECORDS)/toggle/{}.log 2>&1 || echo "toggle failed at {}"'
 	$(PYTHON) scripts/records.py document $(RECORDS) --corners $(CORNERS) --amplitudes $(AMPLITUDES) \
 	  --command "make records" --revision $(REVISION) > doc/records.rst
+
+# ------------------------------------------------------------------------------
+# Datasheet, outside CI
+# ------------------------------------------------------------------------------
+
+DATASHEET         := build/datasheet
+DATASHEET_BENCHES := zx offset delay prbs stab supply zpath servo model
+DATASHEET_JOBS    ?= 4
+
+# Each line is CONFIG BENCH CORNER FOLDER and the options of one run. The
+# mismatch runs go first because they are the longest. A run that fails leaves
+# 'no figure' in the tables and its log beside its folder.
+datasheet: build
+	@mkdir -p $(DATASHEET)
+	@{ echo signoff/slicer.toml offset tt mismatch/offset/tt --samples 40; \
+	   for corner in $(CORNERS); do \
+	     echo signoff/slicer.toml zx $$corner mismatch/zx/$$corner --samples 40; done; \
+	   for bench in $(DATASHEET_BENCHES); do for corner in $(CORNERS); do \
+	     echo signoff/slicer.toml $$bench $$corner extracted/$$bench/$$corner --samples 0; \
+	     echo signoff/slicer.toml $$bench $$corner schematic/$$bench/$$corner --samples 0 --schematic; \
+	   done; done; \
+	   for bench in zcurve decision; do for corner in $(CORNERS); do \
+	     echo sweeps/datasheet.toml $$bench $$corner curves/$$bench/$$corner --samples 0; done; done; } \
+	  | xargs -P $(DATASHEET_JOBS) -L 1 sh -c 'mkdir -p $(DATASHEET)/$$3; \
+	    signoff sim $$0 $$1 --corner $$2 -j 1 --out $(DATASHEET)/$$3 $$4 $$5 $$6 > $(DATASHEET)/$$3.log 2>&1 \
+	    || echo "$$1 at $$2 failed or missed a row, see $(DATASHEET)/$$3.log"'
+	$(PYTHON) scripts/datasheet.py $(DATASHEET) --command "make datasheet" --revision $(REVISION) \
+	  --out doc/datasheet_tables.rst
+	$(PYTHON) scripts/plots.py $(DATASHEET) --out doc --revision $(REVISION) \
+	  || echo "a plot has no figure, see above"
 
 clean:
 	rm -rf build spec

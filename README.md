@@ -99,11 +99,19 @@ wiring add about 0.25 pF there.
 | Delay, schematic / extracted | 7.7 / 9.7 ns | 7.7 / 9.5 ns | 8.2 / 10.9 ns |
 | Sigma of R_X over 40 runs, extracted | 25.1 Ω | 22.7 Ω | 26.3 Ω |
 
+The datasheet, `doc/datasheet.rst`, gives every row at each corner with the
+core extracted and as a schematic side by side, the mismatch spreads, the
+model's parameters and its agreement with the transistors, the planted faults,
+the layout and the main curves.
+
 Sweeps too long for CI are make targets, and each writes its results, misses
 too, into `doc/`: `make crossings` (zx, delay and prbs at 14 crossings,
 `doc/crossings.rst`), `make oppoint` (operating point, R0 and the loop gain at
-every corner and crossing, `doc/oppoint.rst`) and `make level` (R_X with Y at
-0.8 and 1.0 V, `doc/level.rst`). Every row that is missed or not built stands
+every corner and crossing, `doc/oppoint.rst`), `make level` (R_X with Y at
+0.8 and 1.0 V, `doc/level.rst`), `make records` (bit errors over 10^4 PRBS
+bits and the toggle point under a slow sweep, on the model, `doc/records.rst`)
+and `make datasheet` (every bench at each corner in both views, the tables and
+plots of the datasheet). Every row that is missed or not built stands
 in `signoff/pending` with its reason. The design decisions and the failures met
 on the way are in `doc/design_notes.rst`, and the reviews in
 `doc/design_review.rst`.
@@ -149,5 +157,5 @@ configurations, followed by the list of open items:
 The sign-off command `signoff` is required and is installed on the machine. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. ngspice, xschem,
 Magic, OpenVAF, KLayout (for the layout picture) and the SKY130 PDK under `$PDK_ROOT`
-are required as installed. The scripts need Python 3 with NumPy, and the tests
-need pytest.
+are required as installed. The scripts need Python 3 with NumPy, the plots
+matplotlib, and the tests pytest.
