@@ -69,7 +69,7 @@ ff_hot (1.89 V, 85 °C). Mismatch rows use 40 fixed-seed runs.
 | PRBS, 100 bits at 2 Mb/s | 100 bits | 100 | every corner | met |
 | X ripple after a step | at most 1 mV | 0.055 mV | ss_cold | met |
 | Supply current | at most 300 µA | 129 µA | tt | met |
-| Model delay error | at most 20 % | 9.9 % | tt (ss_cold 16.2 %, ff_hot 10.6 %) | met |
+| Model delay error | at most 20 % | 9.9 % | tt (ss_cold 7.8 %, ff_hot 11.3 %, not gated) | met |
 | Model R_X (own row) | at least 20 Ω | 114.6 Ω | ff_hot | met |
 | Servo phase margin (own row) | at least 60° | 89.6° | ff_hot | met |
 | Servo unity gain (own row) | at most 3 kHz | 1.2 kHz | ss_cold | met |
@@ -140,8 +140,8 @@ gives each are listed in the datasheet.
 
 ## 4. Use
 
-The main run builds the leaf netlists, the layout of the core and the
-stimulus, and runs the PRBS bench at typical:
+The main run builds the leaf netlists, the layout of the core, the model and
+the stimulus, and runs the PRBS bench at typical:
 
     make
 
