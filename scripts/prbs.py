@@ -77,8 +77,8 @@ def stimulus(arguments):
 # Bit check
 # ------------------------------------------------------------------------------
 
-def decide(data, bits, rate, start, sample):
-    """Count the bits that OUT decided correctly, sampled at start + (n + sample) / rate."""
+def wrong_bits(data, bits, rate, start, sample):
+    """Indices of the bits that OUT got wrong, sampled at start + (n + sample) / rate against VDD / 2."""
     if bits < 1 or rate <= 0:
         raise waves.WaveError("--bits and --rate must be positive")
     if not 0 < sample < 1:
@@ -92,9 +92,14 @@ def decide(data, bits, rate, start, sample):
 
     out = np.interp(instants, time, data["v(out)"])
     half = np.interp(instants, time, data["v(vdd)"]) / 2
-    expected = np.array(sequence(bits))
-    correct = int(np.sum((out > half) & (expected == 1)) + np.sum((out < half) & (expected == 0)))
-    return {"bits_correct": correct, "bits_wrong": bits - correct}
+    expected = np.array(sequence(bits), dtype=bool)
+    return np.flatnonzero((out > half) != expected)
+
+
+def decide(data, bits, rate, start, sample):
+    """Count the bits that OUT decided correctly."""
+    wrong = wrong_bits(data, bits, rate, start, sample).size
+    return {"bits_correct": bits - wrong, "bits_wrong": wrong}
 
 
 def check(arguments):

@@ -157,6 +157,12 @@ def bench(title, card_path, vdd, source):
     ])
 
 
+def control(*lines):
+    """Control block that loads the model, runs on one thread and writes named columns."""
+    return [".control", "set num_threads=1", "set norefvalue", "set wr_singlescale", "set wr_vecnames",
+            f"pre_osdi {MODEL}", "run", *lines, ".endc", "", ".end"]
+
+
 def ber_deck(card_path, vdd, stop):
     source = [
         ".include prbs.inc",
@@ -174,17 +180,7 @@ def ber_deck(card_path, vdd, stop):
         ".save v(out) v(vdd)",
         f".tran {OUTPUT_STEP:g} {stop:.9g} 0 {MAX_STEP:g}",
         "",
-        ".control",
-        "set num_threads=1",
-        "set norefvalue",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"pre_osdi {MODEL}",
-        "run",
-        "wrdata ber.txt v(out) v(vdd)",
-        ".endc",
-        "",
-        ".end",
+        *control("wrdata ber.txt v(out) v(vdd)"),
     ]
     return bench("ber record on the slicer model", card_path, vdd, source)
 
@@ -197,19 +193,8 @@ def toggle_deck(card_path, vdd):
         ".save i(vsense) v(out) v(vdd)",
         f".tran {RAMP_STEP:g} {RAMP_STOP:g}",
         "",
-        ".control",
-        "set num_threads=1",
-        "set norefvalue",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"pre_osdi {MODEL}",
-        "run",
-        "wrdata toggle.txt i(vsense) v(out) v(vdd)",
-        "let card_i_os     = @slicer_va[i_os]",
-        "print card_i_os",
-        ".endc",
-        "",
-        ".end",
+        *control("wrdata toggle.txt i(vsense) v(out) v(vdd)", "let card_i_os = @slicer_va[i_os]",
+                 "print card_i_os"),
     ]
     return bench("toggle sweep on the slicer model", card_path, vdd, source)
 
@@ -237,19 +222,8 @@ def simulate(folder, deck, name):
 # ------------------------------------------------------------------------------
 
 def errors(data, bits, rate, start, sample):
-    """Indices of the bits that OUT got wrong, read at start + (n + sample) / rate against VDD / 2."""
-    if bits < 1 or rate <= 0:
-        raise waves.WaveError("bits and rate must be positive")
-    if not 0 < sample < 1:
-        raise waves.WaveError("the sample point must lie inside the bit")
-    time = data["time"]
-    instants = start + (np.arange(bits) + sample) / rate
-    if instants[0] < time[0] or instants[-1] > time[-1]:
-        raise waves.WaveError(f"the record spans {time[0]:g} s to {time[-1]:g} s and misses the samples "
-                              f"from {instants[0]:g} s to {instants[-1]:g} s")
-    high = np.interp(instants, time, data["v(out)"]) > np.interp(instants, time, data["v(vdd)"]) / 2
-    expected = np.array(prbs.sequence(bits), dtype=bool)
-    return np.flatnonzero(high != expected)
+    """Indices of the bits that OUT got wrong."""
+    return prbs.wrong_bits(data, bits, rate, start, sample)
 
 
 def toggles(data):

@@ -18,6 +18,17 @@ sys.path.insert(0, str(ROOT / "scripts"))
 FIGURE = re.compile(r"\s*[A-Za-z_]\w*\s*=")
 
 
+def rows(text):
+    """Cells of every reST list-table in text, one list a row, headers included."""
+    found = []
+    for line in text.splitlines():
+        if line.startswith("   * - "):
+            found.append([line[7:]])
+        elif line.startswith("     - "):
+            found[-1].append(line[7:])
+    return found
+
+
 @dataclass
 class Result:
     code: int

@@ -9,22 +9,12 @@ import pytest
 import datasheet
 import sweep
 import waves
+from conftest import rows
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path("tests/cases/datasheet")
 CONFIG = CASES / "demo.toml"
 RUNS = ROOT / CASES / "runs"
-
-
-def rows(text):
-    """Cells of every list-table in text, one list a row, headers included."""
-    found = []
-    for line in text.splitlines():
-        if line.startswith("   * - "):
-            found.append([line[7:]])
-        elif line.startswith("     - "):
-            found[-1].append(line[7:])
-    return found
 
 
 @pytest.fixture

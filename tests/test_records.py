@@ -11,6 +11,7 @@ import pytest
 import prbs
 import records
 import waves
+from conftest import rows
 
 CASES = Path(__file__).parent / "cases" / "records"
 RATE = 2e6
@@ -75,7 +76,7 @@ def test_late_output_is_caught_by_the_sample_point(wrdata):
 
 def test_short_record_fails(wrdata):
     data = read_out(wrdata, prbs.sequence(BITS))
-    with pytest.raises(waves.WaveError, match="misses the samples"):
+    with pytest.raises(waves.WaveError, match="before the last sample"):
         records.errors(data, BITS + 10, RATE, START, 0.75)
 
 
@@ -248,17 +249,6 @@ def test_ber_refuses_a_bad_amplitude(script, tmp_path):
 # ------------------------------------------------------------------------------
 # Results page
 # ------------------------------------------------------------------------------
-
-def rows(text):
-    """Cells of every list-table, one list a row."""
-    found = []
-    for line in text.splitlines():
-        if line.startswith("   * - "):
-            found.append([line[7:]])
-        elif line.startswith("     - "):
-            found[-1].append(line[7:])
-    return found
-
 
 def results(tmp_path, ber_logs):
     root = tmp_path / "records"

@@ -5,19 +5,9 @@
 from pathlib import Path
 
 import sweep
+from conftest import rows
 
 CASES = Path(__file__).parent / "cases" / "sweep"
-
-
-def rows(text):
-    """Cells of a list-table, one list a row."""
-    found = []
-    for line in text.splitlines():
-        if line.startswith("   * - "):
-            found.append([line[7:]])
-        elif line.startswith("     - "):
-            found[-1].append(line[7:])
-    return found
 
 
 def test_figures_of_a_run():

@@ -82,7 +82,10 @@ The drawn core has its own configuration, `signoff/conveyor_core.toml`, which
 passes DRC (KLayout and Magic), LVS, extraction and its row on the core alone
 (least Re(Z_X) of 24.7 Ω, extracted, with the other blocks as schematics). The
 core measures 16,544 µm². Both planted circuit faults are caught on the
-extracted core, and the planted layout fault fails LVS.
+extracted core, and the planted layout fault fails LVS. The feedback-units
+fault is caught twice, by the least Re(Z_X) of the transistors (4.0 Ω at
+ff_hot) and by the R_X of the fitted model (4.2 Ω at ff_hot), so it moves a
+figure of the model.
 
 The extracted core is set against its schematic below. Both come from the zx
 and delay benches through `signoff sim` at each corner, the schematic with
