@@ -6,7 +6,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 from string import Template
@@ -15,6 +14,7 @@ import numpy as np
 
 import delay
 import offset
+import spice
 import waves
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,7 +22,6 @@ DECKS = ROOT / "benches" / "model"
 OSDI = ROOT / "build" / "model" / "slicer.osdi"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
-ABORTED = ("simulation(s) aborted", "timestep too small", "singular matrix", "no such vector")
 
 # Frequencies of the fit
 F_RX = 100e3
@@ -49,19 +48,6 @@ def figures_of(text):
     return found
 
 
-def check_log(text, name):
-    """Fail on a log that shows an aborted analysis or a failed measure."""
-    lowered = text.lower()
-    for phrase in ABORTED:
-        if phrase in lowered:
-            raise waves.WaveError(f"{name}: the simulator says '{phrase}'")
-    for line in text.splitlines():
-        if line.strip().startswith("meas") and line.rstrip().endswith("failed!"):
-            raise waves.WaveError(f"{name}: {line.strip()}")
-        if line.lstrip().lower().startswith("error"):
-            raise waves.WaveError(f"{name}: {line.strip()}")
-
-
 def need(found, names, run):
     """Values of the named figures, failing when one is missing."""
     missing = [name for name in names if name not in found]
@@ -76,15 +62,8 @@ def simulate(name, folder, values):
         text = Template((DECKS / f"{name}.sp").read_text()).substitute(values)
     except (OSError, KeyError, ValueError) as error:
         raise waves.WaveError(f"cannot write the {name} deck: {error}") from None
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    done = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder,
-                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise waves.WaveError(f"ngspice stopped with code {done.returncode} on {name}")
-    text = waves.read_log(log)
-    check_log(text, name)
+    (folder / f"{name}.sp").write_text(text)
+    text = spice.run(folder, name)
     return figures_of(text)
 
 

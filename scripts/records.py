@@ -4,15 +4,14 @@
 # ==============================================================================
 
 import math
-import os
 import re
-import subprocess
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
 import prbs
+import spice
 import waves
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -200,31 +199,14 @@ def toggle_deck(card_path, vdd):
 
 
 def simulate(folder, deck, name):
-    """Run one ngspice deck in its folder and fail on any error in its log."""
-    folder = Path(folder)
-    (folder / f"{name}.sp").write_text(deck)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
-                              stderr=subprocess.STDOUT, env=os.environ | {"OMP_NUM_THREADS": "1"})
-    text = waves.read_log(log)
-    problems = [line.strip() for line in text.splitlines()
-                if re.match(r"\s*(error|fatal)", line, re.I) or "simulation(s) aborted" in line]
-    if done.returncode != 0:
-        raise waves.WaveError(f"ngspice exited with code {done.returncode}, see {log}")
-    if problems:
-        raise waves.WaveError(f"ngspice: {problems[0]}, see {log}")
-    return text
+    """Write one ngspice deck into its folder and run it, failing on any error in its log."""
+    (Path(folder) / f"{name}.sp").write_text(deck)
+    return spice.run(folder, name)
 
 
 # ------------------------------------------------------------------------------
 # Measures
 # ------------------------------------------------------------------------------
-
-def errors(data, bits, rate, start, sample):
-    """Indices of the bits that OUT got wrong."""
-    return prbs.wrong_bits(data, bits, rate, start, sample)
-
 
 def toggles(data):
     """Toggle points of a ramp up and a ramp down, in either order, in nA."""
@@ -287,7 +269,8 @@ def run_ber(arguments):
     write_noise(folder / "noise.txt", rms, NOISE_STEP, stop, arguments.seed)
     simulate(folder, ber_deck(card_path, vdd, stop), "ber")
 
-    wrong = errors(waves.read(folder / "ber.txt", ["v(out)", "v(vdd)"]), arguments.bits, RATE, START, SAMPLE)
+    wrong = prbs.wrong_bits(waves.read(folder / "ber.txt", ["v(out)", "v(vdd)"]), arguments.bits, RATE, START,
+                            SAMPLE)
     result = {"amplitude_ua": arguments.amplitude * 1e6, "noise_na": rms * 1e9,
               "bits": arguments.bits, "errors": int(wrong.size)}
     if wrong.size:
@@ -304,13 +287,9 @@ def run_toggle(arguments):
     folder.mkdir(parents=True, exist_ok=True)
     simulate(folder, toggle_deck(card_path, vdd), "toggle")
 
-    values = figures(folder / "toggle.log")
-    names = ["card_i_os"]
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise waves.WaveError(f"{folder / 'toggle.log'} gives no {', '.join(missing)}")
+    i_os = figure(folder / "toggle.log", "card_i_os")
     result = toggles(waves.read(folder / "toggle.txt", ["i(vsense)", "v(out)", "v(vdd)"]))
-    result["i_os_na"] = values["card_i_os"] * 1e9
+    result["i_os_na"] = i_os * 1e9
     result["toggle_minus_i_os_na"] = result["toggle_na"] - result["i_os_na"]
     waves.report(result)
 

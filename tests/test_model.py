@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 import model
+import spice
 import waves
 
 
@@ -28,11 +29,11 @@ def test_figures_take_the_last_value_of_each_name():
 ])
 def test_a_log_with_a_failure_is_refused(line):
     with pytest.raises(waves.WaveError):
-        model.check_log(f"Circuit: model fit\n{line}\nre_100k = 116\n", "x_impedance")
+        spice.check_log(f"Circuit: model fit\n{line}\nre_100k = 116\n", "x_impedance")
 
 
 def test_a_clean_log_passes():
-    model.check_log("Circuit: model fit\nWarning: vdd is floating\nre_100k = 116\n", "x_impedance")
+    spice.check_log("Circuit: model fit\nWarning: vdd is floating\nre_100k = 116\n", "x_impedance")
 
 
 def test_a_missing_figure_is_named():
