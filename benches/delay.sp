@@ -14,13 +14,8 @@ iref 0   iref 10u
 xdut  vdd 0 x y iref out slicer
 xload out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_1
 
-* Norton source, 100k || 0.2p to 0.9 V
-vsrc   vref 0    0.9
-vsense vref nsrc 0
-rsrc   x    vref 100k
-csrc   x    vref 0.2p
-isig nsrc x pwl(0 -5u 1.9995u -5u 2.0005u 5u 2.9995u 5u 3.0005u -5u
-+ 3.9995u -5u 4.0005u 5u 4.9995u 5u 5.0005u -5u)
+* Norton source with steps of 5 uA, shared with the model bench
+.include benches/steps.inc
 
 .save i(vsense) v(out) v(vdd)
 .tran 0.1n 6u

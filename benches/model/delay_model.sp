@@ -14,7 +14,7 @@ iref 0   iref 10u
 nslicer vdd 0 x y iref out slicer_va
 cload   out 0 2f
 
-.include $ROOT/benches/model/steps.inc
+.include $ROOT/benches/steps.inc
 
 .control
 pre_osdi $OSDI

@@ -16,7 +16,7 @@ iref 0   iref 10u
 xdut  vdd 0 x y iref out slicer
 xload out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_1
 
-.include $ROOT/benches/model/steps.inc
+.include $ROOT/benches/steps.inc
 
 .control
 set num_threads=1

@@ -16,12 +16,7 @@ iref 0   iref 10u
 xdut  vdd 0 x y iref out slicer
 xload out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_1
 
-* Norton source, ramps of 20 nA/us up and then down
-vsrc   vref 0    0.9
-vsense vref nsrc 0
-rsrc   x    vref 100k
-csrc   x    vref 0.2p
-isig nsrc x pwl(0 -2u 5u -2u 205u 2u 210u 2u 410u -2u)
+.include $ROOT/benches/ramps.inc
 
 .control
 set num_threads=1
