@@ -18,6 +18,19 @@ sys.path.insert(0, str(ROOT / "scripts"))
 FIGURE = re.compile(r"\s*[A-Za-z_]\w*\s*=")
 
 
+def bit_output(bits, delay=20e-9, high=1.8, edge=2e-9, start=2e-6, rate=2e6):
+    """OUT corners of a bit pattern, mid-rail at each bit boundary plus delay."""
+    level = 0.0
+    corners = [(0.0, level)]
+    for index, bit in enumerate(bits):
+        target = high if bit else 0.0
+        if target != level:
+            middle = start + index / rate + delay
+            corners += [(middle - edge / 2, level), (middle + edge / 2, target)]
+            level = target
+    return corners + [(start + (len(bits) + 1) / rate, level)]
+
+
 def rows(text):
     """Cells of every reST list-table in text, one list a row, headers included."""
     found = []

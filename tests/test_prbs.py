@@ -9,23 +9,11 @@ import pytest
 
 import prbs
 import waves
+from conftest import bit_output
 
 RATE = 2e6
 START = 2e-6
 VDD = 1.8
-
-
-def output(bits, delay, high=VDD, edge=2e-9):
-    """OUT corners following the bits after a delay, with mid-rail at boundary + delay."""
-    level = 0.0
-    corners = [(0.0, level)]
-    for index, bit in enumerate(bits):
-        target = high if bit else 0.0
-        if target != level:
-            middle = START + index / RATE + delay
-            corners += [(middle - edge / 2, level), (middle + edge / 2, target)]
-            level = target
-    return corners + [(START + (len(bits) + 1) / RATE, level)]
 
 
 # ------------------------------------------------------------------------------
@@ -115,7 +103,7 @@ def test_stimulus_refuses_bad_options(script, tmp_path, arguments):
 # ------------------------------------------------------------------------------
 
 def test_check_all_correct(script, wrdata):
-    path = wrdata({"v(out)": output(prbs.sequence(100), 20e-9), "v(vdd)": VDD})
+    path = wrdata({"v(out)": bit_output(prbs.sequence(100), 20e-9), "v(vdd)": VDD})
     result = script("prbs.py", "check", path)
     assert result.code == 0, result.stderr
     assert result.figures == {"bits_correct": 100, "bits_wrong": 0}
@@ -124,20 +112,20 @@ def test_check_all_correct(script, wrdata):
 def test_check_counts_a_wrong_bit(wrdata):
     bits = prbs.sequence(100)
     bits[37] ^= 1
-    path = wrdata({"v(out)": output(bits, 20e-9), "v(vdd)": VDD})
+    path = wrdata({"v(out)": bit_output(bits, 20e-9), "v(vdd)": VDD})
     data = waves.read(path, ["v(out)", "v(vdd)"])
     assert prbs.decide(data, 100, RATE, START, 0.75) == {"bits_correct": 99, "bits_wrong": 1}
 
 
 def test_check_inverted_output(script, wrdata):
     inverted = [1 - bit for bit in prbs.sequence(100)]
-    path = wrdata({"v(out)": output(inverted, 20e-9), "v(vdd)": VDD})
+    path = wrdata({"v(out)": bit_output(inverted, 20e-9), "v(vdd)": VDD})
     assert script("prbs.py", "check", path).figures == {"bits_correct": 0, "bits_wrong": 100}
 
 
 def test_check_sample_point(wrdata):
     bits = prbs.sequence(100)
-    path = wrdata({"v(out)": output(bits, 300e-9), "v(vdd)": VDD})
+    path = wrdata({"v(out)": bit_output(bits, 300e-9), "v(vdd)": VDD})
     data = waves.read(path, ["v(out)", "v(vdd)"])
     assert prbs.decide(data, 100, RATE, START, 0.75)["bits_correct"] == 100
     changes = sum(bit != previous for bit, previous in zip(bits, [0] + bits[:-1]))
@@ -146,27 +134,27 @@ def test_check_sample_point(wrdata):
 
 def test_check_threshold_follows_supply(wrdata):
     bits = prbs.sequence(100)
-    high_enough = waves.read(wrdata({"v(out)": output(bits, 20e-9, high=1.0), "v(vdd)": 1.8}, "a.txt"),
+    high_enough = waves.read(wrdata({"v(out)": bit_output(bits, 20e-9, high=1.0), "v(vdd)": 1.8}, "a.txt"),
                              ["v(out)", "v(vdd)"])
-    too_low = waves.read(wrdata({"v(out)": output(bits, 20e-9, high=1.0), "v(vdd)": 2.4}, "b.txt"),
+    too_low = waves.read(wrdata({"v(out)": bit_output(bits, 20e-9, high=1.0), "v(vdd)": 2.4}, "b.txt"),
                          ["v(out)", "v(vdd)"])
     assert prbs.decide(high_enough, 100, RATE, START, 0.75)["bits_correct"] == 100
     assert prbs.decide(too_low, 100, RATE, START, 0.75)["bits_correct"] == 100 - sum(bits)
 
 
 def test_check_fails_on_a_short_record(script, wrdata):
-    corners = [(time, level) for time, level in output(prbs.sequence(100), 20e-9) if time < 51e-6]
+    corners = [(time, level) for time, level in bit_output(prbs.sequence(100), 20e-9) if time < 51e-6]
     path = wrdata({"v(out)": corners + [(51.8e-6, corners[-1][1])], "v(vdd)": VDD})
     assert script("prbs.py", "check", path).failed()
 
 
 def test_check_fails_without_supply_column(script, wrdata):
-    path = wrdata({"v(out)": output(prbs.sequence(100), 20e-9)})
+    path = wrdata({"v(out)": bit_output(prbs.sequence(100), 20e-9)})
     assert script("prbs.py", "check", path).failed()
 
 
 def test_check_fails_on_a_garbled_row(script, wrdata):
-    path = wrdata({"v(out)": output(prbs.sequence(100), 20e-9), "v(vdd)": VDD})
+    path = wrdata({"v(out)": bit_output(prbs.sequence(100), 20e-9), "v(vdd)": VDD})
     lines = path.read_text().splitlines()
     lines[40] = lines[40][:20]
     path.write_text("\n".join(lines) + "\n")

@@ -11,7 +11,7 @@ import pytest
 import prbs
 import records
 import waves
-from conftest import rows
+from conftest import bit_output, rows
 
 CASES = Path(__file__).parent / "cases" / "records"
 RATE = 2e6
@@ -20,21 +20,8 @@ VDD = 1.8
 BITS = 300
 
 
-def output(bits, delay=20e-9, high=VDD, edge=2e-9):
-    """OUT corners following the bits after a delay."""
-    level = 0.0
-    corners = [(0.0, level)]
-    for index, bit in enumerate(bits):
-        target = high if bit else 0.0
-        if target != level:
-            middle = START + index / RATE + delay
-            corners += [(middle - edge / 2, level), (middle + edge / 2, target)]
-            level = target
-    return corners + [(START + (len(bits) + 1) / RATE, level)]
-
-
 def read_out(wrdata, bits, **options):
-    return waves.read(wrdata({"v(out)": output(bits, **options), "v(vdd)": VDD}), ["v(out)", "v(vdd)"])
+    return waves.read(wrdata({"v(out)": bit_output(bits, **options), "v(vdd)": VDD}), ["v(out)", "v(vdd)"])
 
 
 # ------------------------------------------------------------------------------
@@ -43,14 +30,14 @@ def read_out(wrdata, bits, **options):
 
 def test_no_error_on_a_clean_record(wrdata):
     data = read_out(wrdata, prbs.sequence(BITS))
-    assert records.errors(data, BITS, RATE, START, 0.75).size == 0
+    assert prbs.wrong_bits(data, BITS, RATE, START, 0.75).size == 0
 
 
 def test_planted_error_is_found_at_its_bit(wrdata):
     bits = prbs.sequence(BITS)
     bits[173] ^= 1
     data = read_out(wrdata, bits)
-    assert records.errors(data, BITS, RATE, START, 0.75).tolist() == [173]
+    assert prbs.wrong_bits(data, BITS, RATE, START, 0.75).tolist() == [173]
 
 
 def test_two_planted_errors_in_order(wrdata):
@@ -58,26 +45,26 @@ def test_two_planted_errors_in_order(wrdata):
     bits[12] ^= 1
     bits[251] ^= 1
     data = read_out(wrdata, bits)
-    assert records.errors(data, BITS, RATE, START, 0.75).tolist() == [12, 251]
+    assert prbs.wrong_bits(data, BITS, RATE, START, 0.75).tolist() == [12, 251]
 
 
 def test_swapped_polarity_gives_every_bit_wrong(wrdata):
     data = read_out(wrdata, [1 - bit for bit in prbs.sequence(BITS)])
-    assert records.errors(data, BITS, RATE, START, 0.75).tolist() == list(range(BITS))
+    assert prbs.wrong_bits(data, BITS, RATE, START, 0.75).tolist() == list(range(BITS))
 
 
 def test_late_output_is_caught_by_the_sample_point(wrdata):
     bits = prbs.sequence(BITS)
     data = read_out(wrdata, bits, delay=300e-9)
-    assert records.errors(data, BITS, RATE, START, 0.75).size == 0
+    assert prbs.wrong_bits(data, BITS, RATE, START, 0.75).size == 0
     changes = sum(bit != previous for bit, previous in zip(bits, [0] + bits[:-1]))
-    assert records.errors(data, BITS, RATE, START, 0.5).size == changes
+    assert prbs.wrong_bits(data, BITS, RATE, START, 0.5).size == changes
 
 
 def test_short_record_fails(wrdata):
     data = read_out(wrdata, prbs.sequence(BITS))
     with pytest.raises(waves.WaveError, match="before the last sample"):
-        records.errors(data, BITS + 10, RATE, START, 0.75)
+        prbs.wrong_bits(data, BITS + 10, RATE, START, 0.75)
 
 
 # ------------------------------------------------------------------------------
