@@ -23,7 +23,7 @@ CROSSINGS := sf_cold_low sf_cold_high sf_hot_low sf_hot_high \
 SWEEPS    := build/sweeps
 REVISION   = $(shell git describe --always --dirty)
 
-.PHONY: all build netlists stimulus layout model test pytest signoff oppoint crossings level records datasheet clean
+.PHONY: all build netlists stimulus layout model test pytest signoff oppoint crossings startup level records datasheet clean
 
 all: build
 	signoff sim signoff/slicer.toml prbs --corner tt
@@ -119,13 +119,23 @@ crossings: build
 	$(PYTHON) scripts/sweep.py $(SWEEPS) --title "Corner crossings" --command "make crossings" \
 	  --revision $(REVISION) --name crossings --benches zx delay prbs --corners $(CORNERS) $(CROSSINGS) > doc/crossings.rst
 
+# X - Y after the supply ramp, 1.5 ms a run
+startup: build
+	@mkdir -p $(SWEEPS)/startup
+	@for corner in $(CORNERS) $(CROSSINGS); do echo $$corner; done | xargs -P 4 -I{} sh -c \
+	  'signoff sim sweeps/crossings.toml startup --corner {} --samples 0 -j 1 \
+	   --out $(SWEEPS)/startup/{} > $(SWEEPS)/startup/{}.log 2>&1 || echo "startup failed at {}"'
+	$(PYTHON) scripts/sweep.py $(SWEEPS) --title "Power-up settling" --command "make startup" \
+	  --revision $(REVISION) --name startup --benches startup --corners $(CORNERS) $(CROSSINGS) > doc/startup.rst
+
 # R_X against the loop's level: Y at 0.8, 0.9 and 1.0 V with the servo active
-LEVELS := tt_yref_0.8 tt_yref_0.9 tt_yref_1.0 ff_hot_yref_0.8 ff_hot_yref_0.9 ff_hot_yref_1.0
+LEVEL_CORNERS := tt ff_hot ss_cold sf_cold_low
+LEVELS        := $(foreach corner,$(LEVEL_CORNERS),$(corner)_yref_0.8 $(corner)_yref_0.9 $(corner)_yref_1.0)
 
 level: build
 	@mkdir -p $(SWEEPS)/level/zx
-	@for corner in tt ff_hot; do for yref in 0.8 0.9 1.0; do echo $$corner $$yref; done; done \
-	  | xargs -P 4 -L 1 sh -c 'signoff sim signoff/slicer.toml zx --corner $$0 --at yref=$$1 --samples 0 -j 1 \
+	@for corner in $(LEVEL_CORNERS); do for yref in 0.8 0.9 1.0; do echo $$corner $$yref; done; done \
+	  | xargs -P 4 -L 1 sh -c 'signoff sim sweeps/crossings.toml zx --corner $$0 --at yref=$$1 --samples 0 -j 1 \
 	    --out $(SWEEPS)/level/zx/$${0}_yref_$$1 > $(SWEEPS)/level/zx/$${0}_yref_$$1.log 2>&1 || echo "zx failed at $$0, Y = $$1"'
 	$(PYTHON) scripts/sweep.py $(SWEEPS)/level --title "Loop level" --command "make level" \
 	  --revision $(REVISION) --name level --benches zx --corners $(LEVELS) > doc/level.rst

@@ -21,6 +21,9 @@ COLUMNS = {
                 ("real_min_ohm", "least Re", (20, None)), ("x_minus_y_mv", "X - Y", (-20, 20))],
     "delay":   [("tpd_ns", "delay", (None, 15))],
     "prbs":    [("bits_correct", "bits", (100, 100))],
+    "startup": [("settle_us", "settled after (us)", None), ("x_minus_y_5us_mv", "X - Y at 5 us", None),
+                ("x_minus_y_55us_mv", "X - Y at 55 us", None), ("x_minus_y_end_mv", "X - Y settled", (-20, 20)),
+                ("ys_minus_y_end_mv", "YS - Y settled", (-300, 300))],
 }
 
 
