@@ -8,25 +8,25 @@ T {=============================================================================
 servo.sch    Slow transconductor holding X at Y through YS
 ==============================================================================} -420 -660 0 0 0.3 0.3 {}
 T {Transconductor} -420 -480 0 0 0.25 0.25 {}
-T {VBN has no load in this cell. The tail is drawn from VBP.} 120 -600 0 0 0.18 0.18 {}
-T {Tail current} -420 60 0 0 0.25 0.25 {}
-T {Integrating capacitor} 960 -480 0 0 0.25 0.25 {}
+T {VBN feeds the boost alone. The tail of the main pair is drawn from VBP.} 120 -600 0 0 0.18 0.18 {}
 T {W=4 L=16, 64 um2 so the load adds little
 to the pair's offset. Vsg is near 1.05 V at
 ss_cold, which leaves the pair more than
-0.3 V at 1.71 V} 40 -400 0 0 0.18 0.18 {}
-T {W=4 L=16, the diode side of the load} 540 -350 0 0 0.18 0.18 {}
+0.3 V at 1.71 V. Its n-well is NW} 40 -420 0 0 0.18 0.18 {}
+T {W=4 L=16, the diode side of the load, in NW} 540 -350 0 0 0.18 0.18 {}
 T {W=1 L=8, 8 um2 in weak inversion: about
 30 fF of gate at X and 2 mV sigma for the
 pair. Narrower devices match worse in this
 kit, and wider ones lift the tail too high
 for YS at 0.6 V} 40 -190 0 0 0.18 0.18 {}
 T {W=1 L=8, the Y side of the pair} 540 -110 0 0 0.18 0.18 {}
+T {Tail current} -420 60 0 0 0.25 0.25 {}
 T {8 p units in series from VBP act as one
 of L=32 and carry about 0.3 uA} 40 190 0 0 0.18 0.18 {}
 T {8 n units in parallel, about 37 nA each} 540 210 0 0 0.18 0.18 {}
 T {3 n units in series, so the tail is about
 14 nA (2.5 uA / 192) and Gm about 170 nS} 1040 190 0 0 0.18 0.18 {}
+T {Integrating capacitor} 960 -480 0 0 0.25 0.25 {}
 T {16 units W=25 L=25, 20.6 pF from YS to Y,
 because the kit draws one MIM up to 30 um. A and B
 couple into YS through the followers' gates, and
@@ -35,13 +35,51 @@ near 0.1.
 Tied to Y, YS starts near Y at power-up, and
 Gm / (2 pi C) puts the loop's unity gain
 near 1.2 kHz} 1040 -420 0 0 0.18 0.18 {}
-T {At power-up with Y already held, YS discharges
-into the n-well of Mload_out by up to 170 mV
-until VDD passes about Y - 0.6 V. MIRROR rides
-up with VDD and needs about 50 us to come down,
-and until then the servo cannot source current.
-X - Y settles within 20 mV 0.14 to 0.62 ms
-after the ramp.} 1040 -200 0 0 0.18 0.18 {}
+T {Well of the devices on YS} 1560 -480 0 0 0.25 0.25 {}
+T {W=1 L=4 with its gate on VSS ties NW to VDD
+once VDD passes one threshold} 1640 -420 0 0 0.18 0.18 {}
+T {Y is held before VDD rises, so YS starts near
+0.9 V with VDD at 0. A drain on YS in a well on
+VDD would then conduct and pull YS down by up
+to 170 mV. Every pfet with its drain on YS sits
+in NW, which only charges a junction below YS
+while VDD is low, and YS keeps its charge.} 1640 -200 0 0 0.18 0.18 {}
+T {Boost} -420 560 0 0 0.25 0.25 {}
+T {A second pair is compared side by side with 5/9 of its tail. Below about 14 mV
+of |X - Y| each share source carries the whole drain current, in triode, and
+the catch diodes are off, so the boost adds no Gm and no offset at balance.
+Beyond it the excess on the leading side is mirrored 5 times into YS, up to
+about 1 uA. After power-up MIRROR needs about 50 us to come down, and the
+main pair cannot source current until then, so the boost holds X - Y at the
+edge of its dead zone meanwhile.} 1540 600 0 0 0.18 0.18 {}
+T {W=2 L=16, about 240 nA into BX. Strong
+inversion holds each share within 1 %,
+so the dead zone keeps its width} 40 660 0 0 0.18 0.18 {}
+T {W=2 L=16, the same share into BY} 540 690 0 0 0.18 0.18 {}
+T {W=2 L=16, the diode of the share,
+fed by the 9-unit stack} 1040 690 0 0 0.18 0.18 {}
+T {W=1 L=2, takes only what the pair
+draws beyond its share. Its match
+does not matter, so it is small to
+keep BX fast} 40 900 0 0 0.18 0.18 {}
+T {W=1 L=2, the same on the Y side} 540 930 0 0 0.18 0.18 {}
+T {5 units, 5 times the X excess} 1040 930 0 0 0.18 0.18 {}
+T {5 units in NW, 5 times the Y
+excess into YS} 1540 910 0 0 0.18 0.18 {}
+T {W=4 L=2, 8 um2 deep in weak inversion.
+It adds about 27 fF behind Mfilter and
+2 mV sigma to the dead zone's centre} 40 1140 0 0 0.18 0.18 {}
+T {W=4 L=2, the Y side of the boost pair} 540 1170 0 0 0.18 0.18 {}
+T {W=1 L=2, turns the X excess} 1040 1170 0 0 0.18 0.18 {}
+T {W=1 L=2, sinks it from YS} 1540 1170 0 0 0.18 0.18 {}
+T {W=0.42 L=2 with its gate on VDD, about
+0.1 to 0.7 MOhm. It hides the boost gate
+from X above some 10 MHz, where Re(Z_X)
+has its least value} 2040 1140 0 0 0.18 0.18 {}
+T {5 n units in series from VBN,
+about 0.44 uA of boost tail} 40 1410 0 0 0.18 0.18 {}
+T {9 n units in series from VBN, about
+0.24 uA, so the share tracks the tail} 540 1410 0 0 0.18 0.18 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -260 -600 0 0 {name=p3 lab=X}
@@ -65,7 +103,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 -330 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=MIRROR}
-C {lab_pin.sym} 20 -300 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -300 0 1 {name=l3 sig_type=std_logic lab=NW}
 C {lab_pin.sym} 20 -270 0 1 {name=l4 sig_type=std_logic lab=YS}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=Mload_diode
 W=4
@@ -83,7 +121,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 520 -330 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 -300 0 0 {name=l6 sig_type=std_logic lab=MIRROR}
-C {lab_pin.sym} 520 -300 0 1 {name=l7 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 520 -300 0 1 {name=l7 sig_type=std_logic lab=NW}
 C {lab_pin.sym} 520 -270 0 1 {name=l8 sig_type=std_logic lab=MIRROR}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=Min_x
 W=1
@@ -184,3 +222,273 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1000 -330 0 1 {name=l29 sig_type=std_logic lab=YS}
 C {lab_pin.sym} 1000 -270 0 1 {name=l30 sig_type=std_logic lab=Y}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=Mwell
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 -330 0 1 {name=l31 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 -300 0 0 {name=l32 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 -300 0 1 {name=l33 sig_type=std_logic lab=NW}
+C {lab_pin.sym} 1620 -270 0 1 {name=l34 sig_type=std_logic lab=NW}
+C {sky130_fd_pr/pfet_01v8.sym} 0 760 0 0 {name=Mshare_x
+W=2
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 730 0 1 {name=l35 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 760 0 0 {name=l36 sig_type=std_logic lab=SHARE}
+C {lab_pin.sym} 20 760 0 1 {name=l37 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 790 0 1 {name=l38 sig_type=std_logic lab=BX}
+C {sky130_fd_pr/pfet_01v8.sym} 500 760 0 0 {name=Mshare_y
+W=2
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 520 730 0 1 {name=l39 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 760 0 0 {name=l40 sig_type=std_logic lab=SHARE}
+C {lab_pin.sym} 520 760 0 1 {name=l41 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 520 790 0 1 {name=l42 sig_type=std_logic lab=BY}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 760 0 0 {name=Mshare
+W=2
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 730 0 1 {name=l43 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 980 760 0 0 {name=l44 sig_type=std_logic lab=SHARE}
+C {lab_pin.sym} 1020 760 0 1 {name=l45 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 790 0 1 {name=l46 sig_type=std_logic lab=SHARE}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=Mcatch_x
+W=1
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 970 0 1 {name=l47 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 1000 0 0 {name=l48 sig_type=std_logic lab=BX}
+C {lab_pin.sym} 20 1000 0 1 {name=l49 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1030 0 1 {name=l50 sig_type=std_logic lab=BX}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1000 0 0 {name=Mcatch_y
+W=1
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 520 970 0 1 {name=l51 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 1000 0 0 {name=l52 sig_type=std_logic lab=BY}
+C {lab_pin.sym} 520 1000 0 1 {name=l53 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 520 1030 0 1 {name=l54 sig_type=std_logic lab=BY}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1000 0 0 {name=Mpush[1:5]
+W=1
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 970 0 1 {name=l55 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 980 1000 0 0 {name=l56 sig_type=std_logic lab=BX}
+C {lab_pin.sym} 1020 1000 0 1 {name=l57 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 1030 0 1 {name=l58 sig_type=std_logic lab=DOWN}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1000 0 0 {name=Mup[1:5]
+W=1
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 970 0 1 {name=l59 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1480 1000 0 0 {name=l60 sig_type=std_logic lab=BY}
+C {lab_pin.sym} 1520 1000 0 1 {name=l61 sig_type=std_logic lab=NW}
+C {lab_pin.sym} 1520 1030 0 1 {name=l62 sig_type=std_logic lab=YS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1240 0 0 {name=Mboost_x
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1210 0 1 {name=l63 sig_type=std_logic lab=BX}
+C {lab_pin.sym} -20 1240 0 0 {name=l64 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 20 1240 0 1 {name=l65 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1270 0 1 {name=l66 sig_type=std_logic lab=BTAIL}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1240 0 0 {name=Mboost_y
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 520 1210 0 1 {name=l67 sig_type=std_logic lab=BY}
+C {lab_pin.sym} 480 1240 0 0 {name=l68 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 520 1240 0 1 {name=l69 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 1270 0 1 {name=l70 sig_type=std_logic lab=BTAIL}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1240 0 0 {name=Mdown_diode
+W=1
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 1210 0 1 {name=l71 sig_type=std_logic lab=DOWN}
+C {lab_pin.sym} 980 1240 0 0 {name=l72 sig_type=std_logic lab=DOWN}
+C {lab_pin.sym} 1020 1240 0 1 {name=l73 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 1270 0 1 {name=l74 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1240 0 0 {name=Mdown
+W=1
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 1210 0 1 {name=l75 sig_type=std_logic lab=YS}
+C {lab_pin.sym} 1480 1240 0 0 {name=l76 sig_type=std_logic lab=DOWN}
+C {lab_pin.sym} 1520 1240 0 1 {name=l77 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 1270 0 1 {name=l78 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1240 0 0 {name=Mfilter
+W=0.42
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 1210 0 1 {name=l79 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1980 1240 0 0 {name=l80 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 1240 0 1 {name=l81 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 1270 0 1 {name=l82 sig_type=std_logic lab=XB}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1480 0 0 {name=Mboost_tail[1:5]
+W=4
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1450 0 1 {name=l83 sig_type=std_logic lab=BTAIL,BOOST[1:4]}
+C {lab_pin.sym} -20 1480 0 0 {name=l84 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 20 1480 0 1 {name=l85 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1510 0 1 {name=l86 sig_type=std_logic lab=BOOST[1:4],VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1480 0 0 {name=Mshare_sink[1:9]
+W=4
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 520 1450 0 1 {name=l87 sig_type=std_logic lab=SHARE,SHARE_SINK[1:8]}
+C {lab_pin.sym} 480 1480 0 0 {name=l88 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 520 1480 0 1 {name=l89 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 1510 0 1 {name=l90 sig_type=std_logic lab=SHARE_SINK[1:8],VSS}
