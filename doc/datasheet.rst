@@ -200,6 +200,25 @@ such as R_X of 100 Ω to 160 Ω, or outside a limit of the specification.
    :start-after: .. begin crossings
    :end-before: .. end crossings
 
+Power-up is recorded by ``make startup`` at the same corners and crossings.
+Its deck ramps the supply from 0 V in 1 µs with Y already held, starts with no
+operating point and leaves the Norton source at rest for 1.5 ms. The servo
+starts at zero correction and nulls X - Y through YS. Its boost carries up to
+about 1 µA into YS while \|X - Y\| exceeds about 14 mV, so X - Y reaches its
+settled value within about 10 µs. Within the first 55 µs the boost holds X - Y
+near the edge of its dead zone (about -10 mV, an input current of 0.1 µA)
+while the main pair of the servo recovers. The figures below are copied from
+``doc/startup.rst``, which names the revision that it ran on. A receiver
+should allow 15 µs after the supply reaches its level before it relies on
+the first bit.
+
+.. include:: startup.rst
+   :start-after: The figures of the startup bench are listed below.
+
+YS - Y is marked '(out)' at fs, 85 °C, where the settled correction passes
+the servo's design range of 0.3 V. X - Y is still held within 3 mV there, and
+the budget stands open in ``signoff/pending``.
+
 7. Mismatch
 -----------
 
@@ -217,8 +236,8 @@ The least real part of Z_X barely moves under mismatch, because it lies at
 100 kHz carries the spread of the loop gain, and \|Z_X\| at 1 MHz follows it.
 The largest \|Z_X\| at 1 MHz of the 40 runs at ff_hot is 197 Ω, close to the
 200 Ω limit, which the specification sets on the nominal run only. The mean
-offset of the 40 runs (232 nA) lies above the offset of the run without
-mismatch (168 nA), and the upper tail reaches 1.13 µA, as Figure 3 shows.
+offset of the 40 runs (213 nA) lies above the offset of the run without
+mismatch (168 nA), and the upper tail reaches 0.96 µA, as Figure 3 shows.
 
 .. figure:: datasheet_offset.png
 
@@ -303,7 +322,7 @@ model alone agrees with it within 0.1 Ω. Figure 4 shows the edge at tt.
 
 Bit errors over 10^4 PRBS7 bits at 2 Mb/s and the toggle point under a slow
 sweep are taken on the model, fitted at each corner, by ``make records``
-(``doc/records.rst``, revision c7275d6). Gaussian noise is added to the input
+(``doc/records.rst``, revision ddd0d80). Gaussian noise is added to the input
 current, with the rms of a ``.noise`` run of the transistors (extracted core,
 Z held at the threshold of z_gain, 500 Hz to 50 MHz, source resistor silent).
 OUT is read at 0.75 of each bit. The results are listed below.
@@ -316,9 +335,9 @@ OUT is read at 0.75 of each bit. The results are listed below.
      - ss_cold
      - ff_hot
    * - Input noise, rms (transistors)
-     - 41.6 nA
-     - 38.4 nA
-     - 43.4 nA
+     - 41.7 nA
+     - 38.5 nA
+     - 43.6 nA
    * - Errors at ±5 µA, ±2 µA and ±1 µA
      - 0, 0, 0
      - 0, 0, 0
@@ -333,12 +352,12 @@ OUT is read at 0.75 of each bit. The results are listed below.
      - ±0.5 µA
    * - Toggle point under a slow sweep (model)
      - 168 nA
-     - 395 nA
-     - 21.6 nA
+     - 394 nA
+     - 20.7 nA
    * - Toggle point less i_os
-     - 0.19 nA
-     - 0.42 nA
-     - 0.21 nA
+     - 0.15 nA
+     - 0.27 nA
+     - 0.10 nA
 
 The least amplitude is set by the offset of the run without mismatch, which is
 largest at ss_cold (394 nA), against an input noise of about 40 nA rms. The
@@ -361,7 +380,7 @@ below.
    * - ``feedback_units.patch``
      - both feedback arrays of the conveyor core get two units too many, which
        lifts the loop gain toward 1. The fitted model's R_X falls from 117 Ω to
-       19.8 Ω at tt and from 115 Ω to 4.2 Ω at ff_hot (scratch runs of the
+       19.8 Ω at tt and from 115 Ω to 4.3 Ω at ff_hot (scratch runs of the
        model bench on the patched copy)
      - ``zx_real`` (least Re(Z_X) of at least 20 Ω), and as the entry
        ``feedback_units_model`` the row ``model_rx`` (R_X of the fitted model of
@@ -402,7 +421,12 @@ at tt, ss_cold and ff_hot, with 40 mismatch runs where a row asks for them.
 The tables of this datasheet come from ``make datasheet`` outside CI, which
 reruns the same benches one at a time, so its figures can be set against the
 tables that CI leaves in ``build/signoff/``. Rows that are missed or not yet
-built stand in ``signoff/pending`` with their reason.
+built stand in ``signoff/pending`` with their reason. So do the design budgets
+that are missed (keys beginning ``budget:``): R_X of 100 Ω to 160 Ω at the
+crossings, R_X of at least seven times its sigma, a loop delay of at most
+5 ns, Vdsat of at most 0.1 V at A and B, R_X within 10 % for Y moved by
+0.1 V, and the servo's range of 0.3 V. They gate nothing in CI, and every row
+of the specification but the offset sigma is met with them missed.
 
 This revision has no digital logic, because no logic acts while the slicer
 runs. The specification's logic checks (the reset test in Icarus, the OpenROAD

@@ -297,3 +297,41 @@ follower that clamps Z turns off as z_gain swings ZB through the threshold, so
 each model clamp now falls to zero at v_th. The toggle point is now within
 0.5 nA of i_os at the three corners, and the delay error at ss_cold fell from
 16.2 % to 7.8 %.
+
+23. X - Y slow to settle after power-up
+---------------------------------------
+
+The power-up record (``make startup``, core extracted) showed X - Y at -357 mV
+at ff_hot and -422 mV at fs, 1.71 V, 85 C five microseconds after the supply
+ramp, a standing input current of up to 4.2 uA against the ±5 uA signal, and
+X - Y settled within 20 mV only 112 to 921 us after the ramp. There were two
+causes. The servo's 14 nA tail lets YS slew at about 0.7 mV/us. And Y is held
+before VDD rises, so the drain of the servo's output pfet on YS, in a well on
+VDD, conducted and pulled YS 70 to 165 mV below Y, which nearly doubled the
+error that the servo had to remove. The pfets with a drain on YS now sit in
+their own n-well, tied to VDD by a pfet whose gate is on VSS, so YS starts
+within 9 mV of Y. A second pair, compared against 5/9 of its own tail, mirrors
+its excess into YS (up to about 1 uA) once \|X - Y\| passes about 14 mV, and is
+off inside that dead zone. X - Y now settles within 20 mV 1.9 to 10.2 us after
+the ramp start at every corner and crossing (``make startup``, extracted),
+with the servo's unity gain (1.2 kHz) and phase margin (89.6 degrees)
+unchanged and 0.7 uA more supply current at tt.
+
+24. Dead zone of the servo boost
+--------------------------------
+
+The boost was first a pair of W = 2 um, L = 2 um near moderate inversion with
+a 3/5 share, whose onset lay at 22 mV. While the servo's MIRROR node was still
+high after power-up, the main pair then dragged X - Y out to -20 mV. A wider
+pair deeper in weak inversion (W = 4 um) and a 5/9 share put the onset at
+14 mV. Share sources taken from VBP stacks against a tail from VBN stacks moved
+the onset from 9 mV at ss_cold to 21 mV at ff_hot, so both now come from VBN
+stacks through one pfet mirror, and the onset stays within 13.7 to 14.4 mV. A
+share mirror of W = 2 um, L = 8 um gave 2.1 mV of sigma on the dead zone's
+width, so it is now L = 16 um in strong inversion (0.9 to 1.2 mV). The boost
+gate added 27 fF on X and lowered the least Re(Z_X) by 5 Ohm on the schematic,
+so a W = 0.42 um, L = 2 um nfet with its gate on VDD now sits in series with
+it. These figures come from the servo's own scratch benches on the schematic.
+Over 40 mismatch runs the nearest edge of the dead zone stays at least 7.8 mV
+from the balance point at tt (2.7 mV at ss_cold), against under 1 mV of X - Y
+from a ±5 uA input.

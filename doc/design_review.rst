@@ -178,36 +178,38 @@ Unless a cell says otherwise, the results come from the CI run
      - A and VDD - B are at least 0.198 and 0.237 V over every corner and
        crossing, and every device at A and B keeps at least 0.118 V of
        margin. Vdsat of the P feedback units and of the bias units is
-       0.10 to 0.14 V, over the 0.1 V budget (open, see the design notes).
+       0.10 to 0.14 V, over the 0.1 V budget (open in ``signoff/pending``).
    * - V2
      - The mismatch budget did not add up: 26 Ohm of sigma from the loop
        alone, and R_X of 240 Ohm with L = 0.92 at R0 of 3 kOhm.
      - R_X per corner of 100 to 160 Ohm, R_X / sigma of 7 or more, margin
        from 1 - L.
      - ``zx_real_mismatch``, ``zx_real_mismatch_corners``.
-     - Both rows met (least Re(Z_X) 24.4 Ohm, set at 1 GHz). R_X at
-       100 kHz is 115 to 119 Ohm at the three corners and 84 to 161 Ohm
+     - Both rows met (least Re(Z_X) 24.8 Ohm, set at 1 GHz). R_X at
+       100 kHz is 115 to 119 Ohm at the three corners and 83 to 161 Ohm
        over the crossings (the 100 to 160 Ohm budget is missed at the fast-n
-       cold crossings and at ss, 1.71 V, 85 C). Sigma of R_X is 22.7 to
-       26.3 Ohm extracted, so R_X / sigma is 4.7 to 5.5 against the budget
-       of 7 (section 5, finding Q2).
+       cold crossings and at ss, 1.71 V, 85 C). Sigma of R_X is 25.1 to
+       26.3 Ohm extracted, so R_X / sigma is 4.4 to 4.6 against the budget
+       of 7 (section 5, finding Q2). Both budgets stand open in
+       ``signoff/pending``.
    * - V3
      - Loop delay already over budget, and larger Z units, deep n-well at A
        and extraction push \|Z_X\| at 1 MHz to 200 to 225 Ohm.
      - Z units at the delay-limited size; the top level keeps its wire
        estimates on nets between the core and the schematic blocks.
      - ``zx_1mhz`` extracted; ``make crossings``.
-     - Met. \|Z_X\| at 1 MHz is 140 to 148 Ohm at the three corners and at
+     - Met. \|Z_X\| at 1 MHz is 139 to 148 Ohm at the three corners and at
        most 188 Ohm over the crossings (ss, 1.71 V, 85 C), all extracted.
        Im(Z_X) at 1 MHz is 47 to 80 Ohm, a loop delay of 9.0 ns on the
-       schematic at tt against the 5 ns budget (design notes, note 20).
+       schematic at tt against the 5 ns budget (design notes, note 20, and
+       open in ``signoff/pending``).
    * - V4
      - X - Y spans -299 to +181 mV, which sizing cannot remove.
      - Servo on YS, the common gate of Mn1 and Mp1, range of 0.3 V.
      - Own row ``x_minus_y``; bench ``servo``; ``make crossings``.
      - Met. X - Y settled is within -2.8 to +1.2 mV over every corner and
-       crossing. The settled correction YS - Y reaches +335 mV at fs,
-       1.89 V, 85 C, past the 0.3 V range (section 5, finding Q3).
+       crossing. The settled correction YS - Y reaches +336 mV at fs,
+       85 C, past the 0.3 V range (open in ``signoff/pending``).
    * - V5
      - A fast servo nulls Re(Z_X) from 10 kHz, a capacitor to VSS powers up
        at YS = 0, R_X read at 1 Hz reads the servo.
@@ -226,7 +228,8 @@ Unless a cell says otherwise, the results come from the CI run
        design notes); R_X may move at most 10 % for Y at 0.8 and 1.0 V.
      - ``make level``.
      - Met at tt (+8 % and -4 %). At ff_hot R_X moves +10.8 % for
-       Y = 0.8 V and -7 % for 1.0 V, just over the budget at 0.8 V.
+       Y = 0.8 V and -7 % for 1.0 V, just over the budget at 0.8 V, and the
+       cold corners miss it too (finding Q5). Open in ``signoff/pending``.
 
 5. Review of the composite loop and the YS coupling
 ---------------------------------------------------
@@ -265,18 +268,22 @@ findings are listed below.
      - The spread of k from the 0.5 um2 mirror units sets it, and larger
        units cost loop delay. No fix taken in this revision.
      - ``zx_real_mismatch`` and ``zx_real_mismatch_corners`` met (least
-       24.4 Ohm); ``make crossings`` least Re(Z_X) 21.8 Ohm.
+       24.8 Ohm); ``make crossings`` least Re(Z_X) 21.8 Ohm.
    * - Q3
      - The servo slews at about 0.6 mV/us, so after the supply ramp it does
        not settle within the PRBS run. X - Y stays near -357 mV at ff_hot
        and -421 mV at fs, 1.89 V, 85 C, a standing 3.6 to 4.2 uA, and with
        1 uA of extra input at fs, 1.89 V, 85 C, 54 of 100 bits are wrong.
      - High
-     - Not fixed in this revision. A slew boost in the servo (a class AB
-       output or a degenerated pair with a larger tail) is the fix.
-     - ``prbs`` decides 100 of 100 bits at every corner and crossing with
-       the specified input. The case with 1 uA added was run only in the
-       review's copy.
+     - A dead-zone boost in the servo sources or sinks up to about 1 uA
+       into YS once \|X - Y\| passes 14 mV, and the pfets on YS sit in their
+       own well so that YS no longer discharges at power-up (design notes,
+       notes 23 and 24). The boost stays inside the servo, whose ports and
+       budgets are unchanged.
+     - ``make startup``: X - Y settles within 20 mV 1.9 to 10.2 us after the
+       ramp start at every corner and crossing, extracted. The review's case (prbs with 1 uA added, either sign, at
+       fs, 1.89 V, 85 C, extracted) decides 100 of 100 bits on this
+       revision, in a scratch copy of the prbs bench.
    * - Q4
      - With only a 1 MOhm element from ZB to Z the extracted delay is 20.6
        to 24.0 ns, because Z still reaches the rails.
@@ -290,5 +297,8 @@ findings are listed below.
      - Medium
      - Not fixed. The headroom at A at cold slow-p corners is set by
        Vsg of Mp2, and a lower-density Mp2 adds capacitance at X.
-     - ``make level`` covers tt and ff_hot only; the cold cases were run
-       only in the review's copy.
+     - ``make level`` now runs ss_cold and sf, 1.71 V, -40 C as well, with
+       the core extracted: +12.3 % and +17.4 % at ss_cold, +43.0 % at sf,
+       1.71 V, -40 C for Y at 0.8 V, where A is 0.096 V and \|Z_X\| at
+       1 MHz is 215 Ohm. Y is 0.9 V in every specified condition, so no row
+       is missed there. Open in ``signoff/pending``.

@@ -13,7 +13,8 @@ lowers the X resistance from R0 of about 1.07 kΩ to about 120 Ω at a loop gain
 near 0.89 (`make oppoint`, schematic, tt). Each loop device is a composite of
 two stacked devices on one gate, so the loop gain is held by device ratios
 rather than by drain voltages. A slow servo holds X at Y through YS, the common
-gate of the Y followers. The conveyor copies the input current to a
+gate of the Y followers, and a boost that acts only on large errors lets it
+settle within about 10 µs of power-up. The conveyor copies the input current to a
 high-impedance node Z, which LVT followers from ZB hold near the threshold of
 the inverter gain stage, and an output buffer turns ZB into a logic level.
 
@@ -61,16 +62,16 @@ ff_hot (1.89 V, 85 °C). Mismatch rows use 40 fixed-seed runs.
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
 | Offset, sigma of 40 runs | at most 250 nA | 339 nA | tt | missed |
-| \|Z_X\| at 1 MHz | at most 200 Ω | 148 Ω | ff_hot (tt 140 Ω) | met |
-| Least Re(Z_X), 10 kHz to 1 GHz | at least 20 Ω | 24.7 Ω | ff_hot, at 1 GHz | met |
-| Least Re(Z_X), 40 mismatch runs | at least 20 Ω | 25.9 Ω | tt | met |
-| Least Re(Z_X), 40 runs at ss_cold and ff_hot (own row) | at least 20 Ω | 24.4 Ω | ff_hot | met |
+| \|Z_X\| at 1 MHz | at most 200 Ω | 148 Ω | ff_hot (tt 139 Ω) | met |
+| Least Re(Z_X), 10 kHz to 1 GHz | at least 20 Ω | 25.1 Ω | ff_hot, at 1 GHz | met |
+| Least Re(Z_X), 40 mismatch runs | at least 20 Ω | 26.1 Ω | tt | met |
+| Least Re(Z_X), 40 runs at ss_cold and ff_hot (own row) | at least 20 Ω | 24.8 Ω | ff_hot | met |
 | Delay, worst edge | at most 15 ns | 10.9 ns | ff_hot (tt 9.7 ns) | met |
 | PRBS, 100 bits at 2 Mb/s | 100 bits | 100 | every corner | met |
-| X ripple after a step | at most 1 mV | 0.055 mV | ss_cold | met |
-| Supply current | at most 300 µA | 129 µA | tt | met |
-| Model delay error | at most 20 % | 9.9 % | tt (ss_cold 7.8 %, ff_hot 11.3 %, not gated) | met |
-| Model R_X (own row) | at least 20 Ω | 114.6 Ω | ff_hot | met |
+| X ripple after a step | at most 1 mV | 0.048 mV | ss_cold | met |
+| Supply current | at most 300 µA | 130 µA | tt | met |
+| Model delay error | at most 20 % | 10.1 % | tt (ss_cold 7.8 %, ff_hot 11.5 %, not gated) | met |
+| Model R_X (own row) | at least 20 Ω | 114.7 Ω | ff_hot | met |
 | Servo phase margin (own row) | at least 60° | 89.6° | ff_hot | met |
 | Servo unity gain (own row) | at most 3 kHz | 1.2 kHz | ss_cold | met |
 | X − Y, servo settled (own row) | within ±20 mV | −1.4 mV | ss_cold | met |
@@ -80,11 +81,11 @@ ff_hot (1.89 V, 85 °C). Mismatch rows use 40 fixed-seed runs.
 
 The drawn core has its own configuration, `signoff/conveyor_core.toml`, which
 passes DRC (KLayout and Magic), LVS, extraction and its row on the core alone
-(least Re(Z_X) of 24.7 Ω, extracted, with the other blocks as schematics). The
+(least Re(Z_X) of 25.1 Ω, extracted, with the other blocks as schematics). The
 core measures 16,544 µm². Both planted circuit faults are caught on the
 extracted core, and the planted layout fault fails LVS. The feedback-units
-fault is caught twice, by the least Re(Z_X) of the transistors (4.0 Ω at
-ff_hot) and by the R_X of the fitted model (4.2 Ω at ff_hot), so it moves a
+fault is caught twice, by the least Re(Z_X) of the transistors (4.1 Ω at
+ff_hot) and by the R_X of the fitted model (4.3 Ω at ff_hot), so it moves a
 figure of the model.
 
 The extracted core is set against its schematic below. Both come from the zx
@@ -96,11 +97,11 @@ wiring add about 0.25 pF there.
 | Figure | tt | ss_cold | ff_hot |
 |--------|----|---------|--------|
 | R_X at 100 kHz, schematic / extracted | 120 / 117 Ω | 122 / 119 Ω | 122 / 115 Ω |
-| \|Z_X\| at 1 MHz, schematic / extracted | 138 / 140 Ω | 141 / 142 Ω | 146 / 148 Ω |
-| Im(Z_X) at 1 MHz, schematic / extracted | 54 / 61 Ω | 46 / 51 Ω | 68 / 79 Ω |
-| Least Re(Z_X), schematic / extracted | 50.2 / 26.2 Ω | 52.7 / 28.3 Ω | 47.6 / 24.7 Ω |
-| Delay, schematic / extracted | 7.7 / 9.7 ns | 7.7 / 9.5 ns | 8.2 / 10.9 ns |
-| Sigma of R_X over 40 runs, extracted | 25.1 Ω | 22.7 Ω | 26.3 Ω |
+| \|Z_X\| at 1 MHz, schematic / extracted | 138 / 139 Ω | 140 / 141 Ω | 146 / 148 Ω |
+| Im(Z_X) at 1 MHz, schematic / extracted | 52 / 59 Ω | 44 / 49 Ω | 66 / 77 Ω |
+| Least Re(Z_X), schematic / extracted | 50.3 / 26.4 Ω | 52.2 / 28.1 Ω | 48.3 / 25.1 Ω |
+| Delay, schematic / extracted | 7.8 / 9.7 ns | 7.7 / 9.5 ns | 8.2 / 10.9 ns |
+| Sigma of R_X over 40 runs, extracted | 25.1 Ω | 25.7 Ω | 26.3 Ω |
 
 The datasheet, `doc/datasheet.rst`, gives every row at each corner with the
 core extracted and as a schematic side by side, the mismatch spreads, the
@@ -111,11 +112,13 @@ Sweeps too long for CI are make targets, and each writes its results, misses
 too, into `doc/`: `make crossings` (zx, delay and prbs at 14 crossings,
 `doc/crossings.rst`), `make oppoint` (operating point, R0 and the loop gain at
 every corner and crossing, `doc/oppoint.rst`), `make level` (R_X with Y at
-0.8 and 1.0 V, `doc/level.rst`), `make records` (bit errors over 10^4 PRBS
+0.8 and 1.0 V, `doc/level.rst`), `make startup` (X − Y after the supply
+ramp at every corner and crossing, `doc/startup.rst`), `make records` (bit errors over 10^4 PRBS
 bits and the toggle point under a slow sweep, on the model, `doc/records.rst`)
 and `make datasheet` (every bench at each corner in both views, the tables and
 plots of the datasheet). Every row that is missed or not built stands
-in `signoff/pending` with its reason. The design decisions and the failures met
+in `signoff/pending` with its reason, and so does every design budget of the
+architecture that is missed (keys beginning `budget:`). The design decisions and the failures met
 on the way are in `doc/design_notes.rst`, and the reviews in
 `doc/design_review.rst`.
 
