@@ -298,7 +298,7 @@ findings are listed below.
      - Not fixed. The headroom at A at cold slow-p corners is set by
        Vsg of Mp2, and a lower-density Mp2 adds capacitance at X.
      - ``make level`` now runs ss_cold and sf, 1.71 V, -40 C as well, with
-       the core extracted: +12.3 % and +17.4 % at ss_cold, +43.0 % at sf,
+       the core extracted: +12.3 % and +17.4 % at ss_cold, +42.9 % at sf,
        1.71 V, -40 C for Y at 0.8 V, where A is 0.096 V and \|Z_X\| at
        1 MHz is 215 Ohm. Y is 0.9 V in every specified condition, so no row
        is missed there. Open in ``signoff/pending``.
