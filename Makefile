@@ -10,7 +10,7 @@ PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT   := build/layout/conveyor_core.gds
-MODEL    := build/model/slicer.osdi
+MODEL    := build/model/slicer_model.osdi
 
 # The PRBS run starts after a 1 us supply ramp and 4 us of settling.
 PRBS_START := 5e-6
@@ -70,7 +70,7 @@ doc/conveyor_core.png: $(LAYOUT) layout/png.py
 # Behavioural model
 # ------------------------------------------------------------------------------
 
-$(MODEL): model/slicer.va
+$(MODEL): model/slicer_model.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
@@ -193,7 +193,7 @@ datasheet: build
 	    signoff sim $$0 $$1 --corner $$2 -j 1 --out $(DATASHEET)/$$3 $$4 $$5 $$6 > $(DATASHEET)/$$3.log 2>&1 \
 	    || echo "$$1 at $$2 failed or missed a row, see $(DATASHEET)/$$3.log"'
 	$(PYTHON) scripts/datasheet.py $(DATASHEET) --command "make datasheet" --revision $(REVISION) \
-	  --out doc/datasheet_tables.rst
+	  --page doc/datasheet.rst
 	$(PYTHON) scripts/plots.py $(DATASHEET) --out doc --revision $(REVISION) \
 	  || echo "a plot has no figure, see above"
 

@@ -185,7 +185,7 @@ C {lab_pin.sym} 980 -660 0 1 {name=l31 sig_type=std_logic lab=X}
 C {lab_pin.sym} 980 -630 0 1 {name=l32 sig_type=std_logic lab=FP}
 T {upper device of Mp2} 1000 -720 0 0 0.15 0.15 {}
 T {Follower drain levels} 1260 -1000 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -820 0 0 {name=Mdrain_n1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -820 0 0 {name=Mdiode_dn1
 W=2
 L=0.5
 nf=1
@@ -206,7 +206,7 @@ C {lab_pin.sym} 1320 -790 0 1 {name=l36 sig_type=std_logic lab=DN1}
 T {W=2 L=0.5 diode, about 0.85 V at 27 uA, puts
 Mn1's composite near the drain voltage of
 Mn2's, which the fold sets} 1340 -880 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -660 0 0 {name=Mdrain_p1
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -660 0 0 {name=Mdiode_dp1
 W=2
 L=0.5
 nf=1

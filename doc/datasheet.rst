@@ -125,9 +125,13 @@ extracted capacitance.
 4. Results
 ----------
 
-The tables of this section, and of sections 6 to 8, are generated into
-``doc/datasheet_tables.rst`` by ``make datasheet``, which names the revision
-that it ran on. Every bench of ``signoff/slicer.toml`` is run once at each
+The limits are those of ``signoff/slicer.limits.toml``, the copy of the
+specification's locked rows, and of the project's own rows in
+``signoff/slicer.toml``. The tables of this section, and of sections 6 to 8,
+are written into this page by ``scripts/datasheet.py`` in ``make datasheet``.
+Each generated table sits between a ``.. begin`` and a ``.. end`` comment,
+with a comment that names the revision it ran on, and is rewritten by the next
+run. Every bench of ``signoff/slicer.toml`` is run once at each
 corner through ``signoff sim`` in two views. In the extracted view the
 conveyor core comes from its layout (Magic, capacitance only) and the other
 blocks from their schematics with estimated wire loads. In the schematic view
@@ -139,16 +143,14 @@ on the extracted view.
 4.1 Rows
 ~~~~~~~~
 
-.. include:: datasheet_tables.rst
-   :start-after: .. begin rows
-   :end-before: .. end rows
+.. begin rows
+.. end rows
 
 4.2 Figures at each corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. include:: datasheet_tables.rst
-   :start-after: .. begin results
-   :end-before: .. end results
+.. begin results
+.. end results
 
 One row of the specification is missed. The sigma of the input offset over 40
 mismatch runs at tt is 339 nA against a limit of 250 nA (extracted core,
@@ -196,9 +198,8 @@ specification's ranges allow are run by ``make crossings`` on the zx, delay and
 prbs benches. Figures marked '(out)' lie outside a budget of the architecture,
 such as R_X of 100 Ω to 160 Ω, or outside a limit of the specification.
 
-.. include:: datasheet_tables.rst
-   :start-after: .. begin crossings
-   :end-before: .. end crossings
+.. begin crossings
+.. end crossings
 
 Power-up is recorded by ``make startup`` at the same corners and crossings.
 Its deck ramps the supply from 0 V in 1 µs with Y already held, starts with no
@@ -212,8 +213,8 @@ while the main pair of the servo recovers. The figures below are copied from
 should allow 15 µs after the supply reaches its level before it relies on
 the first bit.
 
-.. include:: startup.rst
-   :start-after: The figures of the startup bench are listed below.
+.. begin startup
+.. end startup
 
 YS - Y is marked '(out)' at fs, 85 °C, where the settled correction passes
 the servo's design range of 0.3 V. X - Y is still held within 3 mV there, and
@@ -227,9 +228,8 @@ extracted view. The zx bench is run with ``--samples 40`` at every corner and
 the offset bench at tt. The offset of a run is the mean of the toggle points of
 a slow ramp up and down through zero.
 
-.. include:: datasheet_tables.rst
-   :start-after: .. begin spreads
-   :end-before: .. end spreads
+.. begin spreads
+.. end spreads
 
 The least real part of Z_X barely moves under mismatch, because it lies at
 1 GHz, where the loop no longer acts and the capacitance at X sets it. R_X at
@@ -249,7 +249,7 @@ mismatch (168 nA), and the upper tail reaches 0.96 µA, as Figure 3 shows.
 8. Behavioural model
 --------------------
 
-``model/slicer.va`` is a Verilog-A model of the slicer for OpenVAF, with the
+``model/slicer_model.va`` is a Verilog-A model of the slicer for OpenVAF, with the
 slicer's ports and no event functions. X is R_X in series with L_X, which R_P
 damps, to a buffered copy of Y. The current into X, less the offset i_os,
 passes three equal lags of t_z in all and, times gain_z, charges an internal
@@ -295,13 +295,11 @@ with. The block run behind each parameter is listed below.
 
 The card fitted at each corner is listed below.
 
-.. include:: datasheet_tables.rst
-   :start-after: .. begin model
-   :end-before: .. end model
+.. begin model
+.. end model
 
-.. include:: datasheet_tables.rst
-   :start-after: .. begin agreement
-   :end-before: .. end agreement
+.. begin agreement
+.. end agreement
 
 The model's delay is held to the transistors' at tt by the row ``model_delay``
 (section 4.2). At ss_cold and ff_hot its error is printed and gates nothing.

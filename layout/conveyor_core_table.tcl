@@ -18,8 +18,8 @@ set devices {
     Mn2c           nfet_01v8_lvt  10    0.5   13   1      FN   B    N2M  X
     Mp2            pfet_01v8_lvt  10    0.5   18   1      P2M  A    X    X
     Mp2c           pfet_01v8_lvt  10    0.35  18   1      FP   A    P2M  X
-    Mdrain_n1      pfet_01v8_lvt  2     0.5   1    1      DN1  DN1  VDD  VDD
-    Mdrain_p1      nfet_01v8      2     0.5   1    1      DP1  DP1  VSS  VSS
+    Mdiode_dn1     pfet_01v8_lvt  2     0.5   1    1      DN1  DN1  VDD  VDD
+    Mdiode_dp1     nfet_01v8      2     0.5   1    1      DP1  DP1  VSS  VSS
     Mfeed_gan      pfet_01v8      4     4     1    1      GAN  VBP  VDD  VDD
     Mdiode_gan     nfet_01v8      16    8     1    1      GAN  GAN  VSS  VSS
     Mbias_a        nfet_01v8      16    8     1    10     A    GAN  VSS  VSS
@@ -52,7 +52,7 @@ set devices {
 # the first device at each end, with every terminal on the group's body net.
 set floorplan {
     n_bias {
-        { {line Mdecouple_vcn Mfeed_gbp Mdrain_p1} {centroid 0 1 Mbias_a Mdiode_gan} }
+        { {line Mdecouple_vcn Mfeed_gbp Mdiode_dp1} {centroid 0 1 Mbias_a Mdiode_gan} }
     }
     n_mirror {
         { {line Mcas_n_in Mcas_n_z} {centroid 1 1 Mn_in Mn_z Mn_fb} }
@@ -69,7 +69,7 @@ set floorplan {
         { {line Mcas_p_in Mcas_p_z} {centroid 1 1 Mp_in Mp_z Mp_fb} }
     }
     p_bias {
-        { {line Mdecouple_vcp Mfeed_gan Mdrain_n1} {centroid 0 1 Mbias_b Mdiode_gbp} }
+        { {line Mdecouple_vcp Mfeed_gan Mdiode_dn1} {centroid 0 1 Mbias_b Mdiode_gbp} }
     }
 }
 

@@ -8,7 +8,6 @@ import os
 import re
 import sys
 from pathlib import Path
-from string import Template
 
 import numpy as np
 
@@ -19,9 +18,7 @@ import waves
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
-OSDI = ROOT / "build" / "model" / "slicer.osdi"
-
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+OSDI = ROOT / "build" / "model" / "slicer_model.osdi"
 
 # Frequencies of the fit
 F_RX = 100e3
@@ -38,33 +35,9 @@ SMALL_STEP = 2e-6
 # Runs
 # ------------------------------------------------------------------------------
 
-def figures_of(text):
-    """Figures printed as 'name = number' in a simulator log, the last of each name."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1).lower()] = float(match.group(2))
-    return found
-
-
-def need(found, names, run):
-    """Values of the named figures, failing when one is missing."""
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise waves.WaveError(f"{run} printed no {', '.join(missing)}")
-    return [found[name] for name in names]
-
-
 def simulate(name, folder, values):
-    """Write a deck from its template, run ngspice on one thread in folder, return its figures."""
-    try:
-        text = Template((DECKS / f"{name}.sp").read_text()).substitute(values)
-    except (OSError, KeyError, ValueError) as error:
-        raise waves.WaveError(f"cannot write the {name} deck: {error}") from None
-    (folder / f"{name}.sp").write_text(text)
-    text = spice.run(folder, name)
-    return figures_of(text)
+    """Run the model deck NAME from its template in folder, and return its figures."""
+    return spice.simulate(DECKS / f"{name}.sp", folder, values)
 
 
 # ------------------------------------------------------------------------------
@@ -146,7 +119,7 @@ def fit_t_out(target, slope, v_wide):
 def card(parameters):
     """Model card of the Verilog-A slicer."""
     lines = [f"+ {name:<6} = {value:.6g}" for name, value in parameters.items()]
-    return "\n".join([".model slicer_va slicer_model"] + lines) + "\n"
+    return "\n".join([".model slicer_model slicer_model"] + lines) + "\n"
 
 
 # ------------------------------------------------------------------------------
@@ -154,16 +127,8 @@ def card(parameters):
 # ------------------------------------------------------------------------------
 
 def environment():
-    """Corner, folder and files that signoff gives a command bench."""
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise waves.WaveError(f"{', '.join(missing)} not set")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ[name]).is_file():
-            raise waves.WaveError(f"{name} names no file")
+    """Corner, folder and files that signoff gives a command bench, and the built model."""
+    folder, vdd = spice.bench_environment()
     if not OSDI.is_file():
         raise waves.WaveError(f"{OSDI.relative_to(ROOT)} is not built")
     return folder, vdd
@@ -179,7 +144,7 @@ def main(argv):
 
     # X impedance
     found = simulate("x_impedance", folder, common)
-    idd_ua, re_100k, im_100k, re_1meg, im_1meg, re_10meg, im_10meg = need(
+    idd_ua, re_100k, im_100k, re_1meg, im_1meg, re_10meg, im_10meg = spice.need(
         found, ["idd_ua", "re_100k", "im_100k", "re_1meg", "im_1meg", "re_10meg", "im_10meg"], "x_impedance")
     waves.report({"r_x_ohm": re_100k})
     sys.stdout.flush()
@@ -187,12 +152,12 @@ def main(argv):
 
     # Decision threshold
     found = simulate("z_gain", folder, common)
-    v_th, z_below, z_above = need(found, ["v_th_v", "z_below_v", "z_above_v"], "z_gain")
+    v_th, z_below, z_above = spice.need(found, ["v_th_v", "z_below_v", "z_above_v"], "z_gain")
     v_wide = threshold_width(z_below, z_above)
 
     # Z node
     found = simulate("z_node", folder, common | {"V_TH": f"{v_th:.6g}", "F_CZ": f"{F_CZ:g}", "F_DELAY": f"{F_DELAY:g}"})
-    z_in_5u, z_in_2u, z_out_5u, z_out_2u, gain_z, c_z_ff, t_z_ns = need(
+    z_in_5u, z_in_2u, z_out_5u, z_out_2u, gain_z, c_z_ff, t_z_ns = spice.need(
         found, ["z_in_5u", "z_in_2u", "z_out_5u", "z_out_2u", "gain_z", "c_z_ff", "t_z_ns"], "z_node")
     if not 0 < t_z_ns < 100:
         raise waves.WaveError(f"the X to Z current delay came out as {t_z_ns:.4g} ns")
@@ -211,7 +176,7 @@ def main(argv):
     found = simulate("z_edge", folder, common | {
         "Z_HIGH": f"{z_out_5u:.6g}", "Z_LOW": f"{z_in_5u:.6g}", "V_TH": f"{v_th:.6g}",
         "RAMP_DOWN": f"{100e-9 + ramp:.6g}", "RAMP_UP": f"{300e-9 + ramp:.6g}"})
-    t_rise_ns, t_fall_ns = need(found, ["t_rise_ns", "t_fall_ns"], "z_edge")
+    t_rise_ns, t_fall_ns = spice.need(found, ["t_rise_ns", "t_fall_ns"], "z_edge")
     t_out = fit_t_out((t_rise_ns + t_fall_ns) / 2 * 1e-9, slope, v_wide)
 
     # Offset without mismatch
@@ -239,7 +204,7 @@ def main(argv):
     transistors = delay.delays(waves.read(folder / "edge_transistor.txt", delay.COLUMNS))
     model_card = {"CARD": str(folder / "slicer_model.inc")}
     found = simulate("model_ac", folder, common | model_card)
-    model_rx, model_mag = need(found, ["model_rx_ohm", "model_mag_1mhz_ohm"], "model_ac")
+    model_rx, model_mag = spice.need(found, ["model_rx_ohm", "model_mag_1mhz_ohm"], "model_ac")
     simulate("delay_model", folder, common | model_card)
     model = delay.delays(waves.read(folder / "edge_model.txt", delay.COLUMNS))
     error = abs(model["tpd_ns"] - transistors["tpd_ns"]) / transistors["tpd_ns"] * 100

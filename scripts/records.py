@@ -15,7 +15,7 @@ import spice
 import waves
 
 ROOT = Path(__file__).resolve().parents[1]
-MODEL = ROOT / "build" / "model" / "slicer.osdi"
+MODEL = ROOT / "build" / "model" / "slicer_model.osdi"
 LIMITS = ROOT / "signoff" / "slicer.limits.toml"
 
 # ------------------------------------------------------------------------------
@@ -85,11 +85,11 @@ def figure(path, name):
 
 
 def card(path):
-    """Path of a model card, which must exist and hold the slicer_va model."""
+    """Path of a model card, which must exist and hold the slicer_model model."""
     path = Path(path)
     text = waves.read_log(path)
-    if not re.search(r"^\s*\.model\s+slicer_va\s+slicer_model\b", text, re.I | re.M):
-        raise waves.WaveError(f"{path} holds no .model slicer_va slicer_model card")
+    if not re.search(r"^\s*\.model\s+slicer_model\s+slicer_model\b", text, re.I | re.M):
+        raise waves.WaveError(f"{path} holds no .model slicer_model slicer_model card")
     return path.resolve()
 
 
@@ -143,7 +143,7 @@ def bench(title, card_path, vdd, source):
         "iref 0   iref 10u",
         "",
         "* Model and its load",
-        "nslicer vdd 0 x y iref out slicer_va",
+        "nslicer vdd 0 x y iref out slicer_model",
         f"cload   out 0 {LOAD}",
         "",
         "* Norton source, 100k || 0.2p to 0.9 V",
@@ -192,7 +192,7 @@ def toggle_deck(card_path, vdd):
         ".save i(vsense) v(out) v(vdd)",
         f".tran {RAMP_STEP:g} {RAMP_STOP:g}",
         "",
-        *control("wrdata toggle.txt i(vsense) v(out) v(vdd)", "let card_i_os = @slicer_va[i_os]",
+        *control("wrdata toggle.txt i(vsense) v(out) v(vdd)", "let card_i_os = @slicer_model[i_os]",
                  "print card_i_os"),
     ]
     return bench("toggle sweep on the slicer model", card_path, vdd, source)
@@ -424,7 +424,7 @@ def document(root, corners, amplitudes, command, revision):
              "Long records on the model", "=========================", "",
              "The slicer decides a ±5 µA input at 2 Mb/s. Its bit error rate over long records",
              "and its toggle point under a slow sweep are taken on the Verilog-A model",
-             "(``model/slicer.va``), whose card is fitted at each corner by the model bench. The",
+             "(``model/slicer_model.va``), whose card is fitted at each corner by the model bench. The",
              "noise added to the input is sized from a ``.noise`` run of the transistors",
              "(``benches/noise.sp``), with the conveyor core extracted from its layout.", "",
              f"This page is written by ``scripts/records.py`` from the runs of ``{command}``",

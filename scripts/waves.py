@@ -32,8 +32,8 @@ def fail(message, code=1):
 # Reading wrdata files
 # ------------------------------------------------------------------------------
 
-def read(path, names):
-    """Columns of a wrdata file as {name: array}, for the names asked for (time always)."""
+def read(path, names, scale="time"):
+    """Columns of a wrdata file as {name: array}, for the names asked for (the scale always)."""
     path = Path(path)
     try:
         lines = [line.split() for line in path.read_text().splitlines()]
@@ -47,11 +47,11 @@ def read(path, names):
 
     # header
     header = [name.lower() for name in numbered[0][1]]
-    if header[0] != "time":
-        raise WaveError(f"{path} does not begin with a header line naming time first")
+    if header[0] != scale:
+        raise WaveError(f"{path} does not begin with a header line naming {scale} first")
     if len(set(header)) != len(header):
         raise WaveError(f"{path} names a column twice in its header")
-    wanted = ["time"] + [name.lower() for name in names if name.lower() != "time"]
+    wanted = [scale] + [name.lower() for name in names if name.lower() != scale]
     missing = [name for name in wanted if name not in header]
     if missing:
         raise WaveError(f"{path} has no column {', '.join(missing)}")
@@ -73,11 +73,10 @@ def read(path, names):
         row, column = np.argwhere(bad)[0]
         raise WaveError(f"{path} line {rows[row][0]} holds {rows[row][1][column]} in column {header[column]}")
 
-    # time order
-    time = table[:, 0]
-    backwards = np.flatnonzero(np.diff(time) < 0)
+    # scale order
+    backwards = np.flatnonzero(np.diff(table[:, 0]) < 0)
     if backwards.size:
-        raise WaveError(f"{path} line {rows[backwards[0] + 1][0]} goes back in time")
+        raise WaveError(f"{path} line {rows[backwards[0] + 1][0]} goes back in {scale}")
     return {name: table[:, header.index(name)] for name in wanted}
 
 

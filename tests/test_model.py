@@ -18,7 +18,7 @@ import waves
 
 def test_figures_take_the_last_value_of_each_name():
     text = "re_100k = 1.2e+02\nnoise line\nre_100k             =  1.166e+02 targ= 2e-06\ni(vdd)[0] = 3\n"
-    assert model.figures_of(text) == {"re_100k": pytest.approx(116.6)}
+    assert spice.figures_of(text) == {"re_100k": pytest.approx(116.6)}
 
 
 @pytest.mark.parametrize("line", [
@@ -38,7 +38,7 @@ def test_a_clean_log_passes():
 
 def test_a_missing_figure_is_named():
     with pytest.raises(waves.WaveError, match="im_100k"):
-        model.need({"re_100k": 116.0}, ["re_100k", "im_100k"], "x_impedance")
+        spice.need({"re_100k": 116.0}, ["re_100k", "im_100k"], "x_impedance")
 
 
 # ------------------------------------------------------------------------------
@@ -124,7 +124,7 @@ def test_an_output_ahead_of_its_input_is_refused():
 
 def test_the_card_lists_every_parameter():
     text = model.card({"r_x": 116.656, "t_out": 1.5e-9})
-    assert text.splitlines() == [".model slicer_va slicer_model", "+ r_x    = 116.656", "+ t_out  = 1.5e-09"]
+    assert text.splitlines() == [".model slicer_model slicer_model", "+ r_x    = 116.656", "+ t_out  = 1.5e-09"]
 
 
 # ------------------------------------------------------------------------------

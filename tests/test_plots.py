@@ -128,7 +128,7 @@ def test_offsets_need_every_run(tmp_path):
 def write_model(root, wrdata, transistor, model, card=True):
     path = folder(root, "extracted", "model", plots.MODEL_CORNER)
     if card:
-        (path / "slicer_model.inc").write_text(".model slicer_va slicer_model r_x=117\n")
+        (path / "slicer_model.inc").write_text(".model slicer_model slicer_model r_x=117\n")
     for name, delays in (("edge_transistor.txt", transistor), ("edge_model.txt", model)):
         written = wrdata(steps(*delays), name=name)
         shutil.move(written, path / name)

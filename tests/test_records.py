@@ -188,7 +188,7 @@ def test_missing_log_fails(tmp_path):
 
 def test_card_is_checked():
     assert records.card(CASES / "slicer_model.inc").name == "slicer_model.inc"
-    with pytest.raises(waves.WaveError, match="no .model slicer_va slicer_model"):
+    with pytest.raises(waves.WaveError, match="no .model slicer_model slicer_model"):
         records.card(CASES / "not_a_card.inc")
 
 

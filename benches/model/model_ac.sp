@@ -11,7 +11,7 @@ vy   y   0 0.9
 iref 0   iref 10u
 
 * Model and its load
-nslicer vdd 0 x y iref out slicer_va
+nslicer vdd 0 x y iref out slicer_model
 cload   out 0 2f
 
 * Test current into X, source removed

@@ -1,2 +1,2 @@
 * A card of another model
-.model slicer_va comparator_model r_x=117
+.model slicer_model comparator_model r_x=117

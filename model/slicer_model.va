@@ -1,5 +1,5 @@
 // ==============================================================================
-// slicer.va    Behavioural model of the data slicer
+// slicer_model.va    Behavioural model of the data slicer
 // ==============================================================================
 
 `include "constants.vams"
@@ -41,7 +41,7 @@ module slicer_model(VDD, VSS, X, Y, IREF, OUT);
 
     analog begin
 
-        // X: R_X, then L_X damped by R_P, to a buffered copy of Y
+        // X branch to a buffered copy of Y
         V(YB, VSS) <+ V(Y, VSS);
         I(X, M)    <+ V(X, M) / r_x;
         V(inductor) <+ l_x * ddt(I(inductor));
@@ -58,10 +58,11 @@ module slicer_model(VDD, VSS, X, Y, IREF, OUT);
         // Threshold of z_gain
         decide = 0.5 * (1 + tanh((v_th - V(Z, VSS)) / v_wide));
 
-        // Z: current into X, less the offset, pulls Z down
-        // Soft clamps pass i_clip at v_lo and v_hi and e-fold per v_soft. Each
-        // falls to zero at v_th, where z_gain's gain turns its follower off, so
-        // the toggle point stays at i_os.
+        // Z node and its clamps
+        // Current into X, less the offset, pulls Z down. The soft clamps pass
+        // i_clip at v_lo and v_hi and e-fold per v_soft. Each falls to zero at
+        // v_th, where z_gain turns its follower off, so the toggle point stays
+        // at i_os.
         floor_low  = limexp((v_lo - v_th) / v_soft);
         floor_high = limexp((v_th - v_hi) / v_soft);
         i_low  = i_clip * (limexp((v_lo - V(Z, VSS)) / v_soft) - floor_low) / (1 - floor_low) * decide;

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# stability.py    X node ripple at the end of each step
+# stab.py    X node ripple at the end of each step
 # ==============================================================================
 
 import numpy as np
@@ -37,7 +37,7 @@ def ripple(data, window, edge=1e-9):
 
 
 def main(argv):
-    parser = waves.Parser(prog="stability.py")
+    parser = waves.Parser(prog="stab.py")
     parser.add_argument("file")
     parser.add_argument("--window", type=float, default=100e-9)
     parser.add_argument("--edge", type=float, default=1e-9)

@@ -1,10 +1,10 @@
 # ==============================================================================
-# test_stability.py    Tests of the X node ripple
+# test_stab.py    Tests of the X node ripple
 # ==============================================================================
 
 import pytest
 
-import stability
+import stab
 import waves
 
 VDD = 1.8
@@ -32,21 +32,21 @@ def bench(spikes, latched=False):
 
 
 def test_worst_step_first(script, wrdata):
-    result = script("stability.py", wrdata(bench([[(200e-9, 0.7e-3)], [(200e-9, -0.4e-3)], [], []])))
+    result = script("stab.py", wrdata(bench([[(200e-9, 0.7e-3)], [(200e-9, -0.4e-3)], [], []])))
     assert result.code == 0, result.stderr
     assert result.figures == pytest.approx({"x_ripple_mv": 0.7, "steps": 4}, abs=1e-6)
 
 
 def test_worst_step_last(script, wrdata):
-    result = script("stability.py", wrdata(bench([[(200e-9, 0.4e-3)], [], [], [(240e-9, -0.9e-3)]])))
+    result = script("stab.py", wrdata(bench([[(200e-9, 0.4e-3)], [], [], [(240e-9, -0.9e-3)]])))
     assert result.figures == pytest.approx({"x_ripple_mv": 0.9, "steps": 4}, abs=1e-6)
 
 
 def test_settling_before_the_window_is_ignored(wrdata):
     data = waves.read(wrdata(bench([[], [], [], []])), ["i(vsense)", "v(out)", "v(vdd)", "v(x)"])
-    assert stability.ripple(data, 100e-9)["x_ripple_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert stab.ripple(data, 100e-9)["x_ripple_mv"] == pytest.approx(0.0, abs=1e-6)
     # The window may reach back to half an edge after the crossing: 7 mV less 0.5 ns of the 20 ns rise.
-    assert stability.ripple(data, 249e-9)["x_ripple_mv"] == pytest.approx(6.825, abs=1e-6)
+    assert stab.ripple(data, 249e-9)["x_ripple_mv"] == pytest.approx(6.825, abs=1e-6)
 
 
 def test_next_ramp_is_not_in_the_window(script, wrdata):
@@ -56,31 +56,31 @@ def test_next_ramp_is_not_in_the_window(script, wrdata):
     columns["v(x)"][split:split] = [(CROSSINGS[1] - 0.45e-9, level), (CROSSINGS[1] - 0.25e-9, level + 0.8e-3),
                                     (CROSSINGS[1] - 0.05e-9, level)]
     path = wrdata(columns)
-    assert script("stability.py", path).figures["x_ripple_mv"] == pytest.approx(0.0, abs=1e-6)
-    assert script("stability.py", path, "--edge", 0).figures["x_ripple_mv"] == pytest.approx(0.8, abs=1e-6)
+    assert script("stab.py", path).figures["x_ripple_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert script("stab.py", path, "--edge", 0).figures["x_ripple_mv"] == pytest.approx(0.8, abs=1e-6)
 
 
 def test_window_option(script, wrdata):
     path = wrdata(bench([[(200e-9, 0.6e-3), (240e-9, 0.2e-3)], [], [], []]))
-    assert script("stability.py", path, "--window", 30e-9).figures["x_ripple_mv"] == pytest.approx(0.2, abs=1e-6)
-    assert script("stability.py", path).figures["x_ripple_mv"] == pytest.approx(0.6, abs=1e-6)
+    assert script("stab.py", path, "--window", 30e-9).figures["x_ripple_mv"] == pytest.approx(0.2, abs=1e-6)
+    assert script("stab.py", path).figures["x_ripple_mv"] == pytest.approx(0.6, abs=1e-6)
 
 
 def test_latched_output_fails(script, wrdata):
-    assert script("stability.py", wrdata(bench([[], [], [], []], latched=True))).failed()
+    assert script("stab.py", wrdata(bench([[], [], [], []], latched=True))).failed()
 
 
 def test_window_longer_than_a_step_fails(script, wrdata):
-    assert script("stability.py", wrdata(bench([[], [], [], []])), "--window", 300e-9).failed()
+    assert script("stab.py", wrdata(bench([[], [], [], []])), "--window", 300e-9).failed()
 
 
 def test_missing_x_fails(script, wrdata):
     columns = bench([[], [], [], []])
     del columns["v(x)"]
-    assert script("stability.py", wrdata(columns)).failed()
+    assert script("stab.py", wrdata(columns)).failed()
 
 
 def test_header_only_fails(script, tmp_path):
     path = tmp_path / "waves.txt"
     path.write_text(" time i(vsense) v(out) v(vdd) v(x)\n")
-    assert script("stability.py", path).failed()
+    assert script("stab.py", path).failed()

@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# mirror_loop.py    Phase margin and delay of the buffered mirrors
+# ==============================================================================
+
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+
+import spice
+import waves
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "mirror_loop.sp"
+CELL = "conveyor_core"
+
+# Mirror input node and gate line, as the core's schematic and layout name them
+MIRRORS = {"n": ("MN", "GN"), "p": ("MP", "GP")}
+INPUTS = ("quiescent", "in", "out")
+COLUMNS = ["loop_re", "loop_im"]
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+def cut(text, node, gate_line, cell=CELL):
+    """The netlist with the gate of every follower from node to gate_line moved to NODE_LOOP."""
+    lines, inside, found, moved = [], False, False, 0
+    for line in text.splitlines():
+        fields = line.split()
+        keyword = fields[0].lower() if fields else ""
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == cell.lower()
+            found = found or inside
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[:1] in ("x", "m") and len(fields) >= 6:
+            gate, source = fields[2].lower(), fields[3].lower()
+            if gate == node.lower() and source == gate_line.lower():
+                fields[2] = f"{node}_LOOP"
+                line = " ".join(fields)
+                moved += 1
+        lines.append(line)
+    if not found:
+        raise waves.WaveError(f"the netlist holds no subcircuit {cell}")
+    if not moved:
+        raise waves.WaveError(f"{cell} has no device with its gate on {node} and its source on {gate_line}")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def margin(frequency, loop):
+    """Unity-gain frequency and phase margin in degrees of a loop gain, at its first fall through 1."""
+    frequency, loop = np.asarray(frequency, float), np.asarray(loop, complex)
+    size = np.abs(loop)
+    if size[0] <= 1:
+        raise waves.WaveError(f"the loop gain is {size[0]:.3g} at {frequency[0]:.3g} Hz, not above 1")
+    falls = np.flatnonzero((size[:-1] > 1) & (size[1:] <= 1))
+    if not falls.size:
+        raise waves.WaveError(f"the loop gain stays above 1 up to {frequency[-1]:.3g} Hz")
+    index = falls[0]
+    phase = np.unwrap(np.angle(loop))
+    if abs(phase[0]) > math.pi / 2:
+        raise waves.WaveError(f"the loop gain at {frequency[0]:.3g} Hz has the sign of positive feedback")
+
+    # log-linear interpolation between the samples either side of unity
+    low, high = np.log(size[index]), np.log(size[index + 1])
+    share = low / (low - high)
+    unity = math.exp(math.log(frequency[index]) + share * math.log(frequency[index + 1] / frequency[index]))
+    angle = phase[index] + share * (phase[index + 1] - phase[index])
+    return unity, 180 + math.degrees(angle)
+
+
+def delay(frequency, gain):
+    """Phase lag over omega at the last frequency, against the phase at the first, in seconds."""
+    frequency, gain = np.asarray(frequency, float), np.asarray(gain, complex)
+    if frequency.size < 2 or np.abs(gain[0]) == 0:
+        raise waves.WaveError("the delay run has too few points or no gain")
+    lag = -np.angle(gain[-1] / gain[0])
+    return lag / (2 * math.pi * frequency[-1])
+
+
+def read_loop(path):
+    data = waves.read(path, COLUMNS, scale="frequency")
+    return data["frequency"], data["loop_re"] + 1j * data["loop_im"]
+
+
+def read_gain(path):
+    data = waves.read(path, ["gain_re", "gain_im"], scale="frequency")
+    return data["frequency"], data["gain_re"] + 1j * data["gain_im"]
+
+
+def figures(folder, name):
+    """Figures of one mirror from the files of its run."""
+    found = {}
+    margins = []
+    for case in INPUTS:
+        unity, phase = margin(*read_loop(folder / f"loop_{case}.txt"))
+        found[f"{name}_unity_{case}_mhz"] = unity / 1e6
+        found[f"{name}_margin_{case}_deg"] = phase
+        margins.append(phase)
+    found[f"{name}_phase_margin_deg"] = min(margins)
+    found[f"{name}_delay_ns"] = delay(*read_gain(folder / "delay.txt")) * 1e9
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def main(argv):
+    folder, _ = spice.bench_environment()
+    netlist = waves.read_log(os.environ["SIGNOFF_NETLIST"])
+    common = {"HEADER": os.environ["SIGNOFF_HEADER"], "ROOT": str(ROOT)}
+    found = {}
+    for name, (node, gate_line) in MIRRORS.items():
+        run = folder / f"mirror_{name}"
+        run.mkdir(exist_ok=True)
+        (run / "netlist.spice").write_text(cut(netlist, node, gate_line))
+        spice.simulate(DECK, run, common | {
+            "NETLIST": str(run / "netlist.spice"),
+            "INPUT_NODE": f"xdut.{node.lower()}", "LOOP_NODE": f"xdut.xcore.{node.lower()}_loop"})
+        found |= figures(run, name)
+    waves.report(found)
+
+
+if __name__ == "__main__":
+    waves.run(main)

@@ -124,9 +124,9 @@ on the way are in `doc/design_notes.rst`, and the reviews in
 
 ## 3. Model
 
-`model/slicer.va` is a behavioural model of the slicer in Verilog-A for
+`model/slicer_model.va` is a behavioural model of the slicer in Verilog-A for
 OpenVAF, with the slicer's ports and no event functions. `make` compiles it into
-`build/model/slicer.osdi`, which a deck loads with `pre_osdi`. Its parameters
+`build/model/slicer_model.osdi`, which a deck loads with `pre_osdi`. Its parameters
 come from block runs of the transistors at the same corner, made by the `model`
 bench (`scripts/model.py`), which then compares the model's delay with the
 transistors' on the same steps. The bench leaves the fitted card
@@ -146,17 +146,38 @@ gives each are listed in the datasheet.
 
 ## 4. Use
 
-The main run builds the leaf netlists, the layout of the core, the model and
-the stimulus, and runs the PRBS bench at typical:
+`make` builds the leaf netlists, the layout of the core, the model and the
+stimulus, and runs the PRBS bench at typical:
 
     make
 
-The tests of the measurement scripts and the whole sign-off of both
-configurations, followed by the list of open items:
+`make test` runs the tests of the measurement scripts and the whole sign-off
+of every configuration in `signoff/`, and then prints the open items of
+`signoff/pending`. `.ci/run` installs what the project uses and calls it:
 
     make test
 
-`.ci/run` installs what the project uses and calls `make test`.
+One bench at one corner is run by hand through the sign-off command, after
+`make build`. The run folder holds the deck, its log and the figures:
+
+    signoff sim signoff/slicer.toml zx --corner tt --samples 0 -j 1 --out build/sim/zx_tt
+
+Add `--schematic` to simulate the core from its schematic rather than its
+layout, and `--samples 40` for the mismatch runs of a bench.
+
+The repository is laid out as follows.
+
+| Folder | Contents |
+|--------|----------|
+| `design/` | leaf schematics (`*.sch`, `*.sym`) and the top level `slicer.spice` |
+| `layout/` | Magic script and device table of the conveyor core, and the script of its picture |
+| `model/` | Verilog-A model `slicer_model.va` |
+| `benches/` | one ngspice deck for each bench, and the decks of the model fit under `model/` |
+| `scripts/` | Python measurement scripts, stimulus writers and the generators of the records |
+| `signoff/` | configurations, the copies of the locked limits, and `pending` |
+| `sweeps/` | configurations of the runs outside CI (crossings, datasheet curves, records) |
+| `tests/` | tests of the scripts, own inputs in `cases/`, planted faults in `faults/` |
+| `doc/` | datasheet, design review, design notes, records and plots |
 
 ## 5. Required tools
 
