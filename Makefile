@@ -111,13 +111,23 @@ oppoint: build
 	$(PYTHON) scripts/sweep.py $(SWEEPS) --title "Operating point" --command "make oppoint" \
 	  --revision $(REVISION) --name oppoint --benches oppoint --corners $(CORNERS) $(CROSSINGS) > doc/oppoint.rst
 
+# Every bench of the table at every corner and crossing, then at the three
+# corners with IREF moved by 20 % either way
+CROSSING_BENCHES := zx delay prbs offset mirror_loop
+IREF_LEVELS      := 8.0 12.0
+IREF_CORNERS     := $(foreach corner,$(CORNERS),$(foreach level,$(IREF_LEVELS),$(corner)_iref_ua_$(level)))
+
 crossings: build
-	@mkdir -p $(SWEEPS)/zx $(SWEEPS)/delay $(SWEEPS)/prbs
-	@for bench in zx delay prbs; do for corner in $(CORNERS) $(CROSSINGS); do echo $$bench $$corner; done; done \
-	  | xargs -P 4 -L 1 sh -c 'signoff sim sweeps/crossings.toml $$0 --corner $$1 --samples 0 -j 1 \
-	    --out $(SWEEPS)/$$0/$$1 > $(SWEEPS)/$$0/$$1.log 2>&1 || echo "$$0 failed at $$1"'
+	@for bench in $(CROSSING_BENCHES); do mkdir -p $(SWEEPS)/$$bench; done
+	@{ for bench in $(CROSSING_BENCHES); do for corner in $(CORNERS) $(CROSSINGS); do \
+	     echo $$bench $$corner $$corner; done; done; \
+	   for bench in $(CROSSING_BENCHES); do for corner in $(CORNERS); do for level in $(IREF_LEVELS); do \
+	     echo $$bench $$corner $${corner}_iref_ua_$$level --at iref_ua=$$level; done; done; done; } \
+	  | xargs -P 4 -L 1 sh -c 'signoff sim sweeps/crossings.toml $$0 --corner $$1 --samples 0 -j 1 $$3 $$4 \
+	    --out $(SWEEPS)/$$0/$$2 > $(SWEEPS)/$$0/$$2.log 2>&1 || echo "$$0 failed or missed a row at $$2"'
 	$(PYTHON) scripts/sweep.py $(SWEEPS) --title "Corner crossings" --command "make crossings" \
-	  --revision $(REVISION) --name crossings --benches zx delay prbs --corners $(CORNERS) $(CROSSINGS) > doc/crossings.rst
+	  --revision $(REVISION) --name crossings --benches $(CROSSING_BENCHES) \
+	  --corners $(CORNERS) $(CROSSINGS) $(IREF_CORNERS) > doc/crossings.rst
 
 # X - Y after the supply ramp, 1.5 ms a run
 startup: build

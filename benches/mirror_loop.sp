@@ -7,10 +7,12 @@
 .include $NETLIST
 .include $ROOT/design/slicer.spice
 
+.param iref_ua=$IREF_UA
+
 * Supplies and references
 vdd  vdd 0 {vdd}
 vy   y   0 0.9
-iref 0   iref 10u
+iref 0   iref {iref_ua * 1e-6}
 
 * Slicer and its load
 xdut  vdd 0 x y iref out slicer
@@ -23,9 +25,11 @@ csrc x    vref 0.2p
 isig vref x dc 0
 
 * Loop break at the follower's gate
-* Closed for DC through lbreak and driven for AC through cbreak. The second
-* part shorts lbreak and opens cbreak, so the loop is whole again.
-lbreak $INPUT_NODE $LOOP_NODE 1
+* Closed for DC through lbreak and driven for AC through cbreak. The mirror
+* input is a high-impedance node, so lbreak is a megahenry, which at 1 H would
+* load it with 63 kOhm at 10 kHz. The second part shorts lbreak and opens
+* cbreak, so the loop is whole again.
+lbreak $INPUT_NODE $LOOP_NODE 1e6
 cbreak $LOOP_NODE  inject     1
 vinject inject 0 dc 0 ac 1
 

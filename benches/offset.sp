@@ -5,10 +5,12 @@
 
 .include design/slicer.spice
 
+.param iref_ua=10
+
 * Supplies and references
 vdd  vdd 0 {vdd}
 vy   y   0 0.9
-iref 0   iref 10u
+iref 0   iref {iref_ua * 1e-6}
 
 * Device under test and its load
 xdut  vdd 0 x y iref out slicer

@@ -5,11 +5,13 @@
 
 .include design/slicer.spice
 
+.param iref_ua=10
+
 * Supplies and references
 * The supply ramps from 0 V and the run starts with no operating point.
 vdd  vdd 0 pwl(0 0 1u {vdd})
 vy   y   0 0.9
-iref 0   iref 10u
+iref 0   iref {iref_ua * 1e-6}
 
 * Device under test and its load
 xdut  vdd 0 x y iref out slicer

@@ -5,13 +5,14 @@
 
 .include design/slicer.spice
 
-.param yref=0.9
+.param yref=0.9 iref_ua=10
 
 * Supplies and references
-* Y is 0.9 V. Sweeps of the loop's level move it with --at yref=...
+* Y is 0.9 V and IREF 10 uA. The sweeps move them with --at yref=... and
+* --at iref_ua=...
 vdd  vdd 0 {vdd}
 vy   y   0 {yref}
-iref 0   iref 10u
+iref 0   iref {iref_ua * 1e-6}
 
 * Device under test and its load
 xdut  vdd 0 x y iref out slicer

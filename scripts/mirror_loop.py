@@ -117,7 +117,8 @@ def figures(folder, name):
 def main(argv):
     folder, _ = spice.bench_environment()
     netlist = waves.read_log(os.environ["SIGNOFF_NETLIST"])
-    common = {"HEADER": os.environ["SIGNOFF_HEADER"], "ROOT": str(ROOT)}
+    common = {"HEADER": os.environ["SIGNOFF_HEADER"], "ROOT": str(ROOT),
+              "IREF_UA": os.environ.get("SIGNOFF_IREF_UA", "10")}
     found = {}
     for name, (node, gate_line) in MIRRORS.items():
         run = folder / f"mirror_{name}"
