@@ -348,6 +348,9 @@ T {N mirror} -420 -60 0 0 0.25 0.25 {}
 T {P mirror} 660 -60 0 0 0.25 0.25 {}
 T {All units of a mirror share one gate. The feedback units give k = 19/20, which with r near 0.92 and
 the coupling of A and B into YS sets the loop gain near 0.89.} -420 -30 0 0 0.15 0.15 {}
+T {The N input stack is not diode-connected. Mfollow_n senses MN and drives GN, the gate line of the
+input, Z and feedback units, so the gate area no longer sets the mirror pole. The local loop through
+the follower and the input stack is compensated by the lead network on MN.} -420 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=Mcas_n_in
 W=2
 L=0.5
@@ -388,8 +391,8 @@ C {lab_pin.sym} 340 60 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 340 90 0 1 {name=l72 sig_type=std_logic lab=DNZ}
 T {W=2 L=0.5, Z-side twin of the input cascode} 360 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=Mn_in[1:20]
-W=0.5
-L=1
+W=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -402,14 +405,15 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 20 190 0 1 {name=l73 sig_type=std_logic lab=DNI}
-C {lab_pin.sym} -20 220 0 0 {name=l74 sig_type=std_logic lab=MN}
+C {lab_pin.sym} -20 220 0 0 {name=l74 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 20 220 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 250 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {20 units W=0.5 L=1: 0.5 um2 each keeps the
-gate bus small for a fast mirror pole} 40 160 0 0 0.15 0.15 {}
+T {20 units W=1 L=2, four times the old area so that
+the Z ratio and k match better. The old W/L keeps
+GN and the current density where they were} 40 160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 220 0 0 {name=Mn_z[1:20]
-W=0.5
-L=1
+W=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -422,13 +426,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 340 190 0 1 {name=l77 sig_type=std_logic lab=DNZ}
-C {lab_pin.sym} 300 220 0 0 {name=l78 sig_type=std_logic lab=MN}
+C {lab_pin.sym} 300 220 0 0 {name=l78 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 340 220 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 340 250 0 1 {name=l80 sig_type=std_logic lab=VSS}
 T {20 units: Z ratio 1} 360 160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 220 0 0 {name=Mn_fb[1:19]
-W=0.5
-L=1
+W=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -441,7 +445,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 660 190 0 1 {name=l81 sig_type=std_logic lab=A}
-C {lab_pin.sym} 620 220 0 0 {name=l82 sig_type=std_logic lab=MN}
+C {lab_pin.sym} 620 220 0 0 {name=l82 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 660 220 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 660 250 0 1 {name=l84 sig_type=std_logic lab=VSS}
 T {19 units: k = 19/20} 680 160 0 0 0.15 0.15 {}
@@ -540,6 +544,64 @@ C {lab_pin.sym} 1300 220 0 0 {name=l102 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1340 220 0 1 {name=l103 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1340 250 0 1 {name=l104 sig_type=std_logic lab=Z}
 T {W=4 L=0.5, Z-side twin} 1360 160 0 0 0.15 0.15 {}
+T {N mirror gate buffer} -420 380 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 480 0 0 {name=Mfollow_n
+W=80
+L=0.5
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 450 0 1 {name=l113 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 480 0 0 {name=l114 sig_type=std_logic lab=MN}
+C {lab_pin.sym} 20 480 0 1 {name=l115 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 20 510 0 1 {name=l116 sig_type=std_logic lab=GN}
+T {W=80 L=0.5 in 8 fingers, weak inversion at 20 uA.
+L=0.5 gives the lowest Vgs at the cold corners, which
+keeps MN below FN for Mcommon_p. Body on GN in its
+own p-well} 40 410 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 480 0 0 {name=Mbias_gn[1:8]
+W=4
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 340 450 0 1 {name=l117 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 300 480 0 0 {name=l118 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 340 480 0 1 {name=l119 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 340 510 0 1 {name=l120 sig_type=std_logic lab=VSS}
+T {8 n units, 20 uA} 360 420 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 640 480 0 0 {name=Rlead_n
+L=12.5
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 640 450 0 1 {name=l121 sig_type=std_logic lab=MN}
+C {lab_pin.sym} 620 480 0 0 {name=l122 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 640 510 0 1 {name=l123 sig_type=std_logic lab=LN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 620 0 0 {name=Clead_n model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 640 590 0 1 {name=l124 sig_type=std_logic lab=LN}
+C {lab_pin.sym} 640 650 0 1 {name=l125 sig_type=std_logic lab=VSS}
+T {12.5 k in series with 0.23 pF, zero near 55 MHz. The follower
+pole and the drain charge of the L=2 input units each cost about
+28 deg at the crossover, and the zero buys it back. C and gm of
+the input array set the mirror delay, so C is no larger than the
+60 deg margin at ff_hot needs} 680 420 0 0 0.15 0.15 {}
 T {Cascode bias decoupling} 1700 -1000 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 -840 0 0 {name=Mdecouple_vcn
 W=6
