@@ -446,7 +446,7 @@ C {lab_pin.sym} 660 220 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 660 250 0 1 {name=l84 sig_type=std_logic lab=VSS}
 T {19 units: k = 19/20} 680 160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 60 0 0 {name=Mp_in[1:20]
-W=0.5
+W=2
 L=1
 nf=1
 mult=1
@@ -460,12 +460,14 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1020 30 0 1 {name=l85 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 980 60 0 0 {name=l86 sig_type=std_logic lab=MP}
+C {lab_pin.sym} 980 60 0 0 {name=l86 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 1020 60 0 1 {name=l87 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 90 0 1 {name=l88 sig_type=std_logic lab=DPI}
-T {20 units W=0.5 L=1, as the N mirror} 1040 0 0 0 0.15 0.15 {}
+T {20 units W=2 L=1, four times the old unit area for the
+Z ratio and k. L=1 keeps the channel charge delay near 0.8 ns,
+where W=1 L=2 took 1.2 ns and cost the local loop 10 deg} 1040 -40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 60 0 0 {name=Mp_z[1:20]
-W=0.5
+W=2
 L=1
 nf=1
 mult=1
@@ -479,12 +481,12 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1340 30 0 1 {name=l89 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1300 60 0 0 {name=l90 sig_type=std_logic lab=MP}
+C {lab_pin.sym} 1300 60 0 0 {name=l90 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 1340 60 0 1 {name=l91 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1340 90 0 1 {name=l92 sig_type=std_logic lab=DPZ}
 T {20 units: Z ratio 1} 1360 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 60 0 0 {name=Mp_fb[1:19]
-W=0.5
+C {sky130_fd_pr/pfet_01v8.sym} 1640 60 0 0 {name=Mp_fb[1:18]
+W=2
 L=1
 nf=1
 mult=1
@@ -498,10 +500,12 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1660 30 0 1 {name=l93 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1620 60 0 0 {name=l94 sig_type=std_logic lab=MP}
+C {lab_pin.sym} 1620 60 0 0 {name=l94 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 1660 60 0 1 {name=l95 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1660 90 0 1 {name=l96 sig_type=std_logic lab=B}
-T {19 units: k = 19/20} 1680 0 0 0 0.15 0.15 {}
+T {18 units. They work at B, 0.1 to 0.2 V more
+Vsd than the input units, and 19 gave L = 0.90
+and R_X = 105 Ohm at tt} 1680 -20 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 220 0 0 {name=Mcas_p_in
 W=4
 L=0.5
@@ -520,7 +524,8 @@ C {lab_pin.sym} 1020 190 0 1 {name=l97 sig_type=std_logic lab=DPI}
 C {lab_pin.sym} 980 220 0 0 {name=l98 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1020 220 0 1 {name=l99 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 250 0 1 {name=l100 sig_type=std_logic lab=MP}
-T {W=4 L=0.5, VCP puts DPI near B} 1040 160 0 0 0.15 0.15 {}
+T {W=4 L=0.5. VCP holds DPI near VDD - 0.27 V
+at every corner. Drain on MP only} 1040 160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 220 0 0 {name=Mcas_p_z
 W=4
 L=0.5
@@ -580,3 +585,66 @@ C {lab_pin.sym} 2020 -810 0 1 {name=l112 sig_type=std_logic lab=VDD}
 T {W=6 L=10, about 0.5 pF each. Z's swing couples into the
 shared cascode gates, and without these the loop peaks
 near 5 MHz and Re(Z_X) dips.} 1740 -740 0 0 0.15 0.15 {}
+T {P mirror gate buffer} 1960 -60 0 0 0.25 0.25 {}
+T {The input stack drives MP only. A follower drives the shared gate line GP from MP,
+so the gate charge of the 59 units comes from its own bias and not from the input current.} 1960 -30 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2000 60 0 0 {name=Mfollow_p
+W=40
+L=0.6
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_03v3_nvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 30 0 1 {name=lp1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1980 60 0 0 {name=lp2 sig_type=std_logic lab=MP}
+C {lab_pin.sym} 2020 60 0 1 {name=lp3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 90 0 1 {name=lp4 sig_type=std_logic lab=GP}
+T {W=40 L=0.6 in 4 fingers, native, body on VSS.
+Its Vgs of -0.03 to 0.15 V keeps MP low enough for the input unit
+and its cascode at fs, 1.71 V, 85 C, where an LVT follower
+at 0.52 V put the cascode 0.12 V into triode} 2040 100 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 220 0 0 {name=Msink_gp[1:12]
+W=4
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 190 0 1 {name=lp5 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 1980 220 0 0 {name=lp6 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 2020 220 0 1 {name=lp7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 250 0 1 {name=lp8 sig_type=std_logic lab=VSS}
+T {12 n units, 30 uA. At 20 uA the GP pole
+of about 0.5 pF of unit gates cost 5 deg of margin} 2040 260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 60 0 0 {name=Rlead_p
+L=6
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2400 30 0 1 {name=lp9 sig_type=std_logic lab=MP}
+C {lab_pin.sym} 2400 90 0 1 {name=lp10 sig_type=std_logic lab=LEAD_P}
+C {lab_pin.sym} 2380 60 0 0 {name=lp11 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 220 0 0 {name=Clead_p model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 190 0 1 {name=lp12 sig_type=std_logic lab=LEAD_P}
+C {lab_pin.sym} 2400 250 0 1 {name=lp13 sig_type=std_logic lab=VDD}
+T {L=6 at W=0.35, about 6.7 kOhm. Its zero near
+115 MHz offsets the channel charge delay of
+the input units and the pole at DPI. A larger value
+lifts the loop gain above the zero at high I_M} 2440 20 0 0 0.15 0.15 {}
+T {W=10 L=10, about 0.21 pF. It sets the mirror
+delay, C / gm of the input array. Returned
+to VDD, which GP follows} 2440 180 0 0 0.15 0.15 {}

@@ -11,7 +11,7 @@ import waves
 DEVICES = [
     ("mn1", 1), ("mn1c", 1), ("mp1", 1), ("mp1c", 1),
     ("mn2", 1), ("mn2c", 1), ("mp2", 1), ("mp2c", 1),
-    ("mn_fb", 19), ("mn_in", 20), ("mp_fb", 19), ("mp_in", 20),
+    ("mn_fb", 19), ("mn_in", 20), ("mp_fb", 18), ("mp_in", 20),
     ("mbias_a", 10), ("mbias_b", 10),
 ]
 QUANTITIES = ("id", "gm", "gds", "vds", "vdsat")
