@@ -73,7 +73,7 @@ alter vinject ac = 0
 alter imirror ac = 1
 alter chold 1u
 op
-ac lin 2 100k 1meg
+ac dec 10 100k 1meg
 let gain_re = real(i(vzac))
 let gain_im = imag(i(vzac))
 wrdata delay.txt gain_re gain_im
