@@ -346,8 +346,8 @@ C {lab_pin.sym} 980 -170 0 1 {name=l64 sig_type=std_logic lab=B}
 T {10 units, 25 uA} 1000 -260 0 0 0.15 0.15 {}
 T {N mirror} -420 -60 0 0 0.25 0.25 {}
 T {P mirror} 660 -60 0 0 0.25 0.25 {}
-T {All units of a mirror share one gate. The feedback units give k = 19/20, which with r near 0.92 and
-the coupling of A and B into YS sets the loop gain near 0.89.} -420 -30 0 0 0.15 0.15 {}
+T {The units of each mirror share one gate line, driven by a follower. The feedback units give k = 19/20,
+which with r near 0.92 and the coupling of A and B into YS sets the loop gain near 0.89.} -420 -30 0 0 0.15 0.15 {}
 T {The N input stack is not diode-connected. Mfollow_n senses MN and drives GN, the gate line of the
 input, Z and feedback units, so the gate area no longer sets the mirror pole. The local loop through
 the follower and the input stack is compensated by the lead network on MN.} -420 300 0 0 0.15 0.15 {}
@@ -489,7 +489,7 @@ C {lab_pin.sym} 1300 60 0 0 {name=l90 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 1340 60 0 1 {name=l91 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1340 90 0 1 {name=l92 sig_type=std_logic lab=DPZ}
 T {20 units: Z ratio 1} 1360 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 60 0 0 {name=Mp_fb[1:18]
+C {sky130_fd_pr/pfet_01v8.sym} 1640 60 0 0 {name=Mp_fb[1:19]
 W=2
 L=1
 nf=1
@@ -507,9 +507,9 @@ C {lab_pin.sym} 1660 30 0 1 {name=l93 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 60 0 0 {name=l94 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 1660 60 0 1 {name=l95 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1660 90 0 1 {name=l96 sig_type=std_logic lab=B}
-T {18 units. They work at B, 0.1 to 0.2 V more
-Vsd than the input units, and 19 gave L = 0.90
-and R_X = 105 Ohm at tt} 1680 -20 0 0 0.15 0.15 {}
+T {19 units: k = 19/20. With 18 the loop
+gain fell to 0.87 and R_X at ss, 1.71 V,
+85 C rose to 182 Ohm} 1680 -20 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 220 0 0 {name=Mcas_p_in
 W=4
 L=0.5
@@ -568,11 +568,11 @@ C {lab_pin.sym} 20 450 0 1 {name=l113 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 480 0 0 {name=l114 sig_type=std_logic lab=MN}
 C {lab_pin.sym} 20 480 0 1 {name=l115 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 20 510 0 1 {name=l116 sig_type=std_logic lab=GN}
-T {W=80 L=0.5 in 8 fingers, weak inversion at 20 uA.
+T {W=80 L=0.5 in 8 fingers, weak inversion at 15 uA.
 L=0.5 gives the lowest Vgs at the cold corners, which
 keeps MN below FN for Mcommon_p. Body on GN in its
 own p-well} 40 410 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 480 0 0 {name=Mbias_gn[1:8]
+C {sky130_fd_pr/nfet_01v8.sym} 320 480 0 0 {name=Mbias_gn[1:6]
 W=4
 L=8
 nf=1
@@ -590,7 +590,8 @@ C {lab_pin.sym} 340 450 0 1 {name=l117 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 300 480 0 0 {name=l118 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 340 480 0 1 {name=l119 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 340 510 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {8 n units, 20 uA} 360 420 0 0 0.15 0.15 {}
+T {6 n units, 15 uA, which holds the supply
+at 200 uA with both followers} 360 420 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 640 480 0 0 {name=Rlead_n
 L=12.5
 model=res_high_po_0p35
@@ -599,14 +600,14 @@ mult=1}
 C {lab_pin.sym} 640 450 0 1 {name=l121 sig_type=std_logic lab=MN}
 C {lab_pin.sym} 620 480 0 0 {name=l122 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 510 0 1 {name=l123 sig_type=std_logic lab=LN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 620 0 0 {name=Clead_n model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 620 0 0 {name=Clead_n model=cap_mim_m3_1 W=11.5 L=11.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 640 590 0 1 {name=l124 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 640 650 0 1 {name=l125 sig_type=std_logic lab=VSS}
-T {12.5 k in series with 0.23 pF, zero near 55 MHz. The follower
+T {12.5 k in series with 0.27 pF, zero near 48 MHz. The follower
 pole and the drain charge of the L=2 input units each cost about
 28 deg at the crossover, and the zero buys it back. C and gm of
 the input array set the mirror delay, so C is no larger than the
-60 deg margin at ff_hot needs} 680 420 0 0 0.15 0.15 {}
+60 deg margin at ff_hot needs with a 15 uA follower} 680 420 0 0 0.15 0.15 {}
 T {Cascode bias decoupling} 1700 -1000 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 -840 0 0 {name=Mdecouple_vcn
 W=6
@@ -672,7 +673,7 @@ T {W=40 L=0.6 in 4 fingers, native, body on VSS.
 Its Vgs of -0.03 to 0.15 V keeps MP low enough for the input unit
 and its cascode at fs, 1.71 V, 85 C, where an LVT follower
 at 0.52 V put the cascode 0.12 V into triode} 2040 100 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 220 0 0 {name=Msink_gp[1:12]
+C {sky130_fd_pr/nfet_01v8.sym} 2000 220 0 0 {name=Msink_gp[1:10]
 W=4
 L=8
 nf=1
@@ -690,7 +691,7 @@ C {lab_pin.sym} 2020 190 0 1 {name=lp5 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 1980 220 0 0 {name=lp6 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 2020 220 0 1 {name=lp7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 250 0 1 {name=lp8 sig_type=std_logic lab=VSS}
-T {12 n units, 30 uA. At 20 uA the GP pole
+T {10 n units, 25 uA. At 20 uA the GP pole
 of about 0.5 pF of unit gates cost 5 deg of margin} 2040 260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2400 60 0 0 {name=Rlead_p
 L=6
@@ -700,13 +701,14 @@ mult=1}
 C {lab_pin.sym} 2400 30 0 1 {name=lp9 sig_type=std_logic lab=MP}
 C {lab_pin.sym} 2400 90 0 1 {name=lp10 sig_type=std_logic lab=LEAD_P}
 C {lab_pin.sym} 2380 60 0 0 {name=lp11 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 220 0 0 {name=Clead_p model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 220 0 0 {name=Clead_p model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 190 0 1 {name=lp12 sig_type=std_logic lab=LEAD_P}
 C {lab_pin.sym} 2400 250 0 1 {name=lp13 sig_type=std_logic lab=VDD}
 T {L=6 at W=0.35, about 6.7 kOhm. Its zero near
 115 MHz offsets the channel charge delay of
 the input units and the pole at DPI. A larger value
 lifts the loop gain above the zero at high I_M} 2440 20 0 0 0.15 0.15 {}
-T {W=10 L=10, about 0.21 pF. It sets the mirror
-delay, C / gm of the input array. Returned
-to VDD, which GP follows} 2440 180 0 0 0.15 0.15 {}
+T {W=11 L=11, about 0.25 pF. It sets the mirror
+delay, C / gm of the input array, and is the least
+that holds 60 deg at ff_hot with a 25 uA follower.
+Returned to VDD, which GP follows} 2440 180 0 0 0.15 0.15 {}
