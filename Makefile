@@ -23,7 +23,7 @@ CROSSINGS := sf_cold_low sf_cold_high sf_hot_low sf_hot_high \
 SWEEPS    := build/sweeps
 REVISION   = $(shell git describe --always --dirty)
 
-.PHONY: all build netlists stimulus layout model test pytest signoff oppoint crossings startup level records datasheet clean
+.PHONY: all build netlists stimulus layout model test pytest signoff oppoint crossings offset_terms startup level records datasheet clean
 
 all: build
 	signoff sim signoff/slicer.toml prbs --corner tt
@@ -137,6 +137,16 @@ startup: build
 	   --out $(SWEEPS)/startup/{} > $(SWEEPS)/startup/{}.log 2>&1 || echo "startup failed at {}"'
 	$(PYTHON) scripts/sweep.py $(SWEEPS) --title "Power-up settling" --command "make startup" \
 	  --revision $(REVISION) --name startup --benches startup --corners $(CORNERS) $(CROSSINGS) > doc/startup.rst
+
+# Offset split by device group, 40 mismatch runs at tt, seven offset runs each
+OFFSET_JOBS ?= 6
+
+offset_terms: build
+	@rm -rf $(SWEEPS)/offset_terms
+	signoff sim sweeps/crossings.toml offset_terms --schematic --corner tt --samples 40 -j $(OFFSET_JOBS) \
+	  --out $(SWEEPS)/offset_terms > $(SWEEPS)/offset_terms.log 2>&1 || { cat $(SWEEPS)/offset_terms.log; exit 1; }
+	$(PYTHON) scripts/offset_terms.py document $(SWEEPS)/offset_terms --command "make offset_terms" \
+	  --revision $(REVISION) > doc/offset_terms.rst
 
 # R_X against the loop's level: Y at 0.8, 0.9 and 1.0 V with the servo active
 LEVEL_CORNERS := tt ff_hot ss_cold sf_cold_low
