@@ -142,7 +142,7 @@ startup: build
 OFFSET_JOBS ?= 6
 
 offset_terms: build
-	@rm -rf $(SWEEPS)/offset_terms
+	@rm -rf $(SWEEPS)/offset_terms && mkdir -p $(SWEEPS)
 	signoff sim sweeps/crossings.toml offset_terms --schematic --corner tt --samples 40 -j $(OFFSET_JOBS) \
 	  --out $(SWEEPS)/offset_terms > $(SWEEPS)/offset_terms.log 2>&1 || { cat $(SWEEPS)/offset_terms.log; exit 1; }
 	$(PYTHON) scripts/offset_terms.py document $(SWEEPS)/offset_terms --command "make offset_terms" \

@@ -42,6 +42,61 @@ show m.xdut.xcore.xmp_fb[1].msky130_fd_pr__pfet_01v8 : id gm gds vds vdsat
 show m.xdut.xcore.xmp_in[1].msky130_fd_pr__pfet_01v8 : id gm gds vds vdsat
 show m.xdut.xcore.xmbias_a[1].msky130_fd_pr__nfet_01v8 : id gm gds vds vdsat
 show m.xdut.xcore.xmbias_b[1].msky130_fd_pr__pfet_01v8 : id gm gds vds vdsat
+show m.xdut.xcore.xmfollow_n.msky130_fd_pr__nfet_01v8_lvt : id gm gds vds vdsat
+show m.xdut.xcore.xmfollow_p.msky130_fd_pr__nfet_03v3_nvt : id gm gds vds vdsat
+show m.xdut.xfold.xmsource[1].msky130_fd_pr__pfet_01v8 : id gm gds vds vdsat
+show m.xdut.xfold.xmsink[1].msky130_fd_pr__nfet_01v8 : id gm gds vds vdsat
+
+* Folded stacks and followers with +5 uA, then -5 uA, into X
+alter iac dc = 5u
+op
+show m.xdut.xfold.xmsource[1].msky130_fd_pr__pfet_01v8 : vds vdsat
+show m.xdut.xfold.xmcommon_p.msky130_fd_pr__pfet_01v8 : vds vdsat
+show m.xdut.xcore.xmcas_n_in.msky130_fd_pr__nfet_01v8 : vds vdsat
+show m.xdut.xcore.xmn_in[1].msky130_fd_pr__nfet_01v8 : vds vdsat
+show m.xdut.xcore.xmcas_n_z.msky130_fd_pr__nfet_01v8 : vds vdsat
+show m.xdut.xcore.xmn_z[1].msky130_fd_pr__nfet_01v8 : vds vdsat
+show m.xdut.xcore.xmn_fb[1].msky130_fd_pr__nfet_01v8 : vds vdsat
+show m.xdut.xcore.xmfollow_n.msky130_fd_pr__nfet_01v8_lvt : vds vdsat
+show m.xdut.xcore.xmbias_gn[1].msky130_fd_pr__nfet_01v8 : vds vdsat
+show m.xdut.xfold.xmsink[1].msky130_fd_pr__nfet_01v8 : vds vdsat
+show m.xdut.xfold.xmcommon_n.msky130_fd_pr__nfet_01v8 : vds vdsat
+show m.xdut.xcore.xmcas_p_in.msky130_fd_pr__pfet_01v8 : vds vdsat
+show m.xdut.xcore.xmp_in[1].msky130_fd_pr__pfet_01v8 : vds vdsat
+show m.xdut.xcore.xmcas_p_z.msky130_fd_pr__pfet_01v8 : vds vdsat
+show m.xdut.xcore.xmp_z[1].msky130_fd_pr__pfet_01v8 : vds vdsat
+show m.xdut.xcore.xmp_fb[1].msky130_fd_pr__pfet_01v8 : vds vdsat
+show m.xdut.xcore.xmfollow_p.msky130_fd_pr__nfet_03v3_nvt : vds vdsat
+show m.xdut.xcore.xmsink_gp[1].msky130_fd_pr__nfet_01v8 : vds vdsat
+show m.xdut.xbias.xmdiode_p[1].msky130_fd_pr__pfet_01v8 : vds vdsat
+show m.xdut.xbias.xmcas_diode_p[1].msky130_fd_pr__pfet_01v8 : vds vdsat
+show m.xdut.xbias.xmmirror_n[1].msky130_fd_pr__nfet_01v8 : vds vdsat
+show m.xdut.xbias.xmclamp_n[1].msky130_fd_pr__nfet_01v8 : vds vdsat
+alter iac dc = -5u
+op
+show m.xdut.xfold.xmsource[1].msky130_fd_pr__pfet_01v8 : vds vdsat
+show m.xdut.xfold.xmcommon_p.msky130_fd_pr__pfet_01v8 : vds vdsat
+show m.xdut.xcore.xmcas_n_in.msky130_fd_pr__nfet_01v8 : vds vdsat
+show m.xdut.xcore.xmn_in[1].msky130_fd_pr__nfet_01v8 : vds vdsat
+show m.xdut.xcore.xmcas_n_z.msky130_fd_pr__nfet_01v8 : vds vdsat
+show m.xdut.xcore.xmn_z[1].msky130_fd_pr__nfet_01v8 : vds vdsat
+show m.xdut.xcore.xmn_fb[1].msky130_fd_pr__nfet_01v8 : vds vdsat
+show m.xdut.xcore.xmfollow_n.msky130_fd_pr__nfet_01v8_lvt : vds vdsat
+show m.xdut.xcore.xmbias_gn[1].msky130_fd_pr__nfet_01v8 : vds vdsat
+show m.xdut.xfold.xmsink[1].msky130_fd_pr__nfet_01v8 : vds vdsat
+show m.xdut.xfold.xmcommon_n.msky130_fd_pr__nfet_01v8 : vds vdsat
+show m.xdut.xcore.xmcas_p_in.msky130_fd_pr__pfet_01v8 : vds vdsat
+show m.xdut.xcore.xmp_in[1].msky130_fd_pr__pfet_01v8 : vds vdsat
+show m.xdut.xcore.xmcas_p_z.msky130_fd_pr__pfet_01v8 : vds vdsat
+show m.xdut.xcore.xmp_z[1].msky130_fd_pr__pfet_01v8 : vds vdsat
+show m.xdut.xcore.xmp_fb[1].msky130_fd_pr__pfet_01v8 : vds vdsat
+show m.xdut.xcore.xmfollow_p.msky130_fd_pr__nfet_03v3_nvt : vds vdsat
+show m.xdut.xcore.xmsink_gp[1].msky130_fd_pr__nfet_01v8 : vds vdsat
+show m.xdut.xbias.xmdiode_p[1].msky130_fd_pr__pfet_01v8 : vds vdsat
+show m.xdut.xbias.xmcas_diode_p[1].msky130_fd_pr__pfet_01v8 : vds vdsat
+show m.xdut.xbias.xmmirror_n[1].msky130_fd_pr__nfet_01v8 : vds vdsat
+show m.xdut.xbias.xmclamp_n[1].msky130_fd_pr__nfet_01v8 : vds vdsat
+alter iac dc = 0
 
 ac lin 1 100k 100k
 let rx_100k_ohm = real(v(x))
@@ -51,8 +106,7 @@ alter chold_a 1
 alter chold_b 1
 ac lin 1 100k 100k
 let r0_ohm = real(v(x))
-let loop_gain = 1 - ac1.rx_100k_ohm / r0_ohm
-print r0_ohm loop_gain
+print r0_ohm
 .endc
 
 .end

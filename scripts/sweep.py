@@ -15,7 +15,9 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 COLUMNS = {
     "oppoint": [("r0_ohm", "R0", None), ("loop_gain", "L", None),
                 ("rx_100k_ohm", "R_X", None), ("headroom_a_v", "A", (0.15, None)),
-                ("headroom_b_v", "VDD - B", (0.15, None))],
+                ("headroom_b_v", "VDD - B", (0.15, None)), ("i_q_ua", "I_q (uA)", None),
+                ("i_f_ua", "I_F (uA)", None), ("i_mn_ua", "I_M N (uA)", None), ("i_mp_ua", "I_M P (uA)", None),
+                ("stack_margin_min_v", "least stack margin", (0.05, None))],
     "zx":      [("rx_100k_ohm", "R_X", (100, 160)), ("re_1mhz_ohm", "Re 1 MHz", None),
                 ("im_1mhz_ohm", "Im 1 MHz", None), ("mag_1mhz_ohm", "abs 1 MHz", (None, 200)),
                 ("real_min_ohm", "least Re", (20, None)), ("x_minus_y_mv", "X - Y", (-20, 20))],
@@ -110,6 +112,27 @@ def margin_table(root, corners):
     return "\n".join(lines)
 
 
+# Corners where the folded stacks are tightest
+STACK_CORNERS = ["ss_cold", "sf_cold_low", "sf_hot_low", "fs_cold_low", "fs_hot_low"]
+
+
+def stack_table(root, corners):
+    """Vds - Vdsat of every stack device at +5 uA and -5 uA, one column a corner."""
+    values = {corner: figures(Path(root) / "oppoint" / corner / "spec" / "oppoint" / corner) for corner in corners}
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Device"]
+    lines += [f"     - {corner}" for corner in corners]
+    for device in oppoint.STACK:
+        lines.append(f"   * - {device}")
+        for corner in corners:
+            margins = [values[corner].get(f"{device}_margin_{case}_v") for case in oppoint.INPUTS]
+            if None in margins:
+                lines.append("     - no figure")
+                continue
+            marks = " (out)" if min(margins) < 0.05 else ""
+            lines.append(f"     - {margins[0] * 1e3:.0f} / {margins[1] * 1e3:.0f}{marks}")
+    return "\n".join(lines)
+
+
 def document(root, title, command, revision, benches, corners, name="sweeps"):
     """A whole reST page: the run that made it, then a table per bench."""
     ruler = "=" * len(title)
@@ -127,6 +150,12 @@ def document(root, title, command, revision, benches, corners, name="sweeps"):
             lines += ["The devices that feed A and B must keep Vdsat at 0.1 V or less and Vds - Vdsat at",
                       "50 mV or more. Their figures are listed below, marked '(out)' where they miss.", "",
                       margin_table(root, corners), ""]
+            tight = [corner for corner in STACK_CORNERS if corner in corners]
+            if tight:
+                lines += ["Every device of the folded stacks, the followers and the fold references must keep",
+                          "50 mV of Vds - Vdsat with +5 uA and with -5 uA at the input. Their margins in mV are",
+                          "listed below as +5 uA / -5 uA, marked '(out)' where they miss.", "",
+                          stack_table(root, tight), ""]
             for corner in corners[:3]:
                 lines += [f"Every device shown by the deck at {corner} is listed below. The lower",
                           "device of each composite runs near triode by design, so its margin is negative.", "",
