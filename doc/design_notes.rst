@@ -335,3 +335,168 @@ it. These figures come from the servo's own scratch benches on the schematic.
 Over 40 mismatch runs the nearest edge of the dead zone stays at least 7.8 mV
 from the balance point at tt (2.7 mV at ss_cold), against under 1 mV of X - Y
 from a ±5 uA input.
+
+25. Offset estimate for the buffered mirrors
+--------------------------------------------
+
+The revision for the offset was estimated term by term before it was built.
+Each term is the threshold mismatch of the two arrays that set a current
+ratio, times gm/I of their units, times the current that the ratio carries.
+The PDK's models give threshold mismatch only, no current-factor term. A unit
+of ``nfet_01v8`` carries the geometry multiplier of its model file, 1.27 at
+W = 1 um, L = 2 um and 1.07 at W = 4 um, L = 8 um. The mismatch term of
+``pfet_01v8`` carries no multiplier. A 40-run scratch simulation of single
+pairs agreed within its own spread (1.40 for the nfet at W = 1 um, L = 2 um,
+1.06 at W = 4 um, L = 8 um, 0.98 to 1.09 for the pfets). The gm/I figures come
+from ``make oppoint`` at tt on the schematic of this revision. The IREF diode
+``Mdiode_n`` feeds both the nfet sinks and ``Mmirror_n``, so it cancels from
+the fold term. The estimate, the split that ``make offset_terms`` measured,
+and the split before this revision are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Arrays
+     - Unit sigma of Vth
+     - gm/I
+     - Estimate
+     - Measured
+     - Before
+   * - N Z mirror
+     - 20 against 20 units, W = 1 um, L = 2 um, at 3.71 uA
+     - 3.02 mV
+     - 19.9 /V
+     - 71 nA
+     - MEASURED_N
+     - 275 nA for both
+   * - P Z mirror
+     - 20 against 20 units, W = 2 um, L = 1 um, at 3.72 uA
+     - 4.14 mV
+     - 17.1 /V
+     - 83 nA
+     - MEASURED_P
+     -
+   * - nfet sinks
+     - 12 sinks against 16 ``Mmirror_n`` units at 29.7 uA
+     - 0.64 mV
+     - 9.50 /V
+     - 69 nA
+     - MEASURED_FOLD_N
+     - about 150 nA for both
+   * - pfet sources
+     - 12 sources against 16 ``Mdiode_p`` units at 29.7 uA
+     - 1.47 mV
+     - 7.03 /V
+     - 117 nA
+     - MEASURED_FOLD_P
+     -
+   * - servo
+     - 1.95 mV through 100 kOhm
+     -
+     -
+     - 20 nA
+     - MEASURED_SERVO
+     - 20 nA
+   * - every other device
+     - loop, feedback units, cascodes, followers, bias
+     -
+     -
+     - near 0
+     - MEASURED_REST
+     -
+   * - offset sigma
+     - root sum of the terms
+     -
+     -
+     - 175 nA
+     - MEASURED_TOTAL
+     - 339 nA
+
+The feedback units' mismatch sends a DC error current into A and B, which
+moves X - Y and is removed by the servo, and each follower's own mismatch
+stays inside its local loop, so neither enters the estimate. The Z term now
+meets its budget of 120 nA (96 nA estimated) and the fold term its budget of
+150 nA (136 nA). The same estimate set the budgets of the local loops, whose
+poles came from the oppoint figures (notes 27 and 28), and of the headroom at
+FN and MP (note 29).
+
+26. Fold references at four times their area
+--------------------------------------------
+
+The first trial took the fold references to four times their area by
+doubling W and L of each unit. A scratch run of single diodes at tt, ss_cold,
+ff_hot and the 1.71 V crossings showed that this is not a free change. A
+pfet diode of W = L = 8 um sits 13 to 24 mV below a unit of W = L = 4 um at
+the same current density, and an nfet of W = 8 um, L = 16 um sits 7 to 10 mV
+off its unit, through the PDK's bins. At gm/I near 7 and 9.5 /V that is a
+systematic fold error of 5 to 17 % of I_F. A stack of two units in series
+and two in parallel came 4 to 10 mV off as well, through the body effect of
+the upper device. ``Mdiode_p`` and ``Mmirror_n`` are therefore 16 units each,
+identical to the units that they feed, at the unit current. The reference
+branch now carries 40 uA, so the supply rose by 30 uA.
+
+27. Fold balance and the clamp at Mmirror_n
+-------------------------------------------
+
+Holding the drain of ``Mdiode_p`` at FN's level by a cascode on VFP
+(``Mcas_diode_p``) brought the systematic offset from 177 nA to -3 nA at tt,
+but left -160 nA to -333 nA at seven crossings, worst at ff, 1.89 V, -40 C.
+``Mmirror_n`` drove VBP up to 0.27 V above FP at the high supply, so it gave
+more current than the sinks at FP. ``Mclamp_n``, a copy of the VFN replica
+device for each unit, now holds the drain of ``Mmirror_n`` near FP. A plain
+nfet cascode could not be used, because VBP falls to FP at the cold corners.
+The systematic offset then lies between -84 nA and +48 nA at every corner and
+crossing on the schematic.
+
+28. Local loops of the buffered mirrors
+---------------------------------------
+
+A hand trial had put the lead network at 0.17 pF and 7.6 kOhm. Built, the N
+loop had 50 degrees at tt and the P loop 43 to 55 degrees. The hand model
+placed the third pole at the input cascode's source, but the drain charge of
+the long input units acts as an excess phase of about 1.2 ns (W = 1 um,
+L = 2 um) in both loops, worth about 28 degrees at the crossover. The P units
+are therefore W = 2 um, L = 1 um (0.8 ns), and both lead networks were swept
+at the worst corners. A 1 H break inductor loaded MN and MP at low frequency
+and hid the loop gain there, so the ``mirror_loop`` bench breaks each loop
+with 1 MH. With 15 uA in the N follower and 25 uA in the P follower, the lead
+networks that hold 60 degrees at every corner are 12.5 kOhm with 0.27 pF (N)
+and 6.7 kOhm with 0.25 pF (P). The capacitor and gm of the input array set
+the mirror delay, which is 2.8 to 4.0 ns (N) and 3.2 to 4.9 ns (P) over the
+corners and crossings against a budget of 3.5 ns. Smaller capacitors meet the
+delay but lose the margin at ff_hot, and larger followers exceed the supply
+budget. The margin was kept and the mirror delay budget stands open.
+
+29. Headroom of the P follower
+------------------------------
+
+An ``nfet_01v8_lvt`` follower on the P mirror, even in its own p-well, needs
+about 0.52 V of Vgs at fs, 1.71 V, 85 C, where the input units' Vsg is only
+0.82 V, and it put the input cascode 121 mV into triode at +5 uA. The P
+follower is a native ``nfet_03v3_nvt`` with its body on VSS, whose Vgs is
+-0.03 to 0.15 V in this circuit. VCP is now made by a replica of the input
+cascode under a triode pfet, so that it tracks the pfet threshold and DPI
+sits near VDD - 0.27 V. On the N side the LVT follower at L = 0.5 um has the
+lowest Vgs at the cold corners, and FN did not need to rise. Every device of
+both stacks keeps at least 90 mV of Vds - Vdsat at ss_cold and at the 1.71 V
+crossings with +-5 uA at the input (``make oppoint``).
+
+30. Loop gain with 18 P feedback units
+--------------------------------------
+
+The first cut of the P mirror took 18 feedback units, because with the old N
+mirror 19 gave L = 0.90 and R_X = 105 Ohm at tt. With both buffered mirrors,
+18 units gave L = 0.871 and R_X = 137.5 Ohm at tt, and R_X rose to 182 Ohm
+with \|Z_X\| at 1 MHz of 205.5 Ohm at ss, 1.71 V, 85 C (schematic). The P
+array is back to 19 units, k = 19/20 on both sides, with R_X of 112.6 Ohm at
+tt and 154.5 Ohm at ss, 1.71 V, 85 C.
+
+31. Supply with two followers
+-----------------------------
+
+With 20 uA in the N follower, 30 uA in the P follower and 40 uA in the fold
+reference branch, the supply at tt was 209.7 uA against the budget of
+200 uA. The followers now run at 15 uA and 25 uA, and the lead capacitors
+were widened until both loops held 60 degrees again. The supply at tt is
+199.7 uA on the schematic.

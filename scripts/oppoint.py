@@ -26,6 +26,10 @@ STACK = [
 ]
 INPUTS = ("in", "out")
 
+# Mclamp_n only limits the drain of Mmirror_n at the high supply, and may sit
+# in triode where VBP falls to FP, so it is shown but not held to the margin.
+CLAMPS = ("mclamp_n",)
+
 QUANTITIES = ("id", "gm", "gds", "vds", "vdsat")
 LINE = re.compile(r"^\s*(id|gm|gds|vds|vdsat)\s+(\S+)\s*$")
 PRINTED = re.compile(r"^(rx_100k_ohm|r0_ohm)\s*=\s*(\S+)\s*$")
@@ -110,7 +114,8 @@ def table(text):
         for name, values in zip(STACK, rest[number * len(STACK):(number + 1) * len(STACK)]):
             check(values, name, ("vds", "vdsat"))
             figures[f"{name}_margin_{case}_v"] = abs(values["vds"]) - abs(values["vdsat"])
-    figures["stack_margin_min_v"] = min(figures[f"{name}_margin_{case}_v"] for name in STACK for case in INPUTS)
+    figures["stack_margin_min_v"] = min(figures[f"{name}_margin_{case}_v"]
+                                        for name in STACK if name not in CLAMPS for case in INPUTS)
 
     # loop gain from R_X and R0
     resistances = printed(text)

@@ -128,7 +128,7 @@ def stack_table(root, corners):
             if None in margins:
                 lines.append("     - no figure")
                 continue
-            marks = " (out)" if min(margins) < 0.05 else ""
+            marks = " (out)" if min(margins) < 0.05 and device not in oppoint.CLAMPS else ""
             lines.append(f"     - {margins[0] * 1e3:.0f} / {margins[1] * 1e3:.0f}{marks}")
     return "\n".join(lines)
 
@@ -154,7 +154,9 @@ def document(root, title, command, revision, benches, corners, name="sweeps"):
             if tight:
                 lines += ["Every device of the folded stacks, the followers and the fold references must keep",
                           "50 mV of Vds - Vdsat with +5 uA and with -5 uA at the input. Their margins in mV are",
-                          "listed below as +5 uA / -5 uA, marked '(out)' where they miss.", "",
+                          "listed below as +5 uA / -5 uA, marked '(out)' where they miss. The clamp",
+                          "``mclamp_n`` only limits the drain of ``mmirror_n`` at the high supply, and sits in",
+                          "triode where VBP falls to FP, so it is shown but not held to the margin.", "",
                           stack_table(root, tight), ""]
             for corner in corners[:3]:
                 lines += [f"Every device shown by the deck at {corner} is listed below. The lower",

@@ -18,9 +18,10 @@ def device_line(name):
     return f"     device m.xdut.{PATHS.get(name, 'xcore')}.x{name}{unit}.msky130_fd_pr__nfet_01v8"[:33]
 
 
-def log(rx=112.5, r0=1070.0):
+def log(rx=112.5, r0=1070.0, stack_vdsat=None):
     """A log in which the n-th device at rest carries n uA, n*10 uS, n*0.1 uS, n*0.1 V and Vdsat
-    n*0.05 V, and the k-th stack device keeps k mV of margin at +5 uA and 2k mV at -5 uA."""
+    n*0.05 V, and the k-th stack device keeps k mV of margin at +5 uA and 2k mV at -5 uA, unless
+    stack_vdsat(name, scale) gives its Vdsat against a Vds of 0.5 V."""
     lines = ["x_minus_y_mv = -8.875786357e-01", ""]
     for number, (name, _) in enumerate(oppoint.DEVICES, 1):
         lines += [" BSIM4v5: Berkeley Short Channel IGFET Model-4", device_line(name),
@@ -29,8 +30,9 @@ def log(rx=112.5, r0=1070.0):
                   f"      vdsat {number * 0.05:g}", ""]
     for scale in (1, 2):
         for number, name in enumerate(oppoint.STACK, 1):
+            vdsat = stack_vdsat(name, scale) if stack_vdsat else 0.5 - scale * number * 1e-3
             lines += [" BSIM4v5: Berkeley Short Channel IGFET Model-4", device_line(name),
-                      "        vds 0.5", f"      vdsat {0.5 - scale * number * 1e-3:g}", ""]
+                      "        vds 0.5", f"      vdsat {vdsat:g}", ""]
     lines += [f"rx_100k_ohm = {rx}", f"r0_ohm = {r0}"]
     return "\n".join(lines) + "\n"
 
@@ -67,6 +69,15 @@ def test_stack_margins_at_both_inputs(script, case):
     assert figures["msource_margin_out_v"] == pytest.approx(0.002)
     assert figures["mclamp_n_margin_out_v"] == pytest.approx(0.044)
     assert figures["stack_margin_min_v"] == pytest.approx(0.001)
+
+
+def test_the_clamp_is_not_held_to_the_margin(script, tmp_path):
+    # every stack device keeps 0.3 V but the clamp, which sits 20 mV in triode
+    path = tmp_path / "clamp.log"
+    path.write_text(log(stack_vdsat=lambda name, scale: 0.52 if name == "mclamp_n" else 0.2))
+    figures = script("oppoint.py", path).figures
+    assert figures["mclamp_n_margin_in_v"] == pytest.approx(-0.02)
+    assert figures["stack_margin_min_v"] == pytest.approx(0.3)
 
 
 def test_device_out_of_order_fails(script, tmp_path):

@@ -35,15 +35,17 @@ def test_document_names_command_and_revision():
     assert "``make crossings``" in text and "abc123" in text
 
 
-def test_stack_table_marks_a_margin_under_50_mv_at_either_input(tmp_path):
+def test_stack_table_marks_a_margin_under_50_mv_but_not_the_clamp(tmp_path):
     import oppoint
     for corner, low in (("ss_cold", 0.2), ("fs_hot_low", 0.04)):
         folder = tmp_path / "oppoint" / corner / "spec" / "oppoint" / corner
         folder.mkdir(parents=True)
         lines = [f"{device}_margin_in_v = 0.3" for device in oppoint.STACK]
-        lines += [f"{device}_margin_out_v = {low if device == 'mclamp_n' else 0.3}" for device in oppoint.STACK]
+        lines += [f"{device}_margin_out_v = {low if device in ('mcommon_p', 'mclamp_n') else 0.3}"
+                  for device in oppoint.STACK]
         (folder / "post.log").write_text("\n".join(lines) + "\n")
     table = {row[0]: row[1:] for row in rows(sweep.stack_table(tmp_path, ["ss_cold", "fs_hot_low", "tt"]))}
     assert table["Device"] == ["ss_cold", "fs_hot_low", "tt"]
-    assert table["mclamp_n"] == ["300 / 200", "300 / 40 (out)", "no figure"]
+    assert table["mcommon_p"] == ["300 / 200", "300 / 40 (out)", "no figure"]
+    assert table["mclamp_n"] == ["300 / 200", "300 / 40", "no figure"]
     assert table["msource"] == ["300 / 300", "300 / 300", "no figure"]
