@@ -192,7 +192,7 @@ records: build
 # ------------------------------------------------------------------------------
 
 DATASHEET         := build/datasheet
-DATASHEET_BENCHES := zx offset delay prbs stab supply zpath servo model
+DATASHEET_BENCHES := zx offset delay prbs stab supply zpath servo mirror_loop model
 DATASHEET_JOBS    ?= 4
 
 # Each line is CONFIG BENCH CORNER FOLDER and the options of one run. The
@@ -208,7 +208,9 @@ datasheet: build
 	     echo signoff/slicer.toml $$bench $$corner schematic/$$bench/$$corner --samples 0 --schematic; \
 	   done; done; \
 	   for bench in zcurve decision; do for corner in $(CORNERS); do \
-	     echo sweeps/datasheet.toml $$bench $$corner curves/$$bench/$$corner --samples 0; done; done; } \
+	     echo sweeps/datasheet.toml $$bench $$corner curves/$$bench/$$corner --samples 0; done; done; \
+	   for corner in $(CORNERS); do \
+	     echo sweeps/crossings.toml oppoint $$corner schematic/oppoint/$$corner --samples 0 --schematic; done; } \
 	  | xargs -P $(DATASHEET_JOBS) -L 1 sh -c 'mkdir -p $(DATASHEET)/$$3; \
 	    signoff sim $$0 $$1 --corner $$2 -j 1 --out $(DATASHEET)/$$3 $$4 $$5 $$6 > $(DATASHEET)/$$3.log 2>&1 \
 	    || echo "$$1 at $$2 failed or missed a row, see $(DATASHEET)/$$3.log"'

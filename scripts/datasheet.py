@@ -57,6 +57,32 @@ MODEL_AGREEMENT = [
 
 CROSSING_BENCHES = ("zx", "delay", "prbs")
 
+# Currents and loop of the operating point, schematic
+CURRENTS = [
+    ("i_q_ua",    "I_q, in Mn2 and Mp2",       "uA"),
+    ("i_f_ua",    "I_F, each folding source",  "uA"),
+    ("i_mn_ua",   "I_M, N mirror input",       "uA"),
+    ("i_mp_ua",   "I_M, P mirror input",       "uA"),
+    ("r0_ohm",    "R0",                        "ohm"),
+    ("loop_gain", "Loop gain L",               ""),
+]
+
+# Figures of the Min/Typ/Max table, extracted core
+SUMMARY = [
+    ("zx",          "rx_100k_ohm",        "R_X at 100 kHz",              "ohm"),
+    ("zx",          "mag_1mhz_ohm",       "\\|Z_X\\| at 1 MHz",           "ohm"),
+    ("zx",          "real_min_ohm",       "Least Re(Z_X)",               "ohm"),
+    ("zx",          "x_minus_y_mv",       "X - Y",                       "mV"),
+    ("delay",       "tpd_ns",             "Delay, worst edge",           "ns"),
+    ("offset",      "offset_na",          "Offset, no mismatch",         "nA"),
+    ("mirror_loop", "n_phase_margin_deg", "N mirror loop phase margin",  "deg"),
+    ("mirror_loop", "p_phase_margin_deg", "P mirror loop phase margin",  "deg"),
+    ("mirror_loop", "n_delay_ns",         "N mirror delay",              "ns"),
+    ("mirror_loop", "p_delay_ns",         "P mirror delay",              "ns"),
+    ("supply",      "idd_ua",             "Supply current",              "uA"),
+]
+TYPICAL = "tt"
+
 
 # ------------------------------------------------------------------------------
 # Configuration
@@ -312,6 +338,26 @@ def model_table(root, corners, entries, heading):
     return list_table([heading, "Unit"] + list(corners), lines)
 
 
+def currents_table(root, corners):
+    """Currents, R0 and the loop gain of the operating-point bench at each corner, schematic."""
+    values = {corner: figures(run_folder(root, "schematic", "oppoint", corner)) or {} for corner in corners}
+    lines = [[label, UNITS.get(unit, unit)] + [number(values[corner].get(name)) for corner in corners]
+             for name, label, unit in CURRENTS]
+    return list_table(["Figure", "Unit"] + list(corners), lines)
+
+
+def summary_table(root, corners):
+    """Least, typical and greatest of each summary figure over the corners, extracted core."""
+    lines = []
+    for bench, name, label, unit in SUMMARY:
+        values = {corner: figure(root, "extracted", bench, corner, name) for corner in corners}
+        found = [value for value in values.values() if value is not None]
+        whole = len(found) == len(corners)
+        least, greatest = (min(found), max(found)) if whole else (None, None)
+        lines.append([label, UNITS.get(unit, unit), number(least), number(values.get(TYPICAL)), number(greatest)])
+    return list_table(["Figure", "Unit", "Min", "Typ", "Max"], lines)
+
+
 def sweep_tables(path, benches=CROSSING_BENCHES):
     """Revision of a sweep page and its tables of the benches named, as written there."""
     try:
@@ -365,6 +411,16 @@ def blocks(root, config, pending, command, revision, crossings=None, startup=Non
         f"extracted core side by side. {view_note} {mismatch_note} The margin is the distance of the",
         "extracted figure inside the limit, in the limit's unit, and is negative where the row is missed. 'pending' marks a",
         "row that ``signoff/pending`` lists with its reason."], results_table(root, rows, corners, waiting))
+
+    found["summary"] = part([
+        f"The least, typical ({TYPICAL}) and greatest figures over {', '.join(corners)} are listed below,",
+        "with the core extracted. Min and Max read 'no figure' unless every corner gave one."],
+        summary_table(root, corners))
+
+    found["currents"] = part([
+        "The currents of the conveyor, R0 and the loop gain are listed below at each corner, from",
+        f"``signoff sim sweeps/crossings.toml oppoint --schematic --corner CORNER`` ({root}/schematic/oppoint)."],
+        currents_table(root, corners))
 
     found["spreads"] = part([
         f"The spreads over the mismatch runs are listed below, from ``signoff sim {config} zx`` and",

@@ -158,7 +158,7 @@ def test_page_blocks_rewritten_with_command_and_revision(script, tmp_path):
     text = page.read_text()
     assert "old rows table" not in text
     assert "Hand-written text before the block." in text and "Hand-written text after the blocks." in text
-    for label in ("rows", "results", "spreads", "model", "agreement", "crossings", "startup"):
+    for label in ("rows", "results", "summary", "currents", "spreads", "model", "agreement", "crossings", "startup"):
         begin, end = text.index(f".. begin {label}"), text.index(f".. end {label}")
         assert "Written by scripts/datasheet.py in ``make datasheet`` on revision abc123-dirty" in text[begin:end]
     assert "none.rst`` is missing or names no revision" in " ".join(text.split())
@@ -178,7 +178,8 @@ def test_page_blocks_rewritten_with_command_and_revision(script, tmp_path):
 ])
 def test_page_with_broken_markers_fails(change, message):
     page = change((ROOT / CASES / "page.rst").read_text())
-    found = {label: "table" for label in ("rows", "results", "spreads", "model", "agreement", "crossings", "startup")}
+    found = {label: "table" for label in ("rows", "results", "summary", "currents", "spreads", "model", "agreement",
+                                          "crossings", "startup")}
     with pytest.raises(waves.WaveError, match=message):
         datasheet.fill(page, found, "make datasheet", "abc123")
 
@@ -216,3 +217,36 @@ def test_model_tables_per_corner():
     assert table[r"\|Z_X\| at 1 MHz, model"] == ["Ω", "140.5", "no figure", "no figure"]
     assert table[r"\|Z_X\| at 1 MHz, transistors"] == ["Ω", "139.7", "no figure", "no figure"]
     assert table["Delay error"] == [r"\%", "9.917", "no figure", "no figure"]
+
+
+# ------------------------------------------------------------------------------
+# Currents and summary
+# ------------------------------------------------------------------------------
+
+def write_run(root, view, bench, corner, values, log="run.log"):
+    folder = datasheet.run_folder(root, view, bench, corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / log).write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+
+
+def test_currents_at_each_corner(tmp_path):
+    write_run(tmp_path, "schematic", "oppoint", "tt", {"i_q_ua": 25.97, "i_f_ua": 29.67, "loop_gain": 0.8946})
+    write_run(tmp_path, "schematic", "oppoint", "ff_hot", {"i_q_ua": 26.19})
+    table = {line[0]: line[1:] for line in rows(datasheet.currents_table(tmp_path, ["tt", "ss_cold", "ff_hot"]))}
+    assert table["I_q, in Mn2 and Mp2"] == ["µA", "25.97", "no figure", "26.19"]
+    assert table["Loop gain L"] == ["", "0.8946", "no figure", "no figure"]
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_cold", "ff_hot"), ("ff_hot", "tt", "ss_cold")])
+def test_summary_least_typical_greatest_in_either_order(tmp_path, order):
+    for corner, value in {"tt": 9.2, "ss_cold": 8.3, "ff_hot": 10.1}.items():
+        write_run(tmp_path, "extracted", "delay", corner, {"tpd_ns": value})
+    table = {line[0]: line[1:] for line in rows(datasheet.summary_table(tmp_path, list(order)))}
+    assert table["Delay, worst edge"] == ["ns", "8.3", "9.2", "10.1"]
+
+
+def test_summary_without_every_corner_has_no_extremes(tmp_path):
+    write_run(tmp_path, "extracted", "mirror_loop", "tt", {"n_phase_margin_deg": 71.6}, log="command.log")
+    write_run(tmp_path, "extracted", "mirror_loop", "ff_hot", {"n_phase_margin_deg": 65.1}, log="command.log")
+    table = {line[0]: line[1:] for line in rows(datasheet.summary_table(tmp_path, ["tt", "ss_cold", "ff_hot"]))}
+    assert table["N mirror loop phase margin"] == ["°", "no figure", "71.6", "no figure"]
