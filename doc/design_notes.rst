@@ -350,8 +350,9 @@ pairs agreed within its own spread (1.40 for the nfet at W = 1 um, L = 2 um,
 1.06 at W = 4 um, L = 8 um, 0.98 to 1.09 for the pfets). The gm/I figures come
 from ``make oppoint`` at tt on the schematic of this revision. The IREF diode
 ``Mdiode_n`` feeds both the nfet sinks and ``Mmirror_n``, so it cancels from
-the fold term. The estimate, the split that ``make offset_terms`` measured,
-and the split before this revision are listed below.
+the fold term. The estimate, the split that ``make offset_terms`` measured
+(schematic, 40 runs at tt, ``doc/offset_terms.rst``), and the split before
+this revision are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -368,56 +369,56 @@ and the split before this revision are listed below.
      - 3.02 mV
      - 19.9 /V
      - 71 nA
-     - MEASURED_N
+     - 66 nA
      - 275 nA for both
    * - P Z mirror
      - 20 against 20 units, W = 2 um, L = 1 um, at 3.72 uA
      - 4.14 mV
      - 17.1 /V
      - 83 nA
-     - MEASURED_P
+     - 91 nA
      -
    * - nfet sinks
      - 12 sinks against 16 ``Mmirror_n`` units at 29.7 uA
      - 0.64 mV
      - 9.50 /V
      - 69 nA
-     - MEASURED_FOLD_N
+     - 67 nA
      - about 150 nA for both
    * - pfet sources
      - 12 sources against 16 ``Mdiode_p`` units at 29.7 uA
      - 1.47 mV
      - 7.03 /V
      - 117 nA
-     - MEASURED_FOLD_P
+     - 130 nA
      -
    * - servo
      - 1.95 mV through 100 kOhm
      -
      -
      - 20 nA
-     - MEASURED_SERVO
+     - 21 nA
      - 20 nA
    * - every other device
      - loop, feedback units, cascodes, followers, bias
      -
      -
      - near 0
-     - MEASURED_REST
+     - 7 nA
      -
    * - offset sigma
      - root sum of the terms
      -
      -
      - 175 nA
-     - MEASURED_TOTAL
+     - 184 nA
      - 339 nA
 
 The feedback units' mismatch sends a DC error current into A and B, which
 moves X - Y and is removed by the servo, and each follower's own mismatch
 stays inside its local loop, so neither enters the estimate. The Z term now
-meets its budget of 120 nA (96 nA estimated) and the fold term its budget of
-150 nA (136 nA). The same estimate set the budgets of the local loops, whose
+meets its budget of 120 nA (96 nA estimated, 112 nA measured) and the fold
+term its budget of 150 nA (136 nA estimated, 146 nA measured). The same estimate set the budgets of the local loops, whose
 poles came from the oppoint figures (notes 27 and 28), and of the headroom at
 FN and MP (note 29).
 
