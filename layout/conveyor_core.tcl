@@ -27,8 +27,13 @@ set cell_name conveyor_core
 proc um {value} { return [expr {int(round($value * 200.0))}] }
 
 set device_gap      [um 0.5]
+set passive_gap     [um 1.0]
+set thick_gap       [um 1.2]
 set ring_margin     [um 1.0]
-set dnwell_margin   [um 2.0]
+
+# The body ring of an isolated well sits 1.4 um inside the deep n-well edge.
+# Its tap then keeps 0.28 um from the n-well ring, which starts 1.03 um inside.
+set dnwell_margin   [um 1.4]
 set group_gap       [um 1.5]
 set dnwell_gap      [um 7.0]
 set row_well_gap    [um 1.5]
@@ -58,6 +63,11 @@ set strip_half      23
 set dnwell_ring     6
 set gate_stack_lift 40
 
+# Capacitor top plate tab. Its metal 3 island stays 1.4 um off the bottom
+# plate, because other metal 3 needs 1.2 um to the plate and 1.34 um to capm.
+set tab_half        50
+set island_gap      [um 1.4]
+
 # Half sizes of the via stacks
 set half_via1   26
 set half_via2   28
@@ -84,6 +94,20 @@ proc device_field {name field} {
 
 proc is_pfet {type} { return [string match pfet* $type] }
 
+proc is_thick {type} { return [regexp {_(03v3|05v0|g5v0)} $type] }
+
+proc device_kind {type} {
+    if {[string match res_* $type]} { return resistor }
+    if {[string match cap_* $type]} { return capacitor }
+    return mos
+}
+
+proc diff_layer {type} {
+    set layer [expr {[is_pfet $type] ? "pdiff" : "ndiff"}]
+    if {[is_thick $type]} { set layer mv$layer }
+    return $layer
+}
+
 # ------------------------------------------------------------------------------
 # Prototype devices from the kit's generator
 # ------------------------------------------------------------------------------
@@ -108,14 +132,20 @@ proc prototype {type width length fingers} {
 
     load proto_scratch
     set generator sky130::sky130_fd_pr__${type}
+    set kind [device_kind $type]
     set params [${generator}_defaults]
     dict set params w $width
     dict set params l $length
-    dict set params nf $fingers
-    dict set params guard 0
-    dict set params topc 1
-    dict set params botc 0
-    dict set params full_metal 1
+    switch $kind {
+        mos {
+            dict set params nf $fingers
+            dict set params guard 0
+            dict set params topc 1
+            dict set params botc 0
+            dict set params full_metal 1
+        }
+        resistor { dict set params guard 0 }
+    }
     set instance proto_[llength [array names proto]]
     box values 0 0 0 0
     magic::gencell $generator $instance {*}$params
@@ -124,15 +154,44 @@ proc prototype {type width length fingers} {
     load $def
     select top cell
     set cell_box [box values]
-    set diff [bbox_of [expr {[is_pfet $type] ? "pdiff" : "ndiff"}] $cell_box]
-    set poly [bbox_of poly $cell_box]
-    lassign $diff dx1 dy1 dx2 dy2
-    set pads [bbox_of metal1 [list $dx1 [expr {$dy2 + 1}] $dx2 [lindex $cell_box 3]]]
-    set pitch [expr {($dx2 - $dx1 - 2 * $::strip_inset) / $fingers}]
+    lassign $cell_box x1 y1 x2 y2
+    switch $kind {
+        mos {
+            set diff [bbox_of [diff_layer $type] $cell_box]
+            set poly [bbox_of poly $cell_box]
+            lassign $diff dx1 dy1 dx2 dy2
+            set pads [bbox_of metal1 [list $dx1 [expr {$dy2 + 1}] $dx2 $y2]]
+            set pitch [expr {($dx2 - $dx1 - 2 * $::strip_inset) / $fingers}]
+            set entry [dict create diff $diff poly $poly pads $pads pitch $pitch]
+        }
+        resistor {
+            set top [bbox_of metal1 [list $x1 0 $x2 $y2]]
+            set bottom [bbox_of metal1 [list $x1 $y1 $x2 0]]
+            set entry [dict create extent $cell_box \
+                           ends [list [lindex $top 3] [lindex $bottom 1]]]
+        }
+        capacitor {
+            set plate [bbox_of metal3 $cell_box]
+            set top_plate [bbox_of metal4 [list $x1 $y1 [lindex [bbox_of mimcap $cell_box] 2] $y2]]
+            set tab [expr {2 * $::tab_half + $::island_gap}]
+            set entry [dict create plate $plate top_plate $top_plate \
+                           extent [list $x1 [expr {$y1 - $tab}] $x2 [expr {$y2 + $tab}]]]
+        }
+    }
 
-    set proto($key) [dict create def $def cell $cell_box diff $diff poly $poly pads $pads pitch $pitch]
+    set proto($key) [dict merge $entry [dict create kind $kind def $def cell $cell_box]]
     load proto_scratch
     return $key
+}
+
+# Left, bottom, right and top of a unit's own drawing around its cell origin
+proc unit_extent {p} {
+    global gate_bar_height
+    if {[dict get $p kind] ne "mos"} { return [dict get $p extent] }
+    lassign [dict get $p diff] dx1 dy1 dx2 dy2
+    lassign [dict get $p poly] px1 py1 px2 py2
+    lassign [dict get $p pads] gx1 gy1 gx2 gy2
+    return [list $dx1 $py1 $dx2 [expr {max($gy2, $gy1 + $gate_bar_height, $py2)}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -210,53 +269,67 @@ proc expand_block {block rail} {
 # Groups and rows
 # ------------------------------------------------------------------------------
 
+# Well kind, body net and oxide of a group. A capacitor has no body and may
+# join any group. Thick-oxide units stand 1.2 um apart, so that the HVI of
+# one cell keeps 0.83 um from the next. Closer cells merge their HVI only in
+# the parent, which Magic writes as a sliver under the 0.6 um width rule.
 proc group_well {group} {
     global ground_net
     set type {}
     set body {}
+    set thick {}
     foreach block $group {
         foreach name [lrange $block [expr {[lindex $block 0] eq "centroid" ? 3 : 1}] end] {
-            set this [expr {[is_pfet [device_field $name type]] ? "p" : "n"}]
-            if {$type ne "" && ($this ne $type || [device_field $name b] ne $body)} {
-                error "group with $name mixes wells or bodies"
+            set device_type [device_field $name type]
+            if {[device_kind $device_type] eq "capacitor"} { continue }
+            set this [expr {[is_pfet $device_type] ? "p" : "n"}]
+            set oxide [is_thick $device_type]
+            if {$type ne "" && ($this ne $type || [device_field $name b] ne $body || $oxide != $thick)} {
+                error "group with $name mixes wells, bodies or oxides"
             }
             set type $this
             set body [device_field $name b]
+            set thick $oxide
         }
     }
-    if {$type eq "p"} { return [list nwell $body] }
-    if {$body eq $ground_net} { return [list substrate $body] }
-    return [list isolated $body]
+    if {$type eq ""} { error "group [list $group] has no well" }
+    if {$type eq "p"} { return [list nwell $body $thick] }
+    if {$body eq $ground_net} { return [list substrate $body $thick] }
+    return [list isolated $body $thick]
 }
 
 # Places a group with its outer well edge at x0 and the origins of the device
 # cells on y = 0. Returns the devices, the rings and the outer extent.
 proc place_group {group x0} {
-    global proto device_gap ring_margin dnwell_margin gate_bar_height
-    lassign [group_well $group] kind body
+    global proto device_gap passive_gap thick_gap ring_margin dnwell_margin
+    lassign [group_well $group] kind body thick
+    set gap [expr {$thick ? $thick_gap : $device_gap}]
 
     set placed {}
     set x 0
     set top -1000000
     set bottom 1000000
+    set previous {}
     foreach block $group {
         foreach unit [expand_block $block $body] {
             lassign $unit name fingers drain gate source
             set key [prototype [device_field $name type] [device_field $name w] [device_field $name l] $fingers]
             set p $proto($key)
-            lassign [dict get $p diff] dx1 dy1 dx2 dy2
-            lassign [dict get $p poly] px1 py1 px2 py2
-            lassign [dict get $p pads] gx1 gy1 gx2 gy2
-            set dx [expr {$x - $dx1}]
-            set bar_top [expr {max($gy2, $gy1 + $gate_bar_height)}]
+            set this [dict get $p kind]
+            if {$previous ne ""} {
+                set x [expr {$x + ($this eq "mos" && $previous eq "mos" ? $gap : $passive_gap)}]
+            }
+            lassign [unit_extent $p] ex1 ey1 ex2 ey2
+            set dx [expr {$x - $ex1}]
             lappend placed [dict create name $name key $key dx $dx fingers $fingers \
                                 d $drain g $gate s $source]
-            set bottom [expr {min($bottom, $py1)}]
-            set top [expr {max($top, $bar_top, $py2)}]
-            set x [expr {$x + $dx2 - $dx1 + $device_gap}]
+            set bottom [expr {min($bottom, $ey1)}]
+            set top [expr {max($top, $ey2)}]
+            set x [expr {$x + $ex2 - $ex1}]
+            set previous $this
         }
     }
-    set width [expr {$x - $device_gap}]
+    set width $x
 
     # Ring centre lines, then the outer well edge
     set ring [list [expr {-$ring_margin}] [expr {$bottom - $ring_margin}] \
@@ -326,8 +399,39 @@ proc gate_tie {item} {
     return ""
 }
 
-# Each terminal is {x y net}, in row coordinates. Single fingers get a stack at
-# the bottom of each strip. Fingered devices join their strips with a source
+# Terminals of a resistor or capacitor, as {side x y net layer tab_end}. A
+# resistor's top end goes up and its bottom end down. A capacitor turns to the
+# side where a resistor of its group meets its top plate.
+proc passive_terminals {item p upward_nets} {
+    global half_m1_y half_m3 tab_half island_gap
+    set dx [dict get $item dx]
+    set top_net [dict get $item d]
+    set bottom_net [dict get $item s]
+    if {[dict get $p kind] eq "resistor"} {
+        lassign [dict get $p ends] top bottom
+        return [list [list upper $dx [expr {$top - $half_m1_y}] $top_net m1 {}] \
+                     [list lower $dx [expr {$bottom + $half_m1_y}] $bottom_net m1 {}]]
+    }
+
+    lassign [dict get $p plate] px1 py1 px2 py2
+    lassign [dict get $p top_plate] tx1 ty1 tx2 ty2
+    set tab_x [expr {$dx + $tx1 + 2 * $tab_half}]
+    set plate_x [expr {$dx + $px2 - 2 * $tab_half}]
+    if {$top_net in $upward_nets} {
+        return [list [list upper $plate_x [expr {$py2 - $half_m3}] $bottom_net m3 {}] \
+                     [list upper $tab_x [expr {$py2 + $island_gap + $tab_half}] $top_net m4 \
+                          [expr {$ty2 - 2 * $tab_half}]]]
+    }
+    return [list [list lower $plate_x [expr {$py1 + $half_m3}] $bottom_net m3 {}] \
+                 [list lower $tab_x [expr {$py1 - $island_gap - $tab_half}] $top_net m4 \
+                      [expr {$ty1 + 2 * $tab_half}]]]
+}
+
+# Each terminal is {x y net}, in row coordinates, and a passive's adds the
+# layer that its strap starts on and the inner end of a capacitor's tab.
+# Single fingers get a stack at the bottom of each strip, except that a strip
+# on the group's body net drops to the ring in metal 1. That keeps rail straps
+# from running beside the drain straps of a mirror. Fingered devices join their strips with a source
 # bar and a drain bar in metal 2 and strap only some of them, which leaves
 # gaps in the channel for trunks. Gate stacks sit on the bar above the fingers.
 proc row_terminals {groups} {
@@ -337,9 +441,24 @@ proc row_terminals {groups} {
     set upper {}
     set bar_vias {}
     set bars {}
+    set ties {}
     foreach g $groups {
+        lassign [lindex [dict get $g rings] 0] ring_type body ring_box
+        set ring_y [lindex $ring_box 1]
+        set upward_nets {}
+        foreach item [dict get $g devices] {
+            if {[dict get $proto([dict get $item key]) kind] eq "resistor"} {
+                lappend upward_nets [dict get $item d]
+            }
+        }
         foreach item [dict get $g devices] {
             set p $proto([dict get $item key])
+            if {[dict get $p kind] ne "mos"} {
+                foreach t [passive_terminals $item $p $upward_nets] {
+                    lappend [lindex $t 0] [lrange $t 1 end]
+                }
+                continue
+            }
             lassign [dict get $p diff] dx1 dy1 dx2 dy2
             lassign [dict get $p pads] gx1 gy1 gx2 gy2
             set pitch [dict get $p pitch]
@@ -352,7 +471,12 @@ proc row_terminals {groups} {
             if {$fingers == 1 || $dy2 - $dy1 < $bar_min_height} {
                 for {set k 0} {$k <= $fingers} {incr k} {
                     set net [dict get $item [expr {$k % 2 ? "d" : "s"}]]
-                    lappend lower [list [expr {$strip0 + $k * $pitch}] $y_source $net]
+                    set x [expr {$strip0 + $k * $pitch}]
+                    if {$fingers == 1 && $net eq $body} {
+                        lappend ties [list $x $ring_y $y_source]
+                    } else {
+                        lappend lower [list $x $y_source $net]
+                    }
                 }
             } else {
                 set last_drain [expr {$fingers % 2 ? $fingers : $fingers - 1}]
@@ -399,7 +523,7 @@ proc row_terminals {groups} {
             lappend lower [list [expr {$b3 - $pin_inset}] $b2 $net]
         }
     }
-    return [list $lower $upper $bar_vias $bars]
+    return [list $lower $upper $bar_vias $bars $ties]
 }
 
 # Nets of a channel in track order, nearest first
@@ -426,7 +550,7 @@ proc track_order {terminals} {
 set rows {}
 foreach {row_name groups} $floorplan {
     set placed [place_row $groups]
-    lassign [row_terminals $placed] lower upper bar_vias bars
+    lassign [row_terminals $placed] lower upper bar_vias bars ties
     set bottom 1000000
     set top -1000000
     set has_deep 0
@@ -437,7 +561,7 @@ foreach {row_name groups} $floorplan {
         if {[dict get $g kind] eq "isolated"} { set has_deep 1 }
     }
     lappend rows [dict create name $row_name groups $placed lower $lower upper $upper \
-                      bar_vias $bar_vias bars $bars \
+                      bar_vias $bar_vias bars $bars ties $ties \
                       lower_nets [track_order $lower] upper_nets [track_order $upper] \
                       bottom $bottom top $top deep $has_deep]
 }
@@ -501,12 +625,14 @@ foreach row $rows {
         foreach t [dict get $row ${side}_tracks] { dict set track_y [lindex $t 0] [lindex $t 1] }
         set spans [dict create]
         foreach t [dict get $row $side] {
-            lassign $t x ty net
+            lassign $t x ty net layer tab_end
             set y1 [expr {$base + $ty}]
             set y2 [dict get $track_y $net]
-            lappend straps [list $x $y1 $y2 $net]
-            lappend m3_shapes [list [expr {$x - $half_m3}] [expr {min($y1, $y2) - $half_m3}] \
-                                   [expr {$x + $half_m3}] [expr {max($y1, $y2) + $half_m3}] $net strap]
+            if {$tab_end ne ""} { set tab_end [expr {$base + $tab_end}] }
+            lappend straps [list $x $y1 $y2 $net $layer $tab_end]
+            set half [expr {$layer eq "m4" ? $tab_half : $half_m3}]
+            lappend m3_shapes [list [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
+                                   [expr {$x + $half}] [expr {max($y1, $y2) + $half}] $net strap]
             if {[dict exists $spans $net]} {
                 lassign [dict get $spans $net] a b
                 dict set spans $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
@@ -516,6 +642,20 @@ foreach row $rows {
         }
         dict for {net ty} $track_y {
             dict lappend net_tracks $net [concat $ty [dict get $spans $net]]
+        }
+    }
+}
+
+# Capacitors block trunks
+foreach row $rows {
+    set base [dict get $row base]
+    foreach g [dict get $row groups] {
+        foreach item [dict get $g devices] {
+            set p $proto([dict get $item key])
+            if {[dict get $p kind] ne "capacitor"} { continue }
+            lassign [dict get $p extent] x1 y1 x2 y2
+            set dx [dict get $item dx]
+            lappend m4_shapes [list [expr {$x1 + $dx}] [expr {$y1 + $base}] [expr {$x2 + $dx}] [expr {$y2 + $base}] {}]
         }
     }
 }
@@ -583,6 +723,22 @@ proc trunk_forbidden {net y1 y2 same_net} {
     return $forbidden
 }
 
+# Forbidden x intervals for a trunk that must stay off every well it passes
+proc well_forbidden {y1 y2} {
+    global rows trunk_width m4_space
+    set forbidden {}
+    set reach [expr {$trunk_width / 2 + $m4_space}]
+    foreach row $rows {
+        set base [dict get $row base]
+        if {$base + [dict get $row top] < $y1 || $base + [dict get $row bottom] > $y2} { continue }
+        foreach g [dict get $row groups] {
+            lassign [dict get $g outer] o1 o2 o3 o4
+            lappend forbidden [list [expr {$o1 - $reach}] [expr {$o3 + $reach}]]
+        }
+    }
+    return $forbidden
+}
+
 # Each net's tracks are joined in order, lowest first, by a metal 4 segment
 # placed where both tracks have room for a landing pad.
 set segments {}
@@ -600,8 +756,10 @@ foreach net [lsort [dict keys $net_tracks]] {
         set low [expr {max($a1, $a2)}]
         set high [expr {min($b1, $b2)}]
         set wanted [expr {($low + $high) / 2}]
-        set x [free_x $wanted [trunk_forbidden $net $y1 $y2 1]]
-        if {$previous_x ne "" && [is_free $previous_x [trunk_forbidden $net $y1 $y2 0]]
+        set wells {}
+        if {$net in $outside_nets} { set wells [well_forbidden $y1 $y2] }
+        set x [free_x $wanted [concat [trunk_forbidden $net $y1 $y2 1] $wells]]
+        if {$previous_x ne "" && [is_free $previous_x [concat [trunk_forbidden $net $y1 $y2 0] $wells]]
             && abs($previous_x - $wanted) <= abs($x - $wanted) + $reuse_bonus} {
             set x $previous_x
         }
@@ -656,10 +814,11 @@ foreach row $rows {
         foreach item [dict get $g devices] {
             set p $proto([dict get $item key])
             lassign [dict get $p cell] c1 c2 c3 c4
-            lassign [dict get $p pads] gx1 gy1 gx2 gy2
             set dx [dict get $item dx]
             box values [expr {$c1 + $dx}] [expr {$c2 + $base}] [expr {$c1 + $dx}] [expr {$c2 + $base}]
             getcell [dict get $p def]
+            if {[dict get $p kind] ne "mos"} { continue }
+            lassign [dict get $p pads] gx1 gy1 gx2 gy2
             lassign [dict get $p diff] dx1 dy1 dx2 dy2
             set bar_top [expr {max($gy2, $gy1 + $gate_bar_height)}]
             set x1 [expr {min($gx1, ($gx1 + $gx2) / 2 - $half_via1)}]
@@ -683,6 +842,10 @@ foreach row $rows {
     foreach spot [dict get $row bar_vias] {
         lassign $spot x y
         via1_pad $x [expr {$y + $base}]
+    }
+    foreach tie [dict get $row ties] {
+        lassign $tie x y1 y2
+        rect metal1 [expr {$x - $strip_half}] [expr {$y1 + $base}] [expr {$x + $strip_half}] [expr {$y2 + $base}]
     }
 }
 
@@ -714,8 +877,17 @@ foreach row $rows {
 
 # Stacks and straps
 foreach s $straps {
-    lassign $s x y1 y2 net
-    via_stack $x $y1
+    lassign $s x y1 y2 net layer tab_end
+    switch $layer {
+        m3 {}
+        m4 {
+            rect metal4 [expr {$x - $tab_half}] [expr {min($y1, $tab_end) - $tab_half}] \
+                [expr {$x + $tab_half}] [expr {max($y1, $tab_end) + $tab_half}]
+            square via3 $x $y1 $half_via3
+            square metal3 $x $y1 $tab_half
+        }
+        default { via_stack $x $y1 }
+    }
     rect metal3 [expr {$x - $half_m3}] [expr {min($y1, $y2) - $half_m3}] [expr {$x + $half_m3}] [expr {max($y1, $y2) + $half_m3}]
     square via2 $x $y2 $half_via2
 }
@@ -754,6 +926,14 @@ foreach net $ports {
     label $net c metal2
     port make $index
     incr index
+}
+
+# Inner nets that the benches find by name
+foreach net $named_nets {
+    if {![dict exists $label_spot $net]} { error "net $net has no track" }
+    lassign [dict get $label_spot $net] x ty
+    box values $x [expr {$ty - $track_width / 2}] [expr {$x + $track_min}] [expr {$ty + $track_width / 2}]
+    label $net c metal2
 }
 
 # ------------------------------------------------------------------------------
