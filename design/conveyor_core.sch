@@ -593,21 +593,22 @@ C {lab_pin.sym} 340 510 0 1 {name=l120 sig_type=std_logic lab=VSS}
 T {6 n units, 15 uA, which holds the supply
 at 200 uA with both followers} 360 420 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 640 480 0 0 {name=Rlead_n
-L=12.5
+L=12
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 640 450 0 1 {name=l121 sig_type=std_logic lab=MN}
 C {lab_pin.sym} 620 480 0 0 {name=l122 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 510 0 1 {name=l123 sig_type=std_logic lab=LN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 620 0 0 {name=Clead_n model=cap_mim_m3_1 W=11.5 L=11.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 620 0 0 {name=Clead_n model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 C {lab_pin.sym} 640 590 0 1 {name=l124 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 640 650 0 1 {name=l125 sig_type=std_logic lab=VSS}
-T {12.5 k in series with 0.27 pF, zero near 48 MHz. The follower
+T {About 12 k in series with 0.34 pF, zero near 38 MHz. The follower
 pole and the drain charge of the L=2 input units each cost about
 28 deg at the crossover, and the zero buys it back. C and gm of
-the input array set the mirror delay, so C is no larger than the
-60 deg margin at ff_hot needs with a 15 uA follower} 680 420 0 0 0.15 0.15 {}
+the input array set the mirror delay. C is sized on the extracted
+core, whose wiring adds about 45 fF at DNI and 140 fF at GN, for
+at least 60 deg at every corner with a 15 uA follower} 680 420 0 0 0.15 0.15 {}
 T {Cascode bias decoupling} 1700 -1000 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 -840 0 0 {name=Mdecouple_vcn
 W=6
@@ -694,21 +695,21 @@ C {lab_pin.sym} 2020 250 0 1 {name=lp8 sig_type=std_logic lab=VSS}
 T {10 n units, 25 uA. At 20 uA the GP pole
 of about 0.5 pF of unit gates cost 5 deg of margin} 2040 260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2400 60 0 0 {name=Rlead_p
-L=6
+L=8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2400 30 0 1 {name=lp9 sig_type=std_logic lab=MP}
 C {lab_pin.sym} 2400 90 0 1 {name=lp10 sig_type=std_logic lab=LEAD_P}
 C {lab_pin.sym} 2380 60 0 0 {name=lp11 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 220 0 0 {name=Clead_p model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 220 0 0 {name=Clead_p model=cap_mim_m3_1 W=11.5 L=11.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 190 0 1 {name=lp12 sig_type=std_logic lab=LEAD_P}
 C {lab_pin.sym} 2400 250 0 1 {name=lp13 sig_type=std_logic lab=VDD}
-T {L=6 at W=0.35, about 6.7 kOhm. Its zero near
-115 MHz offsets the channel charge delay of
+T {L=8 at W=0.35, about 9 kOhm. Its zero near
+70 MHz offsets the channel charge delay of
 the input units and the pole at DPI. A larger value
 lifts the loop gain above the zero at high I_M} 2440 20 0 0 0.15 0.15 {}
-T {W=11 L=11, about 0.25 pF. It sets the mirror
-delay, C / gm of the input array, and is the least
-that holds 60 deg at ff_hot with a 25 uA follower.
-Returned to VDD, which GP follows} 2440 180 0 0 0.15 0.15 {}
+T {W=11.5 L=11.5, about 0.27 pF. It sets the mirror
+delay, C / gm of the input array, and is sized on the
+extracted core for 60 deg at every corner with a 25 uA
+follower. Returned to VDD, which GP follows} 2440 180 0 0 0.15 0.15 {}

@@ -27,7 +27,11 @@ COLUMNS = ["loop_re", "loop_im"]
 # ------------------------------------------------------------------------------
 
 def cut(text, node, gate_line, cell=CELL):
-    """The netlist with the gate of every follower from node to gate_line moved to NODE_LOOP."""
+    """The netlist with the gate of every follower from node to gate_line moved to NODE_LOOP.
+
+    An extracted finger may name either end as its drain, so a device with its
+    gate on node and either end on gate_line is a follower.
+    """
     lines, inside, found, moved = [], False, False, 0
     for line in text.splitlines():
         fields = line.split()
@@ -38,8 +42,8 @@ def cut(text, node, gate_line, cell=CELL):
         elif keyword == ".ends":
             inside = False
         elif inside and keyword[:1] in ("x", "m") and len(fields) >= 6:
-            gate, source = fields[2].lower(), fields[3].lower()
-            if gate == node.lower() and source == gate_line.lower():
+            drain, gate, source = fields[1].lower(), fields[2].lower(), fields[3].lower()
+            if gate == node.lower() and gate_line.lower() in (drain, source):
                 fields[2] = f"{node}_LOOP"
                 line = " ".join(fields)
                 moved += 1
@@ -47,7 +51,7 @@ def cut(text, node, gate_line, cell=CELL):
     if not found:
         raise waves.WaveError(f"the netlist holds no subcircuit {cell}")
     if not moved:
-        raise waves.WaveError(f"{cell} has no device with its gate on {node} and its source on {gate_line}")
+        raise waves.WaveError(f"{cell} has no device with its gate on {node} and an end on {gate_line}")
     return "\n".join(lines) + "\n"
 
 

@@ -88,7 +88,7 @@ XMother VDD MN GN GN sky130_fd_pr__nfet_01v8_lvt L=0.15 W=80
 .subckt conveyor_core VDD VSS MN MP
 XMfollow_n VDD MN GN GN sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40
 + nf=4
-XMfollow_n2 VDD mn gn gn sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40
+XMfollow_n2 gn mn VDD gn sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40
 XMn_in[1] DNI GN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1
 XMcas_n_in MN VCN DNI VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2
 .ends
@@ -101,7 +101,7 @@ def test_cut_moves_every_follower_gate_and_nothing_else():
     assert lines[2] == "XMother VDD MN GN GN sky130_fd_pr__nfet_01v8_lvt L=0.15 W=80"
     assert lines[5].split()[:4] == ["XMfollow_n", "VDD", "MN_LOOP", "GN"]
     assert lines[6] == "+ nf=4"
-    assert lines[7].split()[:4] == ["XMfollow_n2", "VDD", "MN_LOOP", "gn"]
+    assert lines[7].split()[:4] == ["XMfollow_n2", "gn", "MN_LOOP", "VDD"]
     assert lines[8].split()[2] == "GN"
     assert lines[9].split()[1] == "MN"
 
