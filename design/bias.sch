@@ -363,3 +363,26 @@ C {lab_pin.sym} 1180 80 0 0 {name=lb31 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1220 80 0 1 {name=lb32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 110 0 1 {name=lb33 sig_type=std_logic lab=VSS}
 T {one n unit} 1240 120 0 0 0.18 0.18 {}
+T {Start-up} 1800 240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=Mstart_vfn
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 370 0 1 {name=lb40 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1780 400 0 0 {name=lb41 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1820 400 0 1 {name=lb42 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 430 0 1 {name=lb43 sig_type=std_logic lab=VFN}
+T {VFN gates Mclamp_n, and its own source hangs on VBP,
+so at power-up both can rest with VBP high and VFN low.
+This device lifts VFN while VBP sits a threshold above it,
+and is off once VBP settles near 0.5 V with VFN near 1.1 V} 1840 280 0 0 0.18 0.18 {}

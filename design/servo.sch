@@ -17,7 +17,7 @@ T {W=4 L=16, the diode side of the load, in NW} 540 -350 0 0 0.18 0.18 {}
 T {W=1 L=8, 8 um2 in weak inversion: about
 30 fF of gate at X and 2 mV sigma for the
 pair. Narrower devices match worse in this
-kit, and wider ones lift the tail too high
+PDK, and wider ones lift the tail too high
 for YS at 0.6 V} 40 -190 0 0 0.18 0.18 {}
 T {W=1 L=8, the Y side of the pair} 540 -110 0 0 0.18 0.18 {}
 T {Tail current} -420 60 0 0 0.25 0.25 {}
@@ -28,7 +28,7 @@ T {3 n units in series, so the tail is about
 14 nA (2.5 uA / 192) and Gm about 170 nS} 1040 190 0 0 0.18 0.18 {}
 T {Integrating capacitor} 960 -480 0 0 0.25 0.25 {}
 T {16 units W=25 L=25, 20.6 pF from YS to Y,
-because the kit draws one MIM up to 30 um. A and B
+because the PDK draws one MIM up to 30 um. A and B
 couple into YS through the followers' gates, and
 this capacitance holds that share of the loop gain
 near 0.1.

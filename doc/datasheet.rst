@@ -95,7 +95,7 @@ The slicer is specified under the conditions below.
      - 0.9 V from the bench
 
 Every figure is judged at the three corners below. R and C are the corners of
-the kit's resistors and capacitors, which set the estimated wire loads and the
+the PDK's resistors and capacitors, which set the estimated wire loads and the
 extracted capacitance.
 
 .. list-table::
@@ -223,7 +223,7 @@ the budget stands open in ``signoff/pending``.
 7. Mismatch
 -----------
 
-Mismatch runs use 40 fixed seeds of the kit's threshold mismatch on the
+Mismatch runs use 40 fixed seeds of the PDK's threshold mismatch on the
 extracted view. The zx bench is run with ``--samples 40`` at every corner and
 the offset bench at tt. The offset of a run is the mean of the toggle points of
 a slow ramp up and down through zero.
@@ -396,7 +396,7 @@ below.
 ----------
 
 The conveyor core is drawn by ``layout/conveyor_core.tcl`` in Magic from the
-kit's device generators and measures 16,544 µm². The P and N mirrors are
+PDK's device generators and measures 16,544 µm². The P and N mirrors are
 common-centroid arrays of unit devices with dummies, and the loop pairs sit in
 their own wells. CI runs DRC (KLayout and Magic), LVS and extraction
 (capacitance only) on every landing through

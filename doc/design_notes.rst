@@ -187,9 +187,9 @@ same mismatch sample and takes 17 s, so the bench now uses 50 ns.
 --------------------------------
 
 The servo's first input pair (W = 0.5 um, L = 16 um) gave 2.32 mV of offset
-sigma, because the kit scales threshold mismatch up at narrow widths (by about
+sigma, because the PDK scales threshold mismatch up at narrow widths (by about
 1.46 at W = 0.5 um). A pair of the same area at W = 1 um, L = 8 um gives
-1.95 mV. A pfet load at L = 32 um failed, since the kit has no ``pfet_01v8``
+1.95 mV. A pfet load at L = 32 um failed, since the PDK has no ``pfet_01v8``
 model above L = 20.2 um, so the load is W = 4 um, L = 16 um.
 
 17. Z clamp out of rail at ss_cold
@@ -216,7 +216,7 @@ the devices.
 19. Terms of the spreads
 ------------------------
 
-The terms below are estimates from device sigma (the kit's threshold constants)
+The terms below are estimates from device sigma (the PDK's threshold constants)
 and gm/I from ``make oppoint`` at tt, set beside the spreads that the CI run
 measured over 40 mismatch runs with the core extracted.
 
@@ -501,3 +501,18 @@ reference branch, the supply at tt was 209.7 uA against the budget of
 200 uA. The followers now run at 15 uA and 25 uA, and the lead capacitors
 were widened until both loops held 60 degrees again. The supply at tt is
 199.7 uA on the schematic.
+
+32. Bias held off at power-up
+-----------------------------
+
+The first CI run of the revision decided only 46 to 55 of the 100 PRBS bits
+at the three corners, with OUT low throughout. After the supply ramp VBP
+stayed at 1.63 V and VFN at 0.13 V (prbs deck with node probes, tt,
+schematic). ``Mclamp_n`` passes the current of ``Mmirror_n`` into VBP only
+when VFN is up, and VFN is fed by a p unit on VBP, so the bias had a second,
+dead operating point, and the fold and both mirrors stayed off with X at
+0.41 V. ``Mstart_vfn``, an nfet from VDD to VFN with its gate on VBP, lifts
+VFN while VBP sits a threshold above it and is off once the bias settles
+(VBP near 0.5 V, VFN near 1.06 V at tt). X reaches 0.90 V within 2 us of the
+ramp, and the PRBS run decides 100 of 100 bits at tt, ss_cold and ff_hot with
+the core extracted.

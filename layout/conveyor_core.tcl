@@ -109,7 +109,7 @@ proc diff_layer {type} {
 }
 
 # ------------------------------------------------------------------------------
-# Prototype devices from the kit's generator
+# Prototype devices from the PDK's generator
 # ------------------------------------------------------------------------------
 
 load proto_scratch
@@ -849,7 +849,7 @@ foreach row $rows {
     }
 }
 
-# Rings from the kit's well and tap generators
+# Rings from the PDK's well and tap generators
 foreach row $rows {
     set base [dict get $row base]
     foreach g [dict get $row groups] {
