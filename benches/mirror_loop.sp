@@ -24,17 +24,16 @@ rsrc x    vref 100k
 csrc x    vref 0.2p
 isig vref x dc 0
 
-* Loop break at the follower's gate
-* Closed for DC through lbreak and driven for AC through cbreak. The mirror
-* input is a high-impedance node, so lbreak is a megahenry, which at 1 H would
-* load it with 63 kOhm at 10 kHz. The second part shorts lbreak and opens
-* cbreak, so the loop is whole again.
-lbreak $INPUT_NODE $LOOP_NODE 1e6
-cbreak $LOOP_NODE  inject     1
-vinject inject 0 dc 0 ac 1
+* Injection at the follower's gate
+* vinject sits in series between the mirror input and the follower's gate,
+* so both sides keep their loads, and iinject drives the same point with a
+* current. The two runs give the voltage and current loop gains, which the
+* script combines into the loop gain.
+vinject $LOOP_NODE $INPUT_NODE dc 0 ac 1
+iinject 0 $LOOP_NODE dc 0 ac 0
 
 * Mirror input current, and Z held for AC
-* chold is an attofarad while the loop is broken and a microfarad after.
+* chold is an attofarad while the loop is measured and a microfarad after.
 imirror 0 $INPUT_NODE dc 0 ac 0
 chold xdut.z zshort 1e-18
 vzac  zshort 0 0
@@ -44,35 +43,54 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 
-* Loop gain at each input
-op
+* Voltage and current loop gains, quiescent and at +5 uA and -5 uA
+alter isig dc = 0
+alter @vinject[acmag] = 1
+alter @iinject[acmag] = 0
 ac dec 40 100k 10g
-let loop_re = real(-v($INPUT_NODE) / v($LOOP_NODE))
-let loop_im = imag(-v($INPUT_NODE) / v($LOOP_NODE))
-wrdata loop_quiescent.txt loop_re loop_im
+let voltage_re = real(-v($INPUT_NODE) / v($LOOP_NODE))
+let voltage_im = imag(-v($INPUT_NODE) / v($LOOP_NODE))
+wrdata voltage_quiescent.txt voltage_re voltage_im
+alter @vinject[acmag] = 0
+alter @iinject[acmag] = 1
+ac dec 40 100k 10g
+let current_re = real(i(vinject) / (1 - i(vinject)))
+let current_im = imag(i(vinject) / (1 - i(vinject)))
+wrdata current_quiescent.txt current_re current_im
 
 alter isig dc = 5u
-op
+alter @vinject[acmag] = 1
+alter @iinject[acmag] = 0
 ac dec 40 100k 10g
-let loop_re = real(-v($INPUT_NODE) / v($LOOP_NODE))
-let loop_im = imag(-v($INPUT_NODE) / v($LOOP_NODE))
-wrdata loop_in.txt loop_re loop_im
+let voltage_re = real(-v($INPUT_NODE) / v($LOOP_NODE))
+let voltage_im = imag(-v($INPUT_NODE) / v($LOOP_NODE))
+wrdata voltage_in.txt voltage_re voltage_im
+alter @vinject[acmag] = 0
+alter @iinject[acmag] = 1
+ac dec 40 100k 10g
+let current_re = real(i(vinject) / (1 - i(vinject)))
+let current_im = imag(i(vinject) / (1 - i(vinject)))
+wrdata current_in.txt current_re current_im
 
 alter isig dc = -5u
-op
+alter @vinject[acmag] = 1
+alter @iinject[acmag] = 0
 ac dec 40 100k 10g
-let loop_re = real(-v($INPUT_NODE) / v($LOOP_NODE))
-let loop_im = imag(-v($INPUT_NODE) / v($LOOP_NODE))
-wrdata loop_out.txt loop_re loop_im
+let voltage_re = real(-v($INPUT_NODE) / v($LOOP_NODE))
+let voltage_im = imag(-v($INPUT_NODE) / v($LOOP_NODE))
+wrdata voltage_out.txt voltage_re voltage_im
+alter @vinject[acmag] = 0
+alter @iinject[acmag] = 1
+ac dec 40 100k 10g
+let current_re = real(i(vinject) / (1 - i(vinject)))
+let current_im = imag(i(vinject) / (1 - i(vinject)))
+wrdata current_out.txt current_re current_im
 
 * Mirror delay, Z current for a current into the mirror input
 alter isig dc = 0
-alter lbreak 1e-15
-alter cbreak 1e-18
-alter vinject ac = 0
-alter imirror ac = 1
+alter @iinject[acmag] = 0
+alter @imirror[acmag] = 1
 alter chold 1u
-op
 ac dec 10 100k 1meg
 let gain_re = real(i(vzac))
 let gain_im = imag(i(vzac))

@@ -30,8 +30,9 @@ T {W=4.63 L=0.5, the n common-gate device
 scaled to 2.5 uA} 180 440 0 0 0.18 0.18 {}
 T {W=0.42 L=4 in triode holds the replica
 source near 0.37 V} 180 600 0 0 0.18 0.18 {}
-T {W=0.5 L=1.9 in triode holds the replica
-source near VDD - 0.39 V} 780 280 0 0 0.18 0.18 {}
+T {W=0.5 L=1.5 in triode holds the replica
+source near VDD - 0.35 V, which leaves MN
+room under FN for the N gate follower} 780 280 0 0 0.18 0.18 {}
 T {W=9.26 L=0.5, the p common-gate device
 scaled to 2.5 uA} 780 440 0 0 0.18 0.18 {}
 T {W=4 L=8, one n unit} 780 600 0 0 0.18 0.18 {}
@@ -208,7 +209,7 @@ C {lab_pin.sym} 20 640 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 670 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 320 0 0 {name=Mtriode_vfp
 W=0.5
-L=1.9
+L=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -551,9 +551,9 @@ C {lab_pin.sym} 1340 250 0 1 {name=l104 sig_type=std_logic lab=Z}
 T {W=4 L=0.5, Z-side twin} 1360 160 0 0 0.15 0.15 {}
 T {N mirror gate buffer} -420 380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 480 0 0 {name=Mfollow_n
-W=80
-L=0.5
-nf=8
+W=30
+L=0.25
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -568,10 +568,11 @@ C {lab_pin.sym} 20 450 0 1 {name=l113 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 480 0 0 {name=l114 sig_type=std_logic lab=MN}
 C {lab_pin.sym} 20 480 0 1 {name=l115 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 20 510 0 1 {name=l116 sig_type=std_logic lab=GN}
-T {W=80 L=0.5 in 8 fingers, weak inversion at 15 uA.
-L=0.5 gives the lowest Vgs at the cold corners, which
-keeps MN below FN for Mcommon_p. Body on GN in its
-own p-well} 40 410 0 0 0.15 0.15 {}
+T {W=30 L=0.25 in 3 fingers, weak inversion at 15 uA.
+Its whole gate capacitance, gate to body included, hangs
+between MN and GN. At W=80 L=0.5 it took the loop to 34 deg
+at ss_cold, and a smaller one raises Vgs and MN, which
+VFP makes room for. Body on GN in its own p-well} 40 410 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 480 0 0 {name=Mbias_gn[1:6]
 W=4
 L=8
@@ -593,17 +594,17 @@ C {lab_pin.sym} 340 510 0 1 {name=l120 sig_type=std_logic lab=VSS}
 T {6 n units, 15 uA, which holds the supply
 at 200 uA with both followers} 360 420 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 640 480 0 0 {name=Rlead_n
-L=12
+L=8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 640 450 0 1 {name=l121 sig_type=std_logic lab=MN}
 C {lab_pin.sym} 620 480 0 0 {name=l122 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 510 0 1 {name=l123 sig_type=std_logic lab=LN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 620 0 0 {name=Clead_n model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 620 0 0 {name=Clead_n model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 640 590 0 1 {name=l124 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 640 650 0 1 {name=l125 sig_type=std_logic lab=VSS}
-T {About 12 k in series with 0.34 pF, zero near 38 MHz. The follower
+T {About 8 k in series with 0.45 pF, zero near 44 MHz. The follower
 pole and the drain charge of the L=2 input units each cost about
 28 deg at the crossover, and the zero buys it back. C and gm of
 the input array set the mirror delay. C is sized on the extracted
@@ -653,9 +654,9 @@ T {P mirror gate buffer} 1960 -60 0 0 0.25 0.25 {}
 T {The input stack drives MP only. A follower drives the shared gate line GP from MP,
 so the gate charge of the 59 units comes from its own bias and not from the input current.} 1960 -30 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 2000 60 0 0 {name=Mfollow_p
-W=40
+W=20
 L=0.6
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -670,8 +671,8 @@ C {lab_pin.sym} 2020 30 0 1 {name=lp1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1980 60 0 0 {name=lp2 sig_type=std_logic lab=MP}
 C {lab_pin.sym} 2020 60 0 1 {name=lp3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 90 0 1 {name=lp4 sig_type=std_logic lab=GP}
-T {W=40 L=0.6 in 4 fingers, native, body on VSS.
-Its Vgs of -0.03 to 0.15 V keeps MP low enough for the input unit
+T {W=20 L=0.6 in 2 fingers, native, body on VSS.
+Its Vgs near 0 to 0.2 V keeps MP low enough for the input unit
 and its cascode at fs, 1.71 V, 85 C, where an LVT follower
 at 0.52 V put the cascode 0.12 V into triode} 2040 100 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 220 0 0 {name=Msink_gp[1:10]
@@ -695,21 +696,21 @@ C {lab_pin.sym} 2020 250 0 1 {name=lp8 sig_type=std_logic lab=VSS}
 T {10 n units, 25 uA. At 20 uA the GP pole
 of about 0.5 pF of unit gates cost 5 deg of margin} 2040 260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2400 60 0 0 {name=Rlead_p
-L=8
+L=7
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2400 30 0 1 {name=lp9 sig_type=std_logic lab=MP}
 C {lab_pin.sym} 2400 90 0 1 {name=lp10 sig_type=std_logic lab=LEAD_P}
 C {lab_pin.sym} 2380 60 0 0 {name=lp11 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 220 0 0 {name=Clead_p model=cap_mim_m3_1 W=11.5 L=11.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 220 0 0 {name=Clead_p model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 190 0 1 {name=lp12 sig_type=std_logic lab=LEAD_P}
 C {lab_pin.sym} 2400 250 0 1 {name=lp13 sig_type=std_logic lab=VDD}
-T {L=8 at W=0.35, about 9 kOhm. Its zero near
-70 MHz offsets the channel charge delay of
+T {L=7 at W=0.35, about 8 kOhm. Its zero near
+55 MHz offsets the channel charge delay of
 the input units and the pole at DPI. A larger value
 lifts the loop gain above the zero at high I_M} 2440 20 0 0 0.15 0.15 {}
-T {W=11.5 L=11.5, about 0.27 pF. It sets the mirror
+T {W=13 L=13, about 0.34 pF. It sets the mirror
 delay, C / gm of the input array, and is sized on the
-extracted core for 60 deg at every corner with a 25 uA
-follower. Returned to VDD, which GP follows} 2440 180 0 0 0.15 0.15 {}
+extracted core for 60 deg at every corner and crossing
+with a 25 uA follower. Returned to VDD, which GP follows} 2440 180 0 0 0.15 0.15 {}

@@ -152,6 +152,27 @@ on the extracted view.
 .. begin results
 .. end results
 
+4.3 Summary over the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. begin summary
+.. end summary
+
+4.4 Operating currents
+~~~~~~~~~~~~~~~~~~~~~~
+
+I_q is the quiescent current of the output followers Mn2 and Mp2, I_F the
+current of each folding source and I_M the current into each mirror input,
+I_F - I_q. The specification describes a loop near 10 µA, but I_q is 26 µA,
+because the margin of the loop sets it. R_X / sigma(R_X) = (1 - L) / sigma(L)
+does not depend on R0, so the margin needs 1 - L near 0.1. R_X near 110 Ω
+then needs R0 near 1.1 kΩ, which the loop reaches near weak inversion at
+26 µA. A lower I_q would shrink the fold's offset term with I_F, but R0 would
+rise and R_X with it. The currents are listed below at each corner.
+
+.. begin currents
+.. end currents
+
 One row of the specification is missed. The sigma of the input offset over 40
 mismatch runs at tt is 339 nA against a limit of 250 nA (extracted core,
 ``signoff sim signoff/slicer.toml offset --corner tt --samples 40 -j 1`` in

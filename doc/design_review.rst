@@ -302,3 +302,118 @@ findings are listed below.
        1.71 V, -40 C for Y at 0.8 V, where A is 0.096 V and \|Z_X\| at
        1 MHz is 215 Ohm. Y is 0.9 V in every specified condition, so no row
        is missed there. Open in ``signoff/pending``.
+
+6. Review of the revision for the offset
+----------------------------------------
+
+The plan's revision for the offset (buffered mirror gates, larger mirror
+units, fold references at four times their area, a balanced fold) was
+reviewed twice before it was built. The first review broke a version that
+split each folded node, and the second worked the buffered-mirror version
+through at tt with single-stack runs. Their findings are listed below with
+the run of this revision that covers each. Unless a cell says otherwise, the
+results come from ``signoff run signoff/slicer.toml`` with the core
+extracted, and ``make crossings`` and ``make oppoint`` on the same revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by and result
+   * - W1
+     - A Z mirror whose gate is charged by its own input device keeps
+       tau_gate e^2 fixed whatever its area, so a split Z branch leaves at
+       least 250 nA inside the delay budget.
+     - High
+     - No split. Each mirror's gate line is driven by a follower, and the
+       units grew to four times their area.
+     - ``offset_sigma``: 207 nA at tt over 40 runs (was 339 nA). Own row
+       ``offset_sigma_corners``: 246 nA at ss_cold, 184 nA at ff_hot.
+   * - W2
+     - Split devices put 0.5 to 0.7 pF on FN and FP and take \|Z_X\| at the
+       hot low-supply crossings to 211 to 219 Ohm.
+     - High
+     - No split, so nothing was added at FN or FP.
+     - ``make crossings``: \|Z_X\| at 1 MHz at most 187 Ohm (ss, 1.71 V,
+       85 C).
+   * - W3
+     - A split Z branch leaving saturation hands its signal to the loop, and
+       R_X falls from 114 to 60 Ohm at sf, 1.71 V, -40 C.
+     - High
+     - No split. Every device of the folded stacks keeps 50 mV of
+       Vds - Vdsat with +-5 uA at the input.
+     - ``make oppoint``: least margin 90 mV (``mcommon_p`` at fs, 1.71 V,
+       -40 C, +5 uA) over ss_cold and the 1.71 V crossings.
+   * - W4
+     - Lengthened folding sources drop VBP and put ``Mmirror_n`` in triode,
+       an offset of 1.8 uA.
+     - High
+     - The sources keep their size, and ``Mmirror_n`` gained units of the
+       same size rather than length.
+     - ``make oppoint``: ``mmirror_n`` keeps at least 132 mV of margin at
+       the tight corners. ``make crossings``: systematic offset.
+   * - W5
+     - Estimates without the PDK's width and length multiplier put the N Z
+       term at 105 nA against 180 nA measured.
+     - Medium
+     - Every estimate carries the multiplier of the model file, and the
+       units are at least 1 um wide.
+     - Design notes, note 25: estimate 175 nA against 184 nA from
+       ``make offset_terms`` (schematic).
+   * - W6
+     - The least Re(Z_X) budget of 22 Ohm at the crossings was already
+       missed.
+     - Medium
+     - Budget set to 25 Ohm at the corners and no lower than 21.8 Ohm at the
+       crossings.
+     - ``zx_real``: 25.6 Ohm at ff_hot. ``make crossings``: least 22.2 Ohm
+       at fs, 1.71 V, 85 C.
+   * - X1
+     - A pfet follower on the P mirror puts MP below ground at ss_cold, and
+       an nfet follower with its body on VSS turns ``Mcommon_p`` off.
+     - High
+     - N mirror: an LVT follower in an isolated p-well. P mirror: a native
+       ``nfet_03v3_nvt`` follower, because an LVT follower still put the
+       input cascode into triode at fs, 1.71 V, 85 C (design notes, note
+       29). VCP tracks the pfet threshold.
+     - ``make oppoint``: every stack device keeps at least 90 mV at ss_cold
+       and the 1.71 V crossings.
+   * - X2
+     - The fold term does not close with four reference units against
+       twelve sources.
+     - High
+     - ``Mdiode_p`` and ``Mmirror_n`` are sixteen units each at the unit
+       current (design notes, note 26).
+     - ``make offset_terms``: fold terms 67 nA (n) and 130 nA (p) against
+       estimates of 69 and 117 nA.
+   * - X3
+     - The buffered mirror's local loop oscillates uncompensated, and a
+       plain capacitor makes the mirror slower than 3.5 ns.
+     - High
+     - A lead network of a ``res_high_po`` resistor and a MIM capacitor at
+       each mirror input, sized on the extracted core (design notes, note
+       28).
+     - Own rows ``mirror_n_phase_margin`` and ``mirror_p_phase_margin``:
+       least 63.7 and 62.5 degrees at the three corners. The mirror delay
+       is 4.9 to 6.3 ns, over its budget, and stands open in
+       ``signoff/pending``.
+   * - X4
+     - The sources work at 0.34 V of Vsd and their diode at 1.37 V, a
+       systematic offset of 177 to 405 nA.
+     - High
+     - The VBP diode's drain sits at FN's level behind ``Mcas_diode_p``,
+       and ``Mclamp_n`` holds ``Mmirror_n``'s drain near FP (design notes,
+       note 27).
+     - ``make crossings``: systematic offset at every corner and crossing.
+
+The revision went beyond the plan in four places: the native P follower,
+the VCP replica, the sixteen-unit references at the unit current, and the
+clamp of ``Mmirror_n`` with the start-up device that it needed (design
+notes, notes 26, 27, 29 and 32). They came up while the revision was built,
+so their review came after the build rather than before it. One fresh review,
+given only the specification, the plan and the design as built, worked them
+through, and its findings are listed below.

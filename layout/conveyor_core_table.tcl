@@ -32,19 +32,19 @@ set devices {
     Mn_fb          nfet_01v8         1     2     1    19     A       GN   VSS  VSS
     Mcas_n_in      nfet_01v8         2     0.5   1    1      MN      VCN  DNI  VSS
     Mcas_n_z       nfet_01v8         2     0.5   1    1      Z       VCN  DNZ  VSS
-    Mfollow_n      nfet_01v8_lvt     10    0.5   8    1      VDD     MN   GN   GN
+    Mfollow_n      nfet_01v8_lvt     10    0.25  3    1      VDD     MN   GN   GN
     Mbias_gn       nfet_01v8         4     8     1    6      GN      VBN  VSS  VSS
-    Rlead_n        res_high_po_0p35  0.35  12    1    1      MN      -    LN   VSS
-    Clead_n        cap_mim_m3_1      13    13    1    1      LN      -    VSS  -
+    Rlead_n        res_high_po_0p35  0.35  8     1    1      MN      -    LN   VSS
+    Clead_n        cap_mim_m3_1      15    15    1    1      LN      -    VSS  -
     Mp_in          pfet_01v8         2     1     1    20     DPI     GP   VDD  VDD
     Mp_z           pfet_01v8         2     1     1    20     DPZ     GP   VDD  VDD
     Mp_fb          pfet_01v8         2     1     1    19     B       GP   VDD  VDD
     Mcas_p_in      pfet_01v8         4     0.5   1    1      MP      VCP  DPI  VDD
     Mcas_p_z       pfet_01v8         4     0.5   1    1      Z       VCP  DPZ  VDD
-    Mfollow_p      nfet_03v3_nvt     10    0.6   4    1      VDD     MP   GP   VSS
+    Mfollow_p      nfet_03v3_nvt     10    0.6   2    1      VDD     MP   GP   VSS
     Msink_gp       nfet_01v8         4     8     1    10     GP      VBN  VSS  VSS
-    Rlead_p        res_high_po_0p35  0.35  8     1    1      LEAD_P  -    MP   VSS
-    Clead_p        cap_mim_m3_1      11.5  11.5  1    1      LEAD_P  -    VDD  -
+    Rlead_p        res_high_po_0p35  0.35  7     1    1      LEAD_P  -    MP   VSS
+    Clead_p        cap_mim_m3_1      13    13    1    1      LEAD_P  -    VDD  -
     Mdecouple_vcn  nfet_01v8         6     10    1    1      VSS     VCN  VSS  VSS
     Mdecouple_vcp  pfet_01v8         6     10    1    1      VDD     VCP  VDD  VDD
 }
@@ -72,7 +72,7 @@ set floorplan {
     n_loop {
         { {centroid 0 2 Mn1 Mn1c} }
         { {centroid 0 2 Mn2 Mn2c} }
-        { {centroid 0 8 Mfollow_n} }
+        { {centroid 0 3 Mfollow_n} }
         { {line Mbias_gn} }
     }
     p_loop {
@@ -84,7 +84,7 @@ set floorplan {
     }
     p_bias {
         { {line Clead_p Rlead_p} }
-        { {centroid 0 4 Mfollow_p} }
+        { {centroid 0 2 Mfollow_p} }
         { {line Mdecouple_vcp Mfeed_gan Mdiode_dn1} {centroid 0 1 Mbias_b Mdiode_gbp} }
         { {line Msink_gp} }
     }

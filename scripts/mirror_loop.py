@@ -19,7 +19,6 @@ CELL = "conveyor_core"
 # Mirror input node and gate line, as the core's schematic and layout name them
 MIRRORS = {"n": ("MN", "GN"), "p": ("MP", "GP")}
 INPUTS = ("quiescent", "in", "out")
-COLUMNS = ["loop_re", "loop_im"]
 
 
 # ------------------------------------------------------------------------------
@@ -90,14 +89,25 @@ def delay(frequency, gain):
     return lag / (2 * math.pi * frequency[-1])
 
 
-def read_loop(path):
-    data = waves.read(path, COLUMNS, scale="frequency")
-    return data["frequency"], data["loop_re"] + 1j * data["loop_im"]
+def read_complex(path, name):
+    data = waves.read(path, [f"{name}_re", f"{name}_im"], scale="frequency")
+    return data["frequency"], data[f"{name}_re"] + 1j * data[f"{name}_im"]
 
 
-def read_gain(path):
-    data = waves.read(path, ["gain_re", "gain_im"], scale="frequency")
-    return data["frequency"], data["gain_re"] + 1j * data["gain_im"]
+def loop_gain(voltage, current):
+    """Loop gain from the voltage and current loop gains at one break (double injection)."""
+    voltage, current = np.asarray(voltage, complex), np.asarray(current, complex)
+    return (voltage * current - 1) / (voltage + current + 2)
+
+
+def read_loop(folder, case):
+    frequency, voltage = read_complex(folder / f"voltage_{case}.txt", "voltage")
+    scale, current = read_complex(folder / f"current_{case}.txt", "current")
+    if scale.shape != frequency.shape or not np.allclose(scale, frequency):
+        raise waves.WaveError(f"the voltage and current runs of {case} have different frequencies")
+    return frequency, loop_gain(voltage, current)
+
+
 
 
 def figures(folder, name):
@@ -105,12 +115,12 @@ def figures(folder, name):
     found = {}
     margins = []
     for case in INPUTS:
-        unity, phase = margin(*read_loop(folder / f"loop_{case}.txt"))
+        unity, phase = margin(*read_loop(folder, case))
         found[f"{name}_unity_{case}_mhz"] = unity / 1e6
         found[f"{name}_margin_{case}_deg"] = phase
         margins.append(phase)
     found[f"{name}_phase_margin_deg"] = min(margins)
-    found[f"{name}_delay_ns"] = delay(*read_gain(folder / "delay.txt")) * 1e9
+    found[f"{name}_delay_ns"] = delay(*read_complex(folder / "delay.txt", "gain")) * 1e9
     return found
 
 

@@ -67,6 +67,42 @@ def test_loop_below_unity_from_the_start_fails():
 
 
 # ------------------------------------------------------------------------------
+# Double injection
+# ------------------------------------------------------------------------------
+
+def loaded_loop():
+    """A loop whose driving side (gain A behind Z_D) is loaded by a capacitive Z_L at the break."""
+    s = 2j * math.pi * FREQUENCY
+    gain = 200 / ((1 + s / (2 * math.pi * 1e6)) * (1 + s / (2 * math.pi * 300e6)))
+    drive = 1 / (1 / 20e3 + s * 0.2e-12)
+    load = 1 / (s * 0.1e-12)
+    voltage = gain + drive / load
+    current = (1 + gain) * load / drive
+    return gain * load / (load + drive), voltage, current
+
+
+def test_double_injection_gives_the_loaded_loop():
+    true, voltage, current = loaded_loop()
+    assert np.allclose(mirror_loop.loop_gain(voltage, current), true, rtol=1e-9)
+
+
+def test_voltage_injection_alone_overstates_the_margin_of_a_loaded_break():
+    true, voltage, current = loaded_loop()
+    _, exact = mirror_loop.margin(FREQUENCY, true)
+    _, combined = mirror_loop.margin(FREQUENCY, mirror_loop.loop_gain(voltage, current))
+    _, voltage_only = mirror_loop.margin(FREQUENCY, voltage)
+    assert combined == pytest.approx(exact, abs=0.1)
+    assert voltage_only > exact + 5
+
+
+def test_runs_on_different_frequencies_fail(tmp_path):
+    run_folder(tmp_path, dict(zip(mirror_loop.INPUTS, (30e6, 300e6, 100e6))))
+    write(tmp_path / "current_in.txt", FREQUENCY * 2, np.ones(FREQUENCY.shape, complex), ("current_re", "current_im"))
+    with pytest.raises(waves.WaveError, match="different frequencies"):
+        mirror_loop.figures(tmp_path, "n")
+
+
+# ------------------------------------------------------------------------------
 # Mirror delay
 # ------------------------------------------------------------------------------
 
@@ -121,8 +157,10 @@ def test_cut_without_the_core_fails():
 # ------------------------------------------------------------------------------
 
 def run_folder(folder, seconds):
+    """Runs whose current loop gain is so large that the loop gain is the voltage loop gain."""
     for case, second in seconds.items():
-        write(folder / f"loop_{case}.txt", FREQUENCY, two_poles(200, 1e6, second))
+        write(folder / f"voltage_{case}.txt", FREQUENCY, two_poles(200, 1e6, second), ("voltage_re", "voltage_im"))
+        write(folder / f"current_{case}.txt", FREQUENCY, np.full(FREQUENCY.shape, 1e12 + 0j), ("current_re", "current_im"))
     frequency = np.array([100e3, 1e6])
     write(folder / "delay.txt", frequency, -np.exp(-2j * math.pi * frequency * 2e-9), ("gain_re", "gain_im"))
 
@@ -138,14 +176,14 @@ def test_worst_margin_of_the_three_inputs_in_either_order(tmp_path, order):
 
 def test_missing_run_file_fails(tmp_path):
     run_folder(tmp_path, dict(zip(mirror_loop.INPUTS, (30e6, 300e6, 100e6))))
-    (tmp_path / "loop_out.txt").unlink()
-    with pytest.raises(waves.WaveError, match="loop_out"):
+    (tmp_path / "current_out.txt").unlink()
+    with pytest.raises(waves.WaveError, match="current_out"):
         mirror_loop.figures(tmp_path, "n")
 
 
 def test_garbled_run_file_fails(tmp_path):
     run_folder(tmp_path, dict(zip(mirror_loop.INPUTS, (30e6, 300e6, 100e6))))
-    (tmp_path / "loop_in.txt").write_text(" frequency loop_re loop_im\n 1e5 nan 0\n")
+    (tmp_path / "voltage_in.txt").write_text(" frequency voltage_re voltage_im\n 1e5 nan 0\n")
     with pytest.raises(waves.WaveError):
         mirror_loop.figures(tmp_path, "n")
 
