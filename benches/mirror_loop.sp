@@ -47,13 +47,13 @@ set wr_singlescale
 alter isig dc = 0
 alter @vinject[acmag] = 1
 alter @iinject[acmag] = 0
-ac dec 40 100k 10g
+ac dec 40 10k 10g
 let voltage_re = real(-v($INPUT_NODE) / v($LOOP_NODE))
 let voltage_im = imag(-v($INPUT_NODE) / v($LOOP_NODE))
 wrdata voltage_quiescent.txt voltage_re voltage_im
 alter @vinject[acmag] = 0
 alter @iinject[acmag] = 1
-ac dec 40 100k 10g
+ac dec 40 10k 10g
 let current_re = real(i(vinject) / (1 - i(vinject)))
 let current_im = imag(i(vinject) / (1 - i(vinject)))
 wrdata current_quiescent.txt current_re current_im
@@ -61,13 +61,13 @@ wrdata current_quiescent.txt current_re current_im
 alter isig dc = 5u
 alter @vinject[acmag] = 1
 alter @iinject[acmag] = 0
-ac dec 40 100k 10g
+ac dec 40 10k 10g
 let voltage_re = real(-v($INPUT_NODE) / v($LOOP_NODE))
 let voltage_im = imag(-v($INPUT_NODE) / v($LOOP_NODE))
 wrdata voltage_in.txt voltage_re voltage_im
 alter @vinject[acmag] = 0
 alter @iinject[acmag] = 1
-ac dec 40 100k 10g
+ac dec 40 10k 10g
 let current_re = real(i(vinject) / (1 - i(vinject)))
 let current_im = imag(i(vinject) / (1 - i(vinject)))
 wrdata current_in.txt current_re current_im
@@ -75,13 +75,13 @@ wrdata current_in.txt current_re current_im
 alter isig dc = -5u
 alter @vinject[acmag] = 1
 alter @iinject[acmag] = 0
-ac dec 40 100k 10g
+ac dec 40 10k 10g
 let voltage_re = real(-v($INPUT_NODE) / v($LOOP_NODE))
 let voltage_im = imag(-v($INPUT_NODE) / v($LOOP_NODE))
 wrdata voltage_out.txt voltage_re voltage_im
 alter @vinject[acmag] = 0
 alter @iinject[acmag] = 1
-ac dec 40 100k 10g
+ac dec 40 10k 10g
 let current_re = real(i(vinject) / (1 - i(vinject)))
 let current_im = imag(i(vinject) / (1 - i(vinject)))
 wrdata current_out.txt current_re current_im

@@ -68,8 +68,10 @@ def margin(frequency, loop):
     if not falls.size:
         raise waves.WaveError(f"the loop gain stays above 1 up to {frequency[-1]:.3g} Hz")
     index = falls[0]
+    # A dominant pole below the sweep leaves a little more than 90 degrees of
+    # lag at its start, so only a lag near 180 degrees reads as the wrong sign.
     phase = np.unwrap(np.angle(loop))
-    if abs(phase[0]) > math.pi / 2:
+    if abs(phase[0]) > 3 * math.pi / 4:
         raise waves.WaveError(f"the loop gain at {frequency[0]:.3g} Hz has the sign of positive feedback")
 
     # log-linear interpolation between the samples either side of unity

@@ -34,10 +34,10 @@ COLUMNS = {
 
 
 def figures(folder):
-    """Figures that a run printed in its deck log and its post log."""
+    """Figures that a run printed in its deck log and post log, or a command bench in its log."""
     folder = Path(folder)
     found = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         path = folder / name
         if not path.exists():
             continue

@@ -51,6 +51,13 @@ def test_nearer_second_pole_gives_less_margin():
     assert near < far - 20
 
 
+def test_dominant_pole_below_the_sweep_is_not_positive_feedback():
+    s = 1j * FREQUENCY
+    loop = 2e4 / ((1 + s / 1e3) * (1 + s / 3e5) * (1 + s / 1e9))
+    unity, phase = mirror_loop.margin(FREQUENCY, loop)
+    assert 0 < phase < 90
+
+
 def test_positive_feedback_fails():
     with pytest.raises(waves.WaveError, match="positive feedback"):
         mirror_loop.margin(FREQUENCY, two_poles(200, 1e6, 300e6, sign=-1))

@@ -49,3 +49,11 @@ def test_stack_table_marks_a_margin_under_50_mv_but_not_the_clamp(tmp_path):
     assert table["mcommon_p"] == ["300 / 200", "300 / 40 (out)", "no figure"]
     assert table["mclamp_n"] == ["300 / 200", "300 / 40", "no figure"]
     assert table["msource"] == ["300 / 300", "300 / 300", "no figure"]
+
+
+def test_figures_of_a_command_bench(tmp_path):
+    folder = tmp_path / "mirror_loop" / "tt" / "spec" / "mirror_loop" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("n_phase_margin_deg = 69.4\np_phase_margin_deg = 72.3\n")
+    table = rows(sweep.table(tmp_path, "mirror_loop", ["tt"]))
+    assert table[1][:3] == ["tt", "69.4", "72.3"]
