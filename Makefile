@@ -200,8 +200,8 @@ DATASHEET_JOBS    ?= 4
 # 'no figure' in the tables and its log beside its folder.
 datasheet: build
 	@mkdir -p $(DATASHEET)
-	@{ echo signoff/slicer.toml offset tt mismatch/offset/tt --samples 40; \
-	   for corner in $(CORNERS); do \
+	@{ for corner in $(CORNERS); do \
+	     echo signoff/slicer.toml offset $$corner mismatch/offset/$$corner --samples 40; \
 	     echo signoff/slicer.toml zx $$corner mismatch/zx/$$corner --samples 40; done; \
 	   for bench in $(DATASHEET_BENCHES); do for corner in $(CORNERS); do \
 	     echo signoff/slicer.toml $$bench $$corner extracted/$$bench/$$corner --samples 0; \

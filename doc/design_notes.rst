@@ -458,16 +458,29 @@ loop had 50 degrees at tt and the P loop 43 to 55 degrees. The hand model
 placed the third pole at the input cascode's source, but the drain charge of
 the long input units acts as an excess phase of about 1.2 ns (W = 1 um,
 L = 2 um) in both loops, worth about 28 degrees at the crossover. The P units
-are therefore W = 2 um, L = 1 um (0.8 ns), and both lead networks were swept
-at the worst corners. A 1 H break inductor loaded MN and MP at low frequency
-and hid the loop gain there, so the ``mirror_loop`` bench breaks each loop
-with 1 MH. With 15 uA in the N follower and 25 uA in the P follower, the lead
-networks that hold 60 degrees at every corner are 12.5 kOhm with 0.27 pF (N)
-and 6.7 kOhm with 0.25 pF (P). The capacitor and gm of the input array set
-the mirror delay, which is 2.8 to 4.0 ns (N) and 3.2 to 4.9 ns (P) over the
-corners and crossings against a budget of 3.5 ns. Smaller capacitors meet the
-delay but lose the margin at ff_hot, and larger followers exceed the supply
-budget. The margin was kept and the mirror delay budget stands open.
+are therefore W = 2 um, L = 1 um (0.8 ns). A 1 H break inductor loaded MN and
+MP at low frequency and hid the loop gain there. The extracted core then cost
+both loops 5 to 10 degrees, mostly through about 45 fF of wiring at DNI and
+DPI and 140 fF at GN, and the lead networks were sized again on it.
+
+The first ``mirror_loop`` bench broke each loop by driving the follower's
+gate from an ideal source, which took the follower's gate capacitance off the
+mirror input. The N follower (W = 80 um, L = 0.5 um) has its body on GN, so
+its whole gate capacitance, about 0.3 pF, hangs between MN and GN. A review
+of the built design measured the N loop by double injection at 34 degrees at
+ss_cold with +5 uA at the input, extracted, where the bench printed 64
+degrees, and the closed loop from MN to the Z current peaked by 4.4 dB at
+84 MHz. The bench now injects a voltage in series at the follower's gate and
+a current at the same point, and combines the two loop gains, so both sides
+keep their loads. The N follower is now W = 30 um, L = 0.25 um and the P
+follower W = 20 um, L = 0.6 um. The smaller N follower needs more Vgs, so
+the FN replica's triode pfet went from L = 1.9 um to 1.5 um to lift FN by
+about 50 mV. With the lead networks at about 8 kOhm with 0.45 pF (N) and
+8 kOhm with 0.34 pF (P), every corner and crossing holds 60 degrees with the
+core extracted (``make crossings``). The price is the mirror delay, which is
+now 4.8 to 8.4 ns over the corners and crossings against a budget of 3.5 ns,
+and the loop delay. Both budgets stand open in ``signoff/pending``, and the
+slicer's delay and \|Z_X\| at the hot crossings carry the cost (note 33).
 
 29. Headroom of the P follower
 ------------------------------
@@ -478,10 +491,12 @@ about 0.52 V of Vgs at fs, 1.71 V, 85 C, where the input units' Vsg is only
 follower is a native ``nfet_03v3_nvt`` with its body on VSS, whose Vgs is
 -0.03 to 0.15 V in this circuit. VCP is now made by a replica of the input
 cascode under a triode pfet, so that it tracks the pfet threshold and DPI
-sits near VDD - 0.27 V. On the N side the LVT follower at L = 0.5 um has the
-lowest Vgs at the cold corners, and FN did not need to rise. Every device of
-both stacks keeps at least 90 mV of Vds - Vdsat at ss_cold and at the 1.71 V
-crossings with +-5 uA at the input (``make oppoint``).
+sits near VDD - 0.27 V. On the N side the LVT follower at L = 0.5 um had the
+lowest Vgs at the cold corners, and FN first did not need to rise. With the
+first followers every device of both stacks kept at least 90 mV of
+Vds - Vdsat at ss_cold and at the 1.71 V crossings with +-5 uA at the input.
+With the smaller N follower of note 28 and FN lifted, the least is 57 mV
+(``msource`` at fs, 1.71 V, -40 C, ``make oppoint``).
 
 30. Loop gain with 18 P feedback units
 --------------------------------------
@@ -516,3 +531,19 @@ VFN while VBP sits a threshold above it and is off once the bias settles
 (VBP near 0.5 V, VFN near 1.06 V at tt). X reaches 0.90 V within 2 us of the
 ramp, and the PRBS run decides 100 of 100 bits at tt, ss_cold and ff_hot with
 the core extracted.
+
+33. Cost of the compensation at the hot and cold crossings
+----------------------------------------------------------
+
+The lead networks of note 28 hold 60 degrees but slow both mirrors, and the
+slicer pays for it where R0 is highest. With the core extracted the delay is
+12.1 ns at tt and 13.4 ns at ff_hot, and 14.0 ns at fs, 1.71 V, 85 C, against
+a budget of 12.5 ns and the limit of 15 ns. \|Z_X\| at 1 MHz reaches 193 Ohm
+at ss, 1.71 V, 85 C against the limit of 200 Ohm, because Im(Z_X) grows with
+the loop delay (``make crossings``). At ff, 1.89 V, -40 C the extracted R_X at
+100 kHz is 49 Ohm against 86 Ohm on the schematic with the same operating
+point. With the fold now balanced, Z rests between its clamps at zero input,
+so its impedance is high there, and about 0.2 fF of layout coupling from Z
+into YS, MN and MP each closes a second path into the loop (as in note 12).
+The least Re(Z_X) there is still 33 Ohm. Shielding Z from those nets in the
+layout is the fix, and it is left open with the R_X budget.

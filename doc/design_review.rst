@@ -417,3 +417,45 @@ notes, notes 26, 27, 29 and 32). They came up while the revision was built,
 so their review came after the build rather than before it. One fresh review,
 given only the specification, the plan and the design as built, worked them
 through, and its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by and result
+   * - Y1
+     - The ``mirror_loop`` bench drove the follower's gate from an ideal
+       source, which took the follower's gate capacitance (about 0.3 pF,
+       gate to body on GN) off MN. Measured by double injection, the N loop
+       had 34 degrees at ss_cold with +5 uA at the input, extracted, where
+       the bench printed 64 degrees, and the closed loop from MN to the Z
+       current peaked by 4.4 dB at 84 MHz.
+     - High
+     - The bench injects a voltage in series and a current at the break and
+       combines the two loop gains. The N follower went from W = 80 um,
+       L = 0.5 um to W = 30 um, L = 0.25 um, the P follower from 40 um to
+       20 um, FN rose by about 50 mV, and both lead networks were sized
+       again on the extracted core (design notes, note 28).
+     - Own rows ``mirror_n_phase_margin`` and ``mirror_p_phase_margin``
+       (RESULT_Y1).
+   * - Y2
+     - The mirror delay and the loop delay are well over their budgets, and
+       the design notes understated the mirror delay. The fix of Y1 spends
+       more of the margins of \|Z_X\| and of the delay at the hot crossings.
+     - Medium
+     - The notes give the bench's figures, and both budgets stand open in
+       ``signoff/pending`` with their best figures.
+     - ``make crossings`` (RESULT_Y2).
+
+The review also found holding: the start-up device stays off by more than
+1 V of gate drive at every corner and crossing, and the bias leaves its dead
+state for supply ramps of 1 us and 100 us and for IREF arriving 10 us after
+the supply. The native follower's Vgs stays between -0.03 and 0.20 V, the
+clamp of ``Mmirror_n`` sits up to 34 mV in triode at the cold and hot
+low-supply corners with the systematic offset still within 11 to 58 nA, and
+the supply is 196 uA at tt. It did not run mismatch, the PRBS, delay, stab or
+supply transients, or DRC and LVS of the native device in the drawn core.

@@ -24,7 +24,7 @@ SPREADS = [
     ("zx",     "real_min_ohm", "Least Re(Z_X)",       "ohm", ("tt", "ss_cold", "ff_hot")),
     ("zx",     "rx_100k_ohm",  "R_X at 100 kHz",      "ohm", ("tt", "ss_cold", "ff_hot")),
     ("zx",     "mag_1mhz_ohm", "\\|Z_X\\| at 1 MHz", "ohm", ("tt", "ss_cold", "ff_hot")),
-    ("offset", "offset_na",    "Offset",              "nA",  ("tt",)),
+    ("offset", "offset_na",    "Offset",              "nA",  ("tt", "ss_cold", "ff_hot")),
 ]
 SAMPLES = 40
 
