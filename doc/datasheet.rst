@@ -144,18 +144,655 @@ on the extracted view.
 ~~~~~~~~
 
 .. begin rows
+
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision ce9ec4c.
+
+Every row of ``signoff/slicer.toml`` and of the limits file that it includes is
+listed below. Rows of the specification come from the locked limits, and the
+project's own rows from the configuration itself. A stretch row is printed and
+gates nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Measures
+     - Origin
+     - Runs
+     - Gates
+   * - ``offset_sigma``
+     - ``offset.offset_na``
+     - input-referred current offset, toggle point under slow ramps, sigma of 40 mismatch runs
+     - specification
+     - 40 mismatch runs, sigma
+     - yes
+   * - ``offset_sigma_stretch``
+     - ``offset.offset_na``
+     - stretch goal for the offset sigma
+     - specification
+     - 40 mismatch runs, sigma
+     - no, stretch
+   * - ``zx_1mhz``
+     - ``zx.mag_1mhz_ohm``
+     - X input impedance magnitude at 1 MHz, source removed
+     - specification
+     - nominal
+     - yes
+   * - ``zx_1mhz_stretch``
+     - ``zx.mag_1mhz_ohm``
+     - stretch goal for the X input impedance at 1 MHz
+     - specification
+     - nominal
+     - no, stretch
+   * - ``zx_real``
+     - ``zx.real_min_ohm``
+     - least real part of the X impedance from 10 kHz to 1 GHz, source removed
+     - specification
+     - nominal
+     - yes
+   * - ``zx_real_mismatch``
+     - ``zx.real_min_ohm``
+     - least real part of the X impedance in each of 40 mismatch runs
+     - specification
+     - 40 mismatch runs
+     - yes
+   * - ``delay``
+     - ``delay.tpd_ns``
+     - input crossing to output mid-rail for steps of +-5 uA from the specified source, worst edge
+     - specification
+     - nominal
+     - yes
+   * - ``prbs``
+     - ``prbs.bits_correct``
+     - 100 PRBS bits at 2 Mb/s and +-5 uA from the specified source, each decided correctly
+     - specification
+     - nominal
+     - yes
+   * - ``prbs_tt``
+     - ``prbs.bits_correct``
+     - 100 PRBS bits at typical
+     - specification
+     - nominal
+     - yes
+   * - ``stability``
+     - ``stab.x_ripple_mv``
+     - peak-to-peak X voltage over the last 100 ns of each 250 ns step from the specified source
+     - specification
+     - nominal
+     - yes
+   * - ``supply``
+     - ``supply.idd_ua``
+     - mean supply current without the bench reference, worst of the static states and a 1010 pattern
+     - specification
+     - nominal
+     - yes
+   * - ``model_delay``
+     - ``model.delay_error_pct``
+     - magnitude of the Verilog-A model's delay error against the transistors
+     - specification
+     - nominal
+     - yes
+   * - ``zx_real_mismatch_corners``
+     - ``zx.real_min_ohm``
+     - least real part of the X impedance in each of 40 mismatch runs at ss_cold and ff_hot
+     - own
+     - 40 mismatch runs
+     - yes
+   * - ``offset_sigma_corners``
+     - ``offset.offset_na``
+     - input-referred current offset, sigma of 40 mismatch runs at ss_cold and ff_hot
+     - own
+     - 40 mismatch runs, sigma
+     - yes
+   * - ``servo_phase_margin``
+     - ``servo.phase_margin_deg``
+     - phase margin of the X - Y servo loop, broken at YS
+     - own
+     - nominal
+     - yes
+   * - ``servo_bandwidth``
+     - ``servo.unity_hz``
+     - unity-gain frequency of the X - Y servo loop, broken at YS
+     - own
+     - nominal
+     - yes
+   * - ``x_minus_y``
+     - ``zx.x_minus_y_mv``
+     - X - Y with the servo settled
+     - own
+     - nominal
+     - yes
+   * - ``headroom_a``
+     - ``zx.headroom_a_v``
+     - voltage at node A, room for the feedback units and the follower sink
+     - own
+     - nominal
+     - yes
+   * - ``headroom_b``
+     - ``zx.headroom_b_v``
+     - VDD minus node B, room for the feedback units and the follower source
+     - own
+     - nominal
+     - yes
+   * - ``mirror_n_phase_margin``
+     - ``mirror_loop.n_phase_margin_deg``
+     - least phase margin of the N mirror's gate loop, quiescent and at +-5 uA
+     - own
+     - nominal
+     - yes
+   * - ``mirror_p_phase_margin``
+     - ``mirror_loop.p_phase_margin_deg``
+     - least phase margin of the P mirror's gate loop, quiescent and at +-5 uA
+     - own
+     - nominal
+     - yes
+   * - ``model_rx``
+     - ``model.r_x_ohm``
+     - R_X of the Verilog-A model, read at 100 kHz from the transistors
+     - own
+     - nominal
+     - yes
+   * - ``z_current_gain``
+     - ``zpath.z_current_gain``
+     - current gain from X to Z with Z held at mid-rail
+     - own
+     - nominal
+     - yes
+
 .. end rows
 
 4.2 Figures at each corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. begin results
+
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision ce9ec4c.
+
+Every row is listed below at each corner that it applies to, on the schematic
+and with the extracted core side by side. Each figure comes from ``signoff sim
+signoff/slicer.toml BENCH --corner CORNER --samples 0 -j 1``, once with the
+core extracted (build/datasheet/extracted) and once with ``--schematic``
+(build/datasheet/schematic), run by ``make datasheet`` on revision ce9ec4c.
+Mismatch rows come from ``--samples 40`` on the extracted core
+(build/datasheet/mismatch) and are not run on the schematic. The margin is the
+distance of the extracted figure inside the limit, in the limit's unit, and is
+negative where the row is missed. 'pending' marks a row that
+``signoff/pending`` lists with its reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Limit
+     - Schematic
+     - Extracted
+     - Margin
+     - Status
+   * - ``offset_sigma``
+     - tt
+     - at most 250 nA
+     - not run
+     - 187.7
+     - +62.33
+     - met
+   * - ``offset_sigma_stretch``
+     - tt
+     - at most 100 nA
+     - not run
+     - 187.7
+     - -87.67
+     - missed, stretch
+   * - ``zx_1mhz``
+     - tt
+     - at most 200 Ω
+     - 146
+     - 149.3
+     - +50.69
+     - met
+   * - ``zx_1mhz``
+     - ss_cold
+     - at most 200 Ω
+     - 141.3
+     - 142.8
+     - +57.2
+     - met
+   * - ``zx_1mhz``
+     - ff_hot
+     - at most 200 Ω
+     - 156.8
+     - 160.3
+     - +39.7
+     - met
+   * - ``zx_1mhz_stretch``
+     - tt
+     - at most 50 Ω
+     - 146
+     - 149.3
+     - -99.31
+     - missed, stretch
+   * - ``zx_1mhz_stretch``
+     - ss_cold
+     - at most 50 Ω
+     - 141.3
+     - 142.8
+     - -92.8
+     - missed, stretch
+   * - ``zx_1mhz_stretch``
+     - ff_hot
+     - at most 50 Ω
+     - 156.8
+     - 160.3
+     - -110.3
+     - missed, stretch
+   * - ``zx_real``
+     - tt
+     - at least 20 Ω
+     - 50.07
+     - 26.88
+     - +6.879
+     - met
+   * - ``zx_real``
+     - ss_cold
+     - at least 20 Ω
+     - 52.12
+     - 28.59
+     - +8.59
+     - met
+   * - ``zx_real``
+     - ff_hot
+     - at least 20 Ω
+     - 47.98
+     - 25.58
+     - +5.577
+     - met
+   * - ``zx_real_mismatch``
+     - tt
+     - at least 20 Ω
+     - not run
+     - 26.61
+     - +6.615
+     - met
+   * - ``delay``
+     - tt
+     - at most 15 ns
+     - 10.2
+     - 12.06
+     - +2.938
+     - met
+   * - ``delay``
+     - ss_cold
+     - at most 15 ns
+     - 9.35
+     - 11.1
+     - +3.899
+     - met
+   * - ``delay``
+     - ff_hot
+     - at most 15 ns
+     - 11.31
+     - 13.41
+     - +1.586
+     - met
+   * - ``prbs``
+     - tt
+     - 100 bits
+     - 100
+     - 100
+     - +0
+     - met
+   * - ``prbs``
+     - ss_cold
+     - 100 bits
+     - 100
+     - 100
+     - +0
+     - met
+   * - ``prbs``
+     - ff_hot
+     - 100 bits
+     - 100
+     - 100
+     - +0
+     - met
+   * - ``prbs_tt``
+     - tt
+     - 100 bits
+     - 100
+     - 100
+     - +0
+     - met
+   * - ``stability``
+     - tt
+     - at most 1 mV
+     - 0.02499
+     - 0.03035
+     - +0.9697
+     - met
+   * - ``stability``
+     - ss_cold
+     - at most 1 mV
+     - 0.03632
+     - 0.0405
+     - +0.9595
+     - met
+   * - ``stability``
+     - ff_hot
+     - at most 1 mV
+     - 0.02892
+     - 0.03517
+     - +0.9648
+     - met
+   * - ``supply``
+     - tt
+     - at most 300 µA
+     - 199.7
+     - 199.7
+     - +100.3
+     - met
+   * - ``model_delay``
+     - tt
+     - at most 20 %
+     - 8.25
+     - 1.52
+     - +18.48
+     - met
+   * - ``zx_real_mismatch_corners``
+     - ss_cold
+     - at least 20 Ω
+     - not run
+     - 28.31
+     - +8.313
+     - met
+   * - ``zx_real_mismatch_corners``
+     - ff_hot
+     - at least 20 Ω
+     - not run
+     - 25.35
+     - +5.347
+     - met
+   * - ``offset_sigma_corners``
+     - ss_cold
+     - at most 250 nA
+     - not run
+     - 216.1
+     - +33.94
+     - met
+   * - ``offset_sigma_corners``
+     - ff_hot
+     - at most 250 nA
+     - not run
+     - 169.9
+     - +80.05
+     - met
+   * - ``servo_phase_margin``
+     - tt
+     - at least 60°
+     - 89.62
+     - 89.62
+     - +29.62
+     - met
+   * - ``servo_phase_margin``
+     - ss_cold
+     - at least 60°
+     - 89.66
+     - 89.66
+     - +29.66
+     - met
+   * - ``servo_phase_margin``
+     - ff_hot
+     - at least 60°
+     - 89.59
+     - 89.59
+     - +29.59
+     - met
+   * - ``servo_bandwidth``
+     - tt
+     - at most 3000 Hz
+     - 1206
+     - 1206
+     - +1794
+     - met
+   * - ``servo_bandwidth``
+     - ss_cold
+     - at most 3000 Hz
+     - 1233
+     - 1233
+     - +1767
+     - met
+   * - ``servo_bandwidth``
+     - ff_hot
+     - at most 3000 Hz
+     - 1214
+     - 1214
+     - +1786
+     - met
+   * - ``x_minus_y``
+     - tt
+     - -20 to 20 mV
+     - -0.93
+     - -0.9302
+     - +19.07
+     - met
+   * - ``x_minus_y``
+     - ss_cold
+     - -20 to 20 mV
+     - -1.419
+     - -1.414
+     - +18.59
+     - met
+   * - ``x_minus_y``
+     - ff_hot
+     - -20 to 20 mV
+     - -0.4855
+     - -0.4904
+     - +19.51
+     - met
+   * - ``headroom_a``
+     - tt
+     - at least 0.15 V
+     - 0.4795
+     - 0.4796
+     - +0.3296
+     - met
+   * - ``headroom_a``
+     - ss_cold
+     - at least 0.15 V
+     - 0.2498
+     - 0.2488
+     - +0.0988
+     - met
+   * - ``headroom_a``
+     - ff_hot
+     - at least 0.15 V
+     - 0.6849
+     - 0.686
+     - +0.536
+     - met
+   * - ``headroom_b``
+     - tt
+     - at least 0.15 V
+     - 0.4071
+     - 0.4072
+     - +0.2572
+     - met
+   * - ``headroom_b``
+     - ss_cold
+     - at least 0.15 V
+     - 0.2465
+     - 0.2461
+     - +0.09605
+     - met
+   * - ``headroom_b``
+     - ff_hot
+     - at least 0.15 V
+     - 0.5596
+     - 0.5601
+     - +0.4101
+     - met
+   * - ``mirror_n_phase_margin``
+     - tt
+     - at least 60°
+     - 75.32
+     - 69.4
+     - +9.399
+     - met
+   * - ``mirror_n_phase_margin``
+     - ss_cold
+     - at least 60°
+     - 73.59
+     - 68.28
+     - +8.283
+     - met
+   * - ``mirror_n_phase_margin``
+     - ff_hot
+     - at least 60°
+     - 70.22
+     - 64.5
+     - +4.502
+     - met
+   * - ``mirror_p_phase_margin``
+     - tt
+     - at least 60°
+     - 78.56
+     - 72.32
+     - +12.32
+     - met
+   * - ``mirror_p_phase_margin``
+     - ss_cold
+     - at least 60°
+     - 78.36
+     - 72.6
+     - +12.6
+     - met
+   * - ``mirror_p_phase_margin``
+     - ff_hot
+     - at least 60°
+     - 72.72
+     - 67
+     - +7.003
+     - met
+   * - ``model_rx``
+     - tt
+     - at least 20 Ω
+     - 116.7
+     - 101.2
+     - +81.19
+     - met
+   * - ``model_rx``
+     - ss_cold
+     - at least 20 Ω
+     - 115.8
+     - 113.7
+     - +93.75
+     - met
+   * - ``model_rx``
+     - ff_hot
+     - at least 20 Ω
+     - 116.4
+     - 110.3
+     - +90.33
+     - met
+   * - ``z_current_gain``
+     - tt
+     - 0.95 to 1.05
+     - 0.9709
+     - 0.9709
+     - +0.0209
+     - met
+   * - ``z_current_gain``
+     - ss_cold
+     - 0.95 to 1.05
+     - 0.9678
+     - 0.9677
+     - +0.01773
+     - met
+   * - ``z_current_gain``
+     - ff_hot
+     - 0.95 to 1.05
+     - 0.9677
+     - 0.9677
+     - +0.01765
+     - met
+
 .. end results
 
 4.3 Summary over the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. begin summary
+
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision ce9ec4c.
+
+The least, typical (tt) and greatest figures over tt, ss_cold, ff_hot are
+listed below, with the core extracted. Min and Max read 'no figure' unless
+every corner gave one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Min
+     - Typ
+     - Max
+   * - R_X at 100 kHz
+     - Ω
+     - 101.2
+     - 101.2
+     - 113.7
+   * - \|Z_X\| at 1 MHz
+     - Ω
+     - 142.8
+     - 149.3
+     - 160.3
+   * - Least Re(Z_X)
+     - Ω
+     - 25.58
+     - 26.88
+     - 28.59
+   * - X - Y
+     - mV
+     - -1.414
+     - -0.9302
+     - -0.4904
+   * - Delay, worst edge
+     - ns
+     - 11.1
+     - 12.06
+     - 13.41
+   * - Offset, no mismatch
+     - nA
+     - -31.01
+     - -11
+     - 50.5
+   * - N mirror loop phase margin
+     - °
+     - 64.5
+     - 69.4
+     - 69.4
+   * - P mirror loop phase margin
+     - °
+     - 67
+     - 72.32
+     - 72.6
+   * - N mirror delay
+     - ns
+     - 6.183
+     - 6.669
+     - 7.014
+   * - P mirror delay
+     - ns
+     - 6.285
+     - 7.196
+     - 7.686
+   * - Supply current
+     - µA
+     - 192.5
+     - 199.7
+     - 209.3
+
 .. end summary
 
 4.4 Operating currents
@@ -171,6 +808,52 @@ then needs R0 near 1.1 kΩ, which the loop reaches near weak inversion at
 rise and R_X with it. The currents are listed below at each corner.
 
 .. begin currents
+
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision ce9ec4c.
+
+The currents of the conveyor, R0 and the loop gain are listed below at each
+corner, from ``signoff sim sweeps/crossings.toml oppoint --schematic --corner
+CORNER`` (build/datasheet/schematic/oppoint).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - I_q, in Mn2 and Mp2
+     - µA
+     - 26.04
+     - 25.68
+     - 26.27
+   * - I_F, each folding source
+     - µA
+     - 29.69
+     - 29.5
+     - 29.77
+   * - I_M, N mirror input
+     - µA
+     - 3.654
+     - 3.824
+     - 3.497
+   * - I_M, P mirror input
+     - µA
+     - 3.651
+     - 3.885
+     - 3.482
+   * - R0
+     - Ω
+     - 1065
+     - 907
+     - 1206
+   * - Loop gain L
+     - 
+     - 0.8905
+     - 0.8724
+     - 0.9035
+
 .. end currents
 
 One row of the specification is missed. The sigma of the input offset over 40
@@ -220,6 +903,296 @@ prbs benches. Figures marked '(out)' lie outside a budget of the architecture,
 such as R_X of 100 Ω to 160 Ω, or outside a limit of the specification.
 
 .. begin crossings
+
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision ce9ec4c.
+
+The corner crossings are copied below from ``doc/crossings.rst``, which ``make
+crossings`` wrote on revision 123f7b2. Every figure there comes from the
+extracted core, one bench at one corner, and '(out)' marks a figure outside its
+limit or budget.
+
+The figures of the zx bench at each crossing are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - R_X
+     - Re 1 MHz
+     - Im 1 MHz
+     - abs 1 MHz
+     - least Re
+     - X - Y
+   * - tt
+     - 101.2
+     - 118
+     - 91.52
+     - 149.3
+     - 26.88
+     - -0.9302
+   * - ss_cold
+     - 113.7
+     - 127.7
+     - 64
+     - 142.8
+     - 28.59
+     - -1.414
+   * - ff_hot
+     - 110.3
+     - 125
+     - 100.4
+     - 160.3
+     - 25.58
+     - -0.4904
+   * - sf_cold_low
+     - 105.5
+     - 123.5
+     - 66.46
+     - 140.2
+     - 30.6
+     - -0.844
+   * - sf_cold_high
+     - 97.48 (out)
+     - 113.7
+     - 66.62
+     - 131.8
+     - 31.09
+     - 0.574
+   * - sf_hot_low
+     - 141.4
+     - 157.2
+     - 99.77
+     - 186.2
+     - 25.83
+     - -0.3158
+   * - sf_hot_high
+     - 135.4
+     - 150.3
+     - 100.2
+     - 180.6
+     - 26.04
+     - 1.128
+   * - fs_cold_low
+     - 90.79 (out)
+     - 102.8
+     - 62.96
+     - 120.6
+     - 28.91
+     - -2.817
+   * - fs_cold_high
+     - 79.67 (out)
+     - 89.21
+     - 63.72
+     - 109.6
+     - 29.33
+     - -1.527
+   * - fs_hot_low
+     - 106
+     - 135.9
+     - 128.7
+     - 187.1
+     - 22.2
+     - -2.464
+   * - fs_hot_high
+     - 123.2
+     - 139.5
+     - 108.6
+     - 176.8
+     - 22.42
+     - -1.114
+   * - ss_cold_high
+     - 99.86 (out)
+     - 110.7
+     - 59.91
+     - 125.8
+     - 28.99
+     - -0.08062
+   * - ss_hot_low
+     - 150.9
+     - 166.3
+     - 98.5
+     - 193.3
+     - 22.69
+     - -0.9394
+   * - ff_hot_low
+     - 119.5
+     - 137
+     - 108.7
+     - 174.9
+     - 25.35
+     - -1.899
+   * - ff_cold_high
+     - 49.2 (out)
+     - 81.69
+     - 90.94
+     - 122.2
+     - 33.06
+     - -0.9607
+   * - ss_cold_low_rc
+     - 101.3
+     - 114.4
+     - 58.71
+     - 128.6
+     - 28.55
+     - -1.414
+   * - ff_hot_high_rc
+     - 128.2
+     - 145.2
+     - 111.5
+     - 183.1
+     - 25.61
+     - -0.4904
+   * - tt_iref_ua_8.0
+     - 132
+     - 151.8
+     - 122.2
+     - 194.9
+     - 23
+     - -0.8908
+   * - tt_iref_ua_12.0
+     - 96.9 (out)
+     - 105.6
+     - 59.86
+     - 121.4
+     - 30.28
+     - -0.9586
+   * - ss_cold_iref_ua_8.0
+     - 136.6
+     - 156.4
+     - 92.94
+     - 182
+     - 24.49
+     - -1.392
+   * - ss_cold_iref_ua_12.0
+     - 99.44 (out)
+     - 110.3
+     - 48.24
+     - 120.4
+     - 32.17
+     - -1.427
+   * - ff_hot_iref_ua_8.0
+     - 130.1
+     - 153.4
+     - 149.5
+     - 214.3 (out)
+     - 21.86
+     - -0.4375
+   * - ff_hot_iref_ua_12.0
+     - 97.5 (out)
+     - 107.7
+     - 73.11
+     - 130.1
+     - 28.86
+     - -0.5312
+
+The figures of the delay bench at each crossing are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - delay
+   * - tt
+     - 12.06
+   * - ss_cold
+     - 11.1
+   * - ff_hot
+     - 13.41 (out)
+   * - sf_cold_low
+     - 11.53
+   * - sf_cold_high
+     - 10.87
+   * - sf_hot_low
+     - 13.52 (out)
+   * - sf_hot_high
+     - 13.43 (out)
+   * - fs_cold_low
+     - 10.61
+   * - fs_cold_high
+     - 10.58
+   * - fs_hot_low
+     - 14.02 (out)
+   * - fs_hot_high
+     - 13.73 (out)
+   * - ss_cold_high
+     - 10.67
+   * - ss_hot_low
+     - 13.36 (out)
+   * - ff_hot_low
+     - 13.37 (out)
+   * - ff_cold_high
+     - 10.53
+   * - ss_cold_low_rc
+     - 11.22
+   * - ff_hot_high_rc
+     - 13.32 (out)
+   * - tt_iref_ua_8.0
+     - 18.96 (out)
+   * - tt_iref_ua_12.0
+     - 9.422
+   * - ss_cold_iref_ua_8.0
+     - 16.02 (out)
+   * - ss_cold_iref_ua_12.0
+     - 9.11
+   * - ff_hot_iref_ua_8.0
+     - 22.35 (out)
+   * - ff_hot_iref_ua_12.0
+     - 10.47
+
+The figures of the prbs bench at each crossing are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - bits
+   * - tt
+     - 100
+   * - ss_cold
+     - 100
+   * - ff_hot
+     - 100
+   * - sf_cold_low
+     - 100
+   * - sf_cold_high
+     - 100
+   * - sf_hot_low
+     - 100
+   * - sf_hot_high
+     - 100
+   * - fs_cold_low
+     - 100
+   * - fs_cold_high
+     - 100
+   * - fs_hot_low
+     - 100
+   * - fs_hot_high
+     - 100
+   * - ss_cold_high
+     - 100
+   * - ss_hot_low
+     - 100
+   * - ff_hot_low
+     - 100
+   * - ff_cold_high
+     - 100
+   * - ss_cold_low_rc
+     - 100
+   * - ff_hot_high_rc
+     - 100
+   * - tt_iref_ua_8.0
+     - 100
+   * - tt_iref_ua_12.0
+     - 100
+   * - ss_cold_iref_ua_8.0
+     - 100
+   * - ss_cold_iref_ua_12.0
+     - 100
+   * - ff_hot_iref_ua_8.0
+     - 100
+   * - ff_hot_iref_ua_12.0
+     - 100
+
 .. end crossings
 
 Power-up is recorded by ``make startup`` at the same corners and crossings.
@@ -235,6 +1208,124 @@ should allow 15 µs after the supply reaches its level before it relies on
 the first bit.
 
 .. begin startup
+
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision ce9ec4c.
+
+The figures below are copied from ``doc/startup.rst``, which ``make startup``
+wrote on revision 123f7b2, with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settled after (us)
+     - X - Y at 5 us
+     - X - Y at 55 us
+     - X - Y settled
+     - YS - Y settled
+   * - tt
+     - 2.627
+     - -3.937
+     - -10.79
+     - -0.9303
+     - 75
+   * - ss_cold
+     - 3.146
+     - 4.174
+     - -7.736
+     - -1.414
+     - -84.88
+   * - ff_hot
+     - 5.044
+     - -20.22
+     - -10.32
+     - -0.4906
+     - 218.6
+   * - sf_cold_low
+     - 3.712
+     - 11.53
+     - -4.316
+     - -0.844
+     - -197.4
+   * - sf_cold_high
+     - 3.591
+     - 11.58
+     - -3.964
+     - 0.574
+     - -197.5
+   * - sf_hot_low
+     - 1.404
+     - 1.698
+     - -8.048
+     - -0.3162
+     - -32.52
+   * - sf_hot_high
+     - 2.294
+     - 2.02
+     - -7.433
+     - 1.127
+     - -32.98
+   * - fs_cold_low
+     - 3.811
+     - -11.42
+     - -11.05
+     - -2.817
+     - 171.8
+   * - fs_cold_high
+     - 3.508
+     - -11.02
+     - -10.88
+     - -1.527
+     - 171.4
+   * - fs_hot_low
+     - 10.48
+     - -94.39
+     - -10.48
+     - -2.464
+     - 335.5 (out)
+   * - fs_hot_high
+     - 10.21
+     - -86.24
+     - -10.39
+     - -1.114
+     - 334.7 (out)
+   * - ss_cold_high
+     - 2.837
+     - 3.257
+     - -9.182
+     - -0.08064
+     - -85.16
+   * - ss_hot_low
+     - 3.194
+     - -6.395
+     - -10.82
+     - -0.94
+     - 78.6
+   * - ff_hot_low
+     - 6.837
+     - -29.85
+     - -10.58
+     - -1.9
+     - 219.2
+   * - ff_cold_high
+     - 2.103
+     - -1.249
+     - -11.2
+     - -0.9607
+     - 54.4
+   * - ss_cold_low_rc
+     - 2.919
+     - 1.393
+     - -11.66
+     - -1.414
+     - -84.88
+   * - ff_hot_high_rc
+     - 7.961
+     - -36.9
+     - -10.62
+     - -0.492
+     - 218.6
+
 .. end startup
 
 YS - Y is marked '(out)' at fs, 85 °C, where the settled correction passes
@@ -250,6 +1341,123 @@ the offset bench at tt. The offset of a run is the mean of the toggle points of
 a slow ramp up and down through zero.
 
 .. begin spreads
+
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision ce9ec4c.
+
+The spreads over the mismatch runs are listed below, from ``signoff sim
+signoff/slicer.toml zx`` and ``offset`` with ``--samples 40 -j 1`` at each
+corner, extracted core. The sigma is that of a sample (n - 1 in the
+denominator), as the sign-off tool takes it. The nominal figure comes from the
+run of the same bench and corner without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Nominal
+     - Runs
+     - Mean
+     - Sigma
+     - Least
+     - Largest
+   * - Least Re(Z_X) (Ω)
+     - tt
+     - 26.88
+     - 40 of 40
+     - 26.85
+     - 0.1081
+     - 26.61
+     - 27.07
+   * - Least Re(Z_X) (Ω)
+     - ss_cold
+     - 28.59
+     - 40 of 40
+     - 28.56
+     - 0.1431
+     - 28.31
+     - 28.83
+   * - Least Re(Z_X) (Ω)
+     - ff_hot
+     - 25.58
+     - 40 of 40
+     - 25.55
+     - 0.09837
+     - 25.35
+     - 25.75
+   * - R_X at 100 kHz (Ω)
+     - tt
+     - 101.2
+     - 40 of 40
+     - 112.6
+     - 12.7
+     - 75.87
+     - 143
+   * - R_X at 100 kHz (Ω)
+     - ss_cold
+     - 113.7
+     - 40 of 40
+     - 113.1
+     - 13.56
+     - 72.9
+     - 145.7
+   * - R_X at 100 kHz (Ω)
+     - ff_hot
+     - 110.3
+     - 40 of 40
+     - 110.2
+     - 12.28
+     - 76.95
+     - 140.1
+   * - \|Z_X\| at 1 MHz (Ω)
+     - tt
+     - 149.3
+     - 40 of 40
+     - 148.6
+     - 9.372
+     - 126.4
+     - 173
+   * - \|Z_X\| at 1 MHz (Ω)
+     - ss_cold
+     - 142.8
+     - 40 of 40
+     - 142.8
+     - 10.68
+     - 114.4
+     - 169.5
+   * - \|Z_X\| at 1 MHz (Ω)
+     - ff_hot
+     - 160.3
+     - 40 of 40
+     - 160.4
+     - 8.588
+     - 143.8
+     - 185.7
+   * - Offset (nA)
+     - tt
+     - -11
+     - 40 of 40
+     - 16.8
+     - 187.7
+     - -363.5
+     - 344.5
+   * - Offset (nA)
+     - ss_cold
+     - 50.5
+     - 40 of 40
+     - 84.27
+     - 216.1
+     - -342.5
+     - 434
+   * - Offset (nA)
+     - ff_hot
+     - -31.01
+     - 40 of 40
+     - -7.602
+     - 169.9
+     - -353.4
+     - 305.4
+
 .. end spreads
 
 The least real part of Z_X barely moves under mismatch, because it lies at
@@ -317,9 +1525,146 @@ with. The block run behind each parameter is listed below.
 The card fitted at each corner is listed below.
 
 .. begin model
+
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision ce9ec4c.
+
+The card of the Verilog-A model fitted at each corner is listed below, as
+printed by ``signoff sim signoff/slicer.toml model --corner CORNER --samples 0
+-j 1`` with the core extracted (build/datasheet/extracted/model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``r_x``
+     - Ω
+     - 101.2
+     - 113.7
+     - 110.3
+   * - ``l_x``
+     - µH
+     - 17.37
+     - 13.8
+     - 18.74
+   * - ``r_p``
+     - Ω
+     - 1289
+     - 1015
+     - 1741
+   * - ``i_os``
+     - nA
+     - -11
+     - 50.5
+     - -31.01
+   * - ``gain_z``
+     - 
+     - 0.9724
+     - 0.97
+     - 0.9708
+   * - ``t_z``
+     - ns
+     - 10.99
+     - 9.86
+     - 11.87
+   * - ``c_z``
+     - fF
+     - 28.01
+     - 28.27
+     - 22.88
+   * - ``v_hi``
+     - V
+     - 0.9232
+     - 0.8704
+     - 1.039
+   * - ``v_lo``
+     - V
+     - 0.8481
+     - 0.7445
+     - 0.9569
+   * - ``v_soft``
+     - mV
+     - 7.231
+     - 26.25
+     - 9.148
+   * - ``v_th``
+     - V
+     - 0.8869
+     - 0.7727
+     - 1.008
+   * - ``v_wide``
+     - mV
+     - 0.183
+     - 0.1502
+     - 0.5061
+   * - ``t_out``
+     - ns
+     - 1.506
+     - 3.584
+     - 0.917
+   * - ``idd``
+     - µA
+     - 195.3
+     - 189.4
+     - 208.4
+
 .. end model
 
 .. begin agreement
+
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision ce9ec4c.
+
+The model is set against the transistors below, from the same model runs. The
+transistor figures come from the slicer with the extracted core, the model
+figures from the fitted card alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - \|Z_X\| at 1 MHz, model
+     - Ω
+     - 154.7
+     - 148.6
+     - 166.5
+   * - \|Z_X\| at 1 MHz, transistors
+     - Ω
+     - 149.3
+     - 142.8
+     - 160.3
+   * - R_X, model
+     - Ω
+     - 101.3
+     - 113.8
+     - 110.4
+   * - R_X, transistors
+     - Ω
+     - 101.2
+     - 113.7
+     - 110.3
+   * - Delay, model
+     - ns
+     - 12.25
+     - 13.18
+     - 12.84
+   * - Delay, transistors
+     - ns
+     - 12.06
+     - 11.1
+     - 13.41
+   * - Delay error
+     - \%
+     - 1.52
+     - 18.77
+     - 4.314
+
 .. end agreement
 
 The model's delay is held to the transistors' at tt by the row ``model_delay``
