@@ -13,10 +13,15 @@ continuous-time current comparator that decides the envelope detector's ±5 µA
 baseband current at 2 Mb/s and drives a logic bit, with no offset trim. The
 input X is held by a class AB translinear second-generation current conveyor of
 low-threshold devices, wrapped in current positive feedback that lowers the X
-resistance from about 1.07 kΩ to about 120 Ω. Each loop device is a composite
+resistance from about 1.07 kΩ to about 117 Ω. Each loop device is a composite
 of two stacked devices on one gate, so the loop gain is held by device ratios.
-A slow servo holds X at Y through YS, the common gate of the Y followers. The
-conveyor copies the input current to the high-impedance node Z. LVT followers
+The fold carries the push and pull currents of the loop into an N and a P
+mirror. Each mirror's input, Z and feedback units share a gate line that a
+follower drives from the mirror input, so the gate line no longer loads the
+input current, and the units are large enough to match. A lead network at
+each mirror input stabilises the follower's local loop. A slow servo holds X
+at Y through YS, the common gate of the Y followers. The conveyor copies the
+input current to the high-impedance node Z. LVT followers
 from ZB hold Z near the threshold of the inverter gain stage (z_gain), and an
 output buffer turns ZB into a logic level.
 

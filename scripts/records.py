@@ -378,7 +378,7 @@ def corner_section(root, corner, amplitudes, index):
             if not ok:
                 break
             least = amplitude
-    rows.append(("Least amplitude run with no error", "none" if least is None else f"±{least * 1e6:g}", "µA"))
+    rows.append(("Least amplitude run with no error", "none" if least is None else f"±{least * 1e9:g}", "nA"))
     rows += [("Toggle point", number(toggle, "toggle_na"), "nA"),
              ("Hysteresis", number(toggle, "hysteresis_na"), "nA"),
              ("i_os of the card", number(toggle, "i_os_na"), "nA"),

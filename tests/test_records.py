@@ -265,7 +265,7 @@ def test_page_of_clean_runs(tmp_path):
     tt = table(page, "tt")
     assert tt["Noise, 500 Hz to 50 MHz, rms"] == "41.6"
     assert tt["Errors at ±1 µA"] == "0 of 10000"
-    assert tt["Least amplitude run with no error"] == "±1"
+    assert tt["Least amplitude run with no error"] == "±1000"
     assert tt["Toggle point"] == "-158"
     assert tt["i_os of the card"] == "0"
     assert "The toggle point less i_os is -158 nA at tt." in page
@@ -276,7 +276,7 @@ def test_page_least_amplitude_stops_at_the_first_error(tmp_path):
     page = results(tmp_path, {"5e-6": "ber_clean.log", "2e-6": "ber_errors.log", "1e-6": "ber_clean.log"})
     tt = table(page, "tt")
     assert tt["Errors at ±2 µA"] == "3 of 10000 (first at bit 4121)"
-    assert tt["Least amplitude run with no error"] == "±5"
+    assert tt["Least amplitude run with no error"] == "±5000"
 
 
 def test_page_records_every_failure(tmp_path):

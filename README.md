@@ -9,14 +9,18 @@ continuous-time current comparator that turns the envelope detector's ±5 µA
 baseband current into a logic bit at 2 Mb/s, with no offset trim. Its input X
 is held by a class AB translinear second-generation current conveyor of
 low-threshold devices, wrapped in current positive feedback. The feedback
-lowers the X resistance from R0 of about 1.07 kΩ to about 120 Ω at a loop gain
+lowers the X resistance from R0 of about 1.07 kΩ to about 117 Ω at a loop gain
 near 0.89 (`make oppoint`, schematic, tt). Each loop device is a composite of
 two stacked devices on one gate, so the loop gain is held by device ratios
-rather than by drain voltages. A slow servo holds X at Y through YS, the common
+rather than by drain voltages. The fold carries the conveyor's push and pull
+currents into two mirrors, whose shared gate lines are driven by followers
+with lead-compensated local loops, so the mirror units match by area without
+slowing the mirror gate. A slow servo holds X at Y through YS, the common
 gate of the Y followers, and a boost that acts only on large errors lets it
-settle within about 10 µs of power-up. The conveyor copies the input current to a
-high-impedance node Z, which LVT followers from ZB hold near the threshold of
-the inverter gain stage, and an output buffer turns ZB into a logic level.
+settle within about 10 µs of power-up. The conveyor copies the input current
+to a high-impedance node Z, which LVT followers from ZB hold near the
+threshold of the inverter gain stage, and an output buffer turns ZB into a
+logic level.
 
 ```
                      IREF 10 uA
