@@ -861,14 +861,14 @@ CORNER`` (build/datasheet/schematic/oppoint).
 
 .. end currents
 
-One row of the specification is missed. The sigma of the input offset over 40
-mismatch runs at tt is 339 nA against a limit of 250 nA (extracted core,
-``signoff sim signoff/slicer.toml offset --corner tt --samples 40 -j 1`` in
-``make datasheet``). The row stands in ``signoff/pending`` with its reason and
-its three recorded attempts, and section 7 gives the spread. The two stretch
-rows (\|Z_X\| at 1 MHz of at most 50 Ω and an offset sigma of at most 100 nA)
-are missed as well and gate nothing. Every other row is met at every corner
-that it applies to, with the core extracted.
+Every row of the specification is met at every corner that it applies to,
+with the core extracted. The offset sigma over 40 mismatch runs is 188 nA at
+tt against 250 nA (``signoff sim signoff/slicer.toml offset --corner tt
+--samples 40 -j 1`` in ``make datasheet``), and the own row holds 216 nA at
+ss_cold and 170 nA at ff_hot. The two stretch rows (\|Z_X\| at 1 MHz of at
+most 50 Ω and an offset sigma of at most 100 nA) are missed and gate nothing.
+The model's delay error is printed at ss_cold and ff_hot without a limit, and
+at ss_cold it is 18.8 % with the core extracted and 27.8 % on the schematic.
 
 5. X impedance and decision
 ---------------------------
@@ -903,9 +903,24 @@ ZB swings through the threshold of the buffer, and OUT follows.
 -------------------
 
 The crossings of process, supply, temperature and passives that the
-specification's ranges allow are run by ``make crossings`` on the zx, delay and
-prbs benches. Figures marked '(out)' lie outside a budget of the architecture,
-such as R_X of 100 Ω to 160 Ω, or outside a limit of the specification.
+specification's ranges allow are run by ``make crossings`` on the zx, delay,
+prbs, offset and mirror_loop benches, together with the three corners at an
+IREF of 8 µA and 12 µA. The offset bench without mismatch gives the
+systematic offset. Figures marked '(out)' lie outside a budget of the
+architecture, such as R_X of 100 Ω to 160 Ω or a delay of 12.5 ns, or outside
+a limit of the specification.
+
+Every crossing decides all 100 PRBS bits and meets every limit of the
+specification at 10 µA of IREF. The delay is at most 14.0 ns (fs, 1.71 V,
+85 °C), \|Z_X\| at 1 MHz at most 193 Ω (ss, 1.71 V, 85 °C), the least
+Re(Z_X) 22.2 Ω and the systematic offset within -91 nA to +51 nA. With IREF
+at 8 µA every current of the slicer falls with the reference, and the delay
+reaches 19.0 ns at tt, 16.0 ns at ss_cold and 22.3 ns at ff_hot, with
+\|Z_X\| of 214 Ω at ff_hot, beyond the limits that the specification sets
+at 10 µA. This margin stands open in ``signoff/pending``. At 12 µA every
+figure is within its limit. R_X at ff, 1.89 V, -40 °C is 49 Ω, against 86 Ω
+on the schematic, because Z rests between its clamps at zero input and
+couples into YS through the layout (design notes, note 33).
 
 .. begin crossings
 
@@ -1198,6 +1213,258 @@ The figures of the prbs bench at each crossing are listed below.
    * - ff_hot_iref_ua_12.0
      - 100
 
+The figures of the offset bench at each crossing are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - systematic offset (nA)
+     - hysteresis (nA)
+   * - tt
+     - -11
+     - 9.993
+   * - ss_cold
+     - 50.5
+     - 11
+   * - ff_hot
+     - -31.01
+     - 2.916
+   * - sf_cold_low
+     - 49
+     - 12
+   * - sf_cold_high
+     - 13
+     - 12
+   * - sf_hot_low
+     - 10.5
+     - 9.003
+   * - sf_hot_high
+     - 5.501
+     - 9.004
+   * - fs_cold_low
+     - -9.5
+     - 9.001
+   * - fs_cold_high
+     - -13.5
+     - 9.001
+   * - fs_hot_low
+     - -90.54
+     - 2.962
+   * - fs_hot_high
+     - -71.42
+     - 2.975
+   * - ss_cold_high
+     - 13.5
+     - 11
+   * - ss_hot_low
+     - 12.5
+     - 9.006
+   * - ff_hot_low
+     - -41.68
+     - 3.037
+   * - ff_cold_high
+     - -10.51
+     - 9.03
+   * - ss_cold_low_rc
+     - 50.5
+     - 11
+   * - ff_hot_high_rc
+     - -30.74
+     - 3.178
+   * - tt_iref_ua_8.0
+     - -13.96
+     - 9.928
+   * - tt_iref_ua_12.0
+     - -4.5
+     - 9.002
+   * - ss_cold_iref_ua_8.0
+     - 8
+     - 12
+   * - ss_cold_iref_ua_12.0
+     - 156.5
+     - 11
+   * - ff_hot_iref_ua_8.0
+     - -29.11
+     - 3.336
+   * - ff_hot_iref_ua_12.0
+     - -31.08
+     - 2.616
+
+The figures of the mirror_loop bench at each crossing are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - N margin
+     - P margin
+     - N unity (MHz)
+     - P unity (MHz)
+     - N delay
+     - P delay
+   * - tt
+     - 69.4
+     - 72.32
+     - 32.15
+     - 31.5
+     - 6.669 (out)
+     - 7.196 (out)
+   * - ss_cold
+     - 68.28
+     - 72.6
+     - 39.85
+     - 42.6
+     - 6.183 (out)
+     - 6.285 (out)
+   * - ff_hot
+     - 64.5
+     - 67
+     - 27.62
+     - 27.25
+     - 7.014 (out)
+     - 7.686 (out)
+   * - sf_cold_low
+     - 69.09
+     - 69.45
+     - 39.34
+     - 44.5
+     - 5.567 (out)
+     - 5.701 (out)
+   * - sf_cold_high
+     - 69.14
+     - 69.23
+     - 39.21
+     - 44.42
+     - 5.578 (out)
+     - 5.726 (out)
+   * - sf_hot_low
+     - 69.92
+     - 73.49
+     - 27.96
+     - 26.75
+     - 7.49 (out)
+     - 8.214 (out)
+   * - sf_hot_high
+     - 70.06
+     - 73.15
+     - 27.93
+     - 26.99
+     - 7.496 (out)
+     - 8.2 (out)
+   * - fs_cold_low
+     - 67.11
+     - 69.76
+     - 39
+     - 41.21
+     - 5.774 (out)
+     - 5.928 (out)
+   * - fs_cold_high
+     - 67.04
+     - 69.55
+     - 38.51
+     - 41.05
+     - 5.793 (out)
+     - 5.966 (out)
+   * - fs_hot_low
+     - 69.11
+     - 73.32
+     - 27.33
+     - 25.34
+     - 7.776 (out)
+     - 8.458 (out)
+   * - fs_hot_high
+     - 69.32
+     - 73
+     - 27.25
+     - 25.61
+     - 7.758 (out)
+     - 8.407 (out)
+   * - ss_cold_high
+     - 67.77
+     - 68.42
+     - 38.65
+     - 43.64
+     - 5.552 (out)
+     - 5.711 (out)
+   * - ss_hot_low
+     - 68.73
+     - 72.23
+     - 27.88
+     - 26.83
+     - 7.391 (out)
+     - 8.032 (out)
+   * - ff_hot_low
+     - 70.33
+     - 74.55
+     - 26.98
+     - 24.97
+     - 7.857 (out)
+     - 8.607 (out)
+   * - ff_cold_high
+     - 67.4
+     - 70.27
+     - 39.49
+     - 41.48
+     - 5.814 (out)
+     - 5.98 (out)
+   * - ss_cold_low_rc
+     - 63.45
+     - 62.36
+     - 37.91
+     - 44.75
+     - 4.958 (out)
+     - 5.114 (out)
+   * - ff_hot_high_rc
+     - 73.56
+     - 80.6
+     - 26.99
+     - 23.74
+     - 8.743 (out)
+     - 9.497 (out)
+   * - tt_iref_ua_8.0
+     - 69.33
+     - 72.09
+     - 23.82
+     - 23.8
+     - 8.295 (out)
+     - 9.031 (out)
+   * - tt_iref_ua_12.0
+     - 67.72
+     - 71.85
+     - 42.62
+     - 40.39
+     - 5.608 (out)
+     - 5.993 (out)
+   * - ss_cold_iref_ua_8.0
+     - 72.08
+     - 74.82
+     - 28.8
+     - 31.29
+     - 7.582 (out)
+     - 7.813 (out)
+   * - ss_cold_iref_ua_12.0
+     - 63.95
+     - 67.73
+     - 53.25
+     - 58.42
+     - 5.317 (out)
+     - 5.299 (out)
+   * - ff_hot_iref_ua_8.0
+     - 62.75
+     - 66.62
+     - 21.28
+     - 21.12
+     - 8.802 (out)
+     - 9.677 (out)
+   * - ff_hot_iref_ua_12.0
+     - 65.62
+     - 67.29
+     - 34.82
+     - 33.85
+     - 5.85 (out)
+     - 6.372 (out)
+
 .. end crossings
 
 Power-up is recorded by ``make startup`` at the same corners and crossings.
@@ -1341,9 +1608,9 @@ the budget stands open in ``signoff/pending``.
 -----------
 
 Mismatch runs use 40 fixed seeds of the PDK's threshold mismatch on the
-extracted view. The zx bench is run with ``--samples 40`` at every corner and
-the offset bench at tt. The offset of a run is the mean of the toggle points of
-a slow ramp up and down through zero.
+extracted view. The zx and offset benches are run with ``--samples 40`` at
+every corner. The offset of a run is the mean of the toggle points of a slow
+ramp up and down through zero.
 
 .. begin spreads
 
@@ -1468,10 +1735,13 @@ run of the same bench and corner without mismatch.
 The least real part of Z_X barely moves under mismatch, because it lies at
 1 GHz, where the loop no longer acts and the capacitance at X sets it. R_X at
 100 kHz carries the spread of the loop gain, and \|Z_X\| at 1 MHz follows it.
-The largest \|Z_X\| at 1 MHz of the 40 runs at ff_hot is 197 Ω, close to the
-200 Ω limit, which the specification sets on the nominal run only. The mean
-offset of the 40 runs (213 nA) lies above the offset of the run without
-mismatch (168 nA), and the upper tail reaches 0.96 µA, as Figure 3 shows.
+R_X over its sigma is 8.0 at tt, 8.4 at ss_cold and 9.0 at ff_hot against a
+budget of 6, with the nominal R_X of the run without mismatch. The mean R_X
+of the runs at tt (112.6 Ω) lies above the nominal 101.2 Ω, because at zero
+input the nominal run leaves Z between its clamps, where its layout coupling
+into YS lowers R_X (design notes, note 33), while an offset puts Z on a clamp.
+The largest \|Z_X\| at 1 MHz of the 40 runs is 186 Ω, at ff_hot. The offset
+of the 40 runs at tt lies between -364 nA and +345 nA, as Figure 3 shows.
 
 .. figure:: datasheet_offset.png
 
@@ -1526,8 +1796,6 @@ with. The block run behind each parameter is listed below.
        stage gives the same delay
    * - ``i_os``
      - slow ramps of the offset bench, no mismatch
-
-The card fitted at each corner is listed below.
 
 .. begin model
 
@@ -1674,8 +1942,8 @@ figures from the fitted card alone.
 
 The model's delay is held to the transistors' at tt by the row ``model_delay``
 (section 4.2). At ss_cold and ff_hot its error is printed and gates nothing.
-The model's \|Z_X\| at 1 MHz stays within 2 Ω of the transistors' at every
-corner. The fitted R_X (``r_x``, read at 100 kHz from the transistors) is the
+The model's \|Z_X\| at 1 MHz stays within 6.2 Ω of the transistors' at
+every corner. The fitted R_X (``r_x``, read at 100 kHz from the transistors) is the
 figure of the own row ``model_rx``, and the R_X of the card in an AC run of the
 model alone agrees with it within 0.1 Ω. Figure 4 shows the edge at tt.
 
@@ -1691,45 +1959,59 @@ model alone agrees with it within 0.1 Ω. Figure 4 shows the edge at tt.
 
 Bit errors over 10^4 PRBS7 bits at 2 Mb/s and the toggle point under a slow
 sweep are taken on the model, fitted at each corner, by ``make records``
-(``doc/records.rst``, revision ddd0d80). Gaussian noise is added to the input
+(``doc/records.rst``, revision ce9ec4c). Gaussian noise is added to the input
 current, with the rms of a ``.noise`` run of the transistors (extracted core,
 Z held at the threshold of z_gain, 500 Hz to 50 MHz, source resistor silent).
-OUT is read at 0.75 of each bit. The results are listed below.
+OUT is read at 0.75 of each bit. The bit errors are listed below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Amplitude
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ±5 µA
+     - 0 of 10^4
+     - 0 of 10^4
+     - 0 of 10^4
+   * - ±2 µA
+     - 0 of 10^4
+     - 0 of 10^4
+     - 0 of 10^4
+   * - ±1 µA
+     - 0 of 10^4
+     - 0 of 10^4
+     - 0 of 10^4
+   * - ±0.5 µA
+     - 0 of 10^4
+     - 0 of 10^4
+     - 0 of 10^4
+
+The noise and the toggle points, all in nA, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (nA)
      - tt
      - ss_cold
      - ff_hot
    * - Input noise, rms (transistors)
-     - 41.7 nA
-     - 38.5 nA
-     - 43.6 nA
-   * - Errors at ±5 µA, ±2 µA and ±1 µA
-     - 0, 0, 0
-     - 0, 0, 0
-     - 0, 0, 0
-   * - Errors at ±0.5 µA
-     - 0
-     - 1 (bit 806)
-     - 0
-   * - Least amplitude run with no error in 10^4 bits
-     - ±0.5 µA
-     - ±1 µA
-     - ±0.5 µA
+     - 44.2
+     - 39.9
+     - 46.6
    * - Toggle point under a slow sweep (model)
-     - 168 nA
-     - 394 nA
-     - 20.7 nA
+     - -11.1
+     - 50.3
+     - -31.0
    * - Toggle point less i_os
-     - 0.15 nA
-     - 0.27 nA
-     - 0.10 nA
+     - -0.05
+     - -0.19
+     - 0.01
 
-The least amplitude is set by the offset of the run without mismatch, which is
-largest at ss_cold (394 nA), against an input noise of about 40 nA rms. The
+No amplitude down to ±0.5 µA gives an error, because the offset of the run
+without mismatch is at most 50 nA and the input noise about 45 nA rms. The
 records carry no mismatch, so the offset spread of section 7 comes on top.
 
 10. Planted faults
@@ -1748,9 +2030,9 @@ below.
      - Caught by
    * - ``feedback_units.patch``
      - both feedback arrays of the conveyor core get two units too many, which
-       lifts the loop gain toward 1. The fitted model's R_X falls from 117 Ω to
-       19.8 Ω at tt and from 115 Ω to 4.3 Ω at ff_hot (scratch runs of the
-       model bench on the patched copy)
+       lifts the loop gain toward 1. The fitted model's R_X falls from
+       101.2 Ω to 14.0 Ω at tt and from 110.3 Ω to 0.4 Ω at ff_hot (model
+       bench on the patched copy and on the clean design)
      - ``zx_real`` (least Re(Z_X) of at least 20 Ω), and as the entry
        ``feedback_units_model`` the row ``model_rx`` (R_X of the fitted model of
        at least 20 Ω), in ``signoff/slicer.toml``
@@ -1767,13 +2049,15 @@ below.
 ----------
 
 The conveyor core is drawn by ``layout/conveyor_core.tcl`` in Magic from the
-PDK's device generators and measures 16,544 µm². The P and N mirrors are
-common-centroid arrays of unit devices with dummies, and the loop pairs sit in
-their own wells. CI runs DRC (KLayout and Magic), LVS and extraction
-(capacitance only) on every landing through
-``signoff run signoff/conveyor_core.toml``, and DRC and LVS must be clean. The
-last such run on this layout found no DRC error and matched 158 devices and 13
-ports in LVS. The core alone must also hold ``core_zx_real`` (least Re(Z_X) of
+PDK's device generators and measures 26,833 µm². The P and N mirrors are
+common-centroid arrays of unit devices with dummies, each gate follower sits
+beside its gate line and each lead network beside its mirror input, and the
+loop pairs sit in their own wells. The gate lines GN and GP carry labels, so
+the extracted netlist keeps their names for the ``mirror_loop`` bench. CI runs
+DRC (KLayout and Magic), LVS and extraction (capacitance only) on every
+landing through ``signoff run signoff/conveyor_core.toml``, and DRC and LVS
+must be clean. The last such run on this layout found no DRC error and matched
+180 devices and 13 ports in LVS. The core alone must also hold ``core_zx_real`` (least Re(Z_X) of
 at least 20 Ω, extracted, with the other blocks as schematics).
 
 .. figure:: conveyor_core.png
@@ -1792,10 +2076,12 @@ reruns the same benches one at a time, so its figures can be set against the
 tables that CI leaves in ``build/signoff/``. Rows that are missed or not yet
 built stand in ``signoff/pending`` with their reason. So do the design budgets
 that are missed (keys beginning ``budget:``): R_X of 100 Ω to 160 Ω at the
-crossings, R_X of at least seven times its sigma, a loop delay of at most
-5 ns, Vdsat of at most 0.1 V at A and B, R_X within 10 % for Y moved by
-0.1 V, and the servo's range of 0.3 V. They gate nothing in CI, and every row
-of the specification but the offset sigma is met with them missed.
+crossings, a loop delay no worse than 9.0 ns, a mirror delay of at most
+3.5 ns, a delay of at most 12.5 ns at every crossing, every row held with
+IREF at 8 µA, Vdsat of at most 0.1 V at A and B, R_X within 10 % for Y moved
+by 0.1 V, and the servo's range of 0.3 V. They gate nothing in CI, and every
+row of the specification is met with them missed. The blocks other than the
+core are listed there as not yet drawn.
 
 This revision has no digital logic, because no logic acts while the slicer
 runs. The specification's logic checks (the reset test in Icarus, the OpenROAD

@@ -369,56 +369,58 @@ this revision are listed below.
      - 3.02 mV
      - 19.9 /V
      - 71 nA
-     - 66 nA
+     - 70 nA
      - 275 nA for both
    * - P Z mirror
      - 20 against 20 units, W = 2 um, L = 1 um, at 3.72 uA
      - 4.14 mV
      - 17.1 /V
      - 83 nA
-     - 91 nA
+     - 87 nA
      -
    * - nfet sinks
      - 12 sinks against 16 ``Mmirror_n`` units at 29.7 uA
      - 0.64 mV
      - 9.50 /V
      - 69 nA
-     - 67 nA
+     - 68 nA
      - about 150 nA for both
    * - pfet sources
      - 12 sources against 16 ``Mdiode_p`` units at 29.7 uA
      - 1.47 mV
      - 7.03 /V
      - 117 nA
-     - 130 nA
+     - 123 nA
      -
    * - servo
      - 1.95 mV through 100 kOhm
      -
      -
      - 20 nA
-     - 21 nA
+     - 20 nA
      - 20 nA
    * - every other device
      - loop, feedback units, cascodes, followers, bias
      -
      -
      - near 0
-     - 7 nA
+     - 9 nA
      -
    * - offset sigma
      - root sum of the terms
      -
      -
      - 175 nA
-     - 184 nA
+     - 179 nA
      - 339 nA
 
 The feedback units' mismatch sends a DC error current into A and B, which
 moves X - Y and is removed by the servo, and each follower's own mismatch
 stays inside its local loop, so neither enters the estimate. The Z term now
 meets its budget of 120 nA (96 nA estimated, 112 nA measured) and the fold
-term its budget of 150 nA (136 nA estimated, 146 nA measured). The same estimate set the budgets of the local loops, whose
+term its budget of 150 nA (136 nA estimated, 141 nA measured). With the core
+extracted the offset bench gives a sigma of 188 nA at tt, 216 nA at ss_cold
+and 170 nA at ff_hot over 40 runs (``make datasheet``). The same estimate set the budgets of the local loops, whose
 poles came from the oppoint figures (notes 27 and 28), and of the headroom at
 FN and MP (note 29).
 

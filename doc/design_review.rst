@@ -331,22 +331,23 @@ extracted, and ``make crossings`` and ``make oppoint`` on the same revision.
      - High
      - No split. Each mirror's gate line is driven by a follower, and the
        units grew to four times their area.
-     - ``offset_sigma``: 207 nA at tt over 40 runs (was 339 nA). Own row
-       ``offset_sigma_corners``: 246 nA at ss_cold, 184 nA at ff_hot.
+     - ``offset_sigma``: 188 nA at tt over 40 runs (was 339 nA). Own row
+       ``offset_sigma_corners``: 216 nA at ss_cold, 170 nA at ff_hot
+       (``make datasheet``).
    * - W2
      - Split devices put 0.5 to 0.7 pF on FN and FP and take \|Z_X\| at the
        hot low-supply crossings to 211 to 219 Ohm.
      - High
      - No split, so nothing was added at FN or FP.
-     - ``make crossings``: \|Z_X\| at 1 MHz at most 187 Ohm (ss, 1.71 V,
-       85 C).
+     - ``make crossings``: \|Z_X\| at 1 MHz at most 193 Ohm (ss, 1.71 V,
+       85 C), extracted.
    * - W3
      - A split Z branch leaving saturation hands its signal to the loop, and
        R_X falls from 114 to 60 Ohm at sf, 1.71 V, -40 C.
      - High
      - No split. Every device of the folded stacks keeps 50 mV of
        Vds - Vdsat with +-5 uA at the input.
-     - ``make oppoint``: least margin 90 mV (``mcommon_p`` at fs, 1.71 V,
+     - ``make oppoint``: least margin 57 mV (``msource`` at fs, 1.71 V,
        -40 C, +5 uA) over ss_cold and the 1.71 V crossings.
    * - W4
      - Lengthened folding sources drop VBP and put ``Mmirror_n`` in triode,
@@ -355,14 +356,15 @@ extracted, and ``make crossings`` and ``make oppoint`` on the same revision.
      - The sources keep their size, and ``Mmirror_n`` gained units of the
        same size rather than length.
      - ``make oppoint``: ``mmirror_n`` keeps at least 132 mV of margin at
-       the tight corners. ``make crossings``: systematic offset.
+       the tight corners. ``make crossings``: systematic offset within
+       -91 to +51 nA.
    * - W5
      - Estimates without the PDK's width and length multiplier put the N Z
        term at 105 nA against 180 nA measured.
      - Medium
      - Every estimate carries the multiplier of the model file, and the
        units are at least 1 um wide.
-     - Design notes, note 25: estimate 175 nA against 184 nA from
+     - Design notes, note 25: estimate 175 nA against 179 nA from
        ``make offset_terms`` (schematic).
    * - W6
      - The least Re(Z_X) budget of 22 Ohm at the crossings was already
@@ -371,7 +373,7 @@ extracted, and ``make crossings`` and ``make oppoint`` on the same revision.
      - Budget set to 25 Ohm at the corners and no lower than 21.8 Ohm at the
        crossings.
      - ``zx_real``: 25.6 Ohm at ff_hot. ``make crossings``: least 22.2 Ohm
-       at fs, 1.71 V, 85 C.
+       at fs, 1.71 V, 85 C, and 21.9 Ohm at ff_hot with IREF at 8 uA.
    * - X1
      - A pfet follower on the P mirror puts MP below ground at ss_cold, and
        an nfet follower with its body on VSS turns ``Mcommon_p`` off.
@@ -380,7 +382,7 @@ extracted, and ``make crossings`` and ``make oppoint`` on the same revision.
        ``nfet_03v3_nvt`` follower, because an LVT follower still put the
        input cascode into triode at fs, 1.71 V, 85 C (design notes, note
        29). VCP tracks the pfet threshold.
-     - ``make oppoint``: every stack device keeps at least 90 mV at ss_cold
+     - ``make oppoint``: every stack device keeps at least 57 mV at ss_cold
        and the 1.71 V crossings.
    * - X2
      - The fold term does not close with four reference units against
@@ -388,7 +390,7 @@ extracted, and ``make crossings`` and ``make oppoint`` on the same revision.
      - High
      - ``Mdiode_p`` and ``Mmirror_n`` are sixteen units each at the unit
        current (design notes, note 26).
-     - ``make offset_terms``: fold terms 67 nA (n) and 130 nA (p) against
+     - ``make offset_terms``: fold terms 68 nA (n) and 123 nA (p) against
        estimates of 69 and 117 nA.
    * - X3
      - The buffered mirror's local loop oscillates uncompensated, and a
@@ -398,9 +400,9 @@ extracted, and ``make crossings`` and ``make oppoint`` on the same revision.
        each mirror input, sized on the extracted core (design notes, note
        28).
      - Own rows ``mirror_n_phase_margin`` and ``mirror_p_phase_margin``:
-       least 63.7 and 62.5 degrees at the three corners. The mirror delay
-       is 4.9 to 6.3 ns, over its budget, and stands open in
-       ``signoff/pending``.
+       least 64.5 and 67.0 degrees at the three corners, measured by double
+       injection (see Y1). The mirror delay is 5.0 to 9.7 ns, over its
+       budget, and stands open in ``signoff/pending``.
    * - X4
      - The sources work at 0.34 V of Vsd and their diode at 1.37 V, a
        systematic offset of 177 to 405 nA.
@@ -408,7 +410,8 @@ extracted, and ``make crossings`` and ``make oppoint`` on the same revision.
      - The VBP diode's drain sits at FN's level behind ``Mcas_diode_p``,
        and ``Mclamp_n`` holds ``Mmirror_n``'s drain near FP (design notes,
        note 27).
-     - ``make crossings``: systematic offset at every corner and crossing.
+     - ``make crossings``: systematic offset -91 to +51 nA over the corners
+       and crossings, and at most 157 nA at the IREF levels, extracted.
 
 The revision went beyond the plan in four places: the native P follower,
 the VCP replica, the sixteen-unit references at the unit current, and the
@@ -441,7 +444,8 @@ through, and its findings are listed below.
        20 um, FN rose by about 50 mV, and both lead networks were sized
        again on the extracted core (design notes, note 28).
      - Own rows ``mirror_n_phase_margin`` and ``mirror_p_phase_margin``
-       (RESULT_Y1).
+       at least 64.5 and 67.0 degrees at the three corners, and 62.4 degrees over
+       every crossing and IREF level (``make crossings``), extracted.
    * - Y2
      - The mirror delay and the loop delay are well over their budgets, and
        the design notes understated the mirror delay. The fix of Y1 spends
@@ -449,7 +453,8 @@ through, and its findings are listed below.
      - Medium
      - The notes give the bench's figures, and both budgets stand open in
        ``signoff/pending`` with their best figures.
-     - ``make crossings`` (RESULT_Y2).
+     - ``make crossings``: mirror delay 5.0 to 9.7 ns, delay at most 14.0 ns,
+       \|Z_X\| at 1 MHz at most 193 Ohm, extracted.
 
 The review also found holding: the start-up device stays off by more than
 1 V of gate drive at every corner and crossing, and the bias leaves its dead

@@ -55,7 +55,7 @@ MODEL_AGREEMENT = [
     ("delay_error_pct",    "Delay error",                     "%"),
 ]
 
-CROSSING_BENCHES = ("zx", "delay", "prbs")
+CROSSING_BENCHES = ("zx", "delay", "prbs", "offset", "mirror_loop")
 
 # Currents and loop of the operating point, schematic
 CURRENTS = [

@@ -55,57 +55,63 @@ The slicer has the following ports.
 
 ## 2. Results
 
-The table below comes from `signoff run signoff/slicer.toml` on this revision,
-which CI repeats and leaves in `build/signoff/slicer/spec/table.md`. The
+The table below comes from the runs of `make datasheet` on revision ce9ec4c,
+which repeat every bench of `signoff/slicer.toml` one corner at a time, with
+the same 40 fixed seeds for the mismatch rows. CI runs the same benches through
+`signoff run` and leaves its table in `build/signoff/slicer/spec/table.md`. The
 conveyor core is simulated from its layout, extracted in the same run (Magic,
-capacitance only), and every other block from its schematic with estimated wire
-loads. The tool labels these rows "on the schematic" because some blocks are
-schematic. The corners are tt (1.8 V, 27 °C), ss_cold (1.71 V, −40 °C) and
-ff_hot (1.89 V, 85 °C). Mismatch rows use 40 fixed-seed runs.
+capacitance only), and every other block from its schematic with estimated
+wire loads. The corners are tt (1.8 V, 27 °C), ss_cold (1.71 V, −40 °C) and
+ff_hot (1.89 V, 85 °C).
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
-| Offset, sigma of 40 runs | at most 250 nA | 339 nA | tt | missed |
-| \|Z_X\| at 1 MHz | at most 200 Ω | 148 Ω | ff_hot (tt 139 Ω) | met |
-| Least Re(Z_X), 10 kHz to 1 GHz | at least 20 Ω | 25.1 Ω | ff_hot, at 1 GHz | met |
-| Least Re(Z_X), 40 mismatch runs | at least 20 Ω | 26.1 Ω | tt | met |
-| Least Re(Z_X), 40 runs at ss_cold and ff_hot (own row) | at least 20 Ω | 24.8 Ω | ff_hot | met |
-| Delay, worst edge | at most 15 ns | 10.9 ns | ff_hot (tt 9.7 ns) | met |
+| Offset, sigma of 40 runs | at most 250 nA | 188 nA | tt | met |
+| Offset, sigma of 40 runs at ss_cold and ff_hot (own row) | at most 250 nA | 216 nA | ss_cold | met |
+| \|Z_X\| at 1 MHz | at most 200 Ω | 160 Ω | ff_hot (tt 149 Ω) | met |
+| Least Re(Z_X), 10 kHz to 1 GHz | at least 20 Ω | 25.6 Ω | ff_hot, at 1 GHz | met |
+| Least Re(Z_X), 40 mismatch runs | at least 20 Ω | 26.6 Ω | tt | met |
+| Least Re(Z_X), 40 runs at ss_cold and ff_hot (own row) | at least 20 Ω | 25.3 Ω | ff_hot | met |
+| Delay, worst edge | at most 15 ns | 13.4 ns | ff_hot (tt 12.1 ns) | met |
 | PRBS, 100 bits at 2 Mb/s | 100 bits | 100 | every corner | met |
-| X ripple after a step | at most 1 mV | 0.048 mV | ss_cold | met |
-| Supply current | at most 300 µA | 130 µA | tt | met |
-| Model delay error | at most 20 % | 10.1 % | tt (ss_cold 7.8 %, ff_hot 11.5 %, not gated) | met |
-| Model R_X (own row) | at least 20 Ω | 114.7 Ω | ff_hot | met |
+| X ripple after a step | at most 1 mV | 0.041 mV | ss_cold | met |
+| Supply current | at most 300 µA | 200 µA | tt | met |
+| Model delay error | at most 20 % | 1.5 % | tt (ss_cold 18.8 %, ff_hot 4.3 %, not gated) | met |
+| Model R_X (own row) | at least 20 Ω | 101 Ω | tt | met |
+| N mirror gate loop, phase margin (own row) | at least 60° | 64.5° | ff_hot | met |
+| P mirror gate loop, phase margin (own row) | at least 60° | 67.0° | ff_hot | met |
 | Servo phase margin (own row) | at least 60° | 89.6° | ff_hot | met |
 | Servo unity gain (own row) | at most 3 kHz | 1.2 kHz | ss_cold | met |
 | X − Y, servo settled (own row) | within ±20 mV | −1.4 mV | ss_cold | met |
 | Node A (own row) | at least 0.15 V | 0.25 V | ss_cold | met |
 | VDD − B (own row) | at least 0.15 V | 0.25 V | ss_cold | met |
-| Current gain X to Z (own row) | 0.95 to 1.05 | 0.977 | ff_hot | met |
+| Current gain X to Z (own row) | 0.95 to 1.05 | 0.968 | ss_cold | met |
 
 The drawn core has its own configuration, `signoff/conveyor_core.toml`, which
-passes DRC (KLayout and Magic), LVS, extraction and its row on the core alone
-(least Re(Z_X) of 25.1 Ω, extracted, with the other blocks as schematics). The
-core measures 16,544 µm². Both planted circuit faults are caught on the
-extracted core, and the planted layout fault fails LVS. The feedback-units
-fault is caught twice, by the least Re(Z_X) of the transistors (4.1 Ω at
-ff_hot) and by the R_X of the fitted model (4.3 Ω at ff_hot), so it moves a
-figure of the model.
+passes DRC (KLayout and Magic), LVS (180 devices and 13 ports), extraction and
+its row on the core alone (least Re(Z_X) of 25.6 Ω, extracted, with the other
+blocks as schematics). The core measures 26,833 µm². Both planted circuit
+faults are caught on the extracted core, and the planted layout fault fails
+LVS. The feedback-units fault is caught twice, by the least Re(Z_X) of the
+transistors and by the R_X of the fitted model (14.0 Ω at tt, 0.4 Ω at
+ff_hot), so it moves a figure of the model.
 
-The extracted core is set against its schematic below. Both come from the zx
-and delay benches through `signoff sim` at each corner, the schematic with
-`--schematic`, where the core carries no wire estimates of its own. Extraction
-lowers the least Re(Z_X), which lies at 1 GHz, because the wells on X and the
-wiring add about 0.25 pF there.
+The extracted core is set against its schematic below. Both come from the zx,
+delay and mirror_loop benches of `make datasheet` at each corner, the
+schematic with `--schematic`, where the core carries no wire estimates of its
+own. Extraction lowers the least Re(Z_X), which lies at 1 GHz, because the
+wells on X and the wiring add capacitance there, and it lowers the gate loops'
+phase margins through the wiring at the mirror nodes.
 
 | Figure | tt | ss_cold | ff_hot |
 |--------|----|---------|--------|
-| R_X at 100 kHz, schematic / extracted | 120 / 117 Ω | 122 / 119 Ω | 122 / 115 Ω |
-| \|Z_X\| at 1 MHz, schematic / extracted | 138 / 139 Ω | 140 / 141 Ω | 146 / 148 Ω |
-| Im(Z_X) at 1 MHz, schematic / extracted | 52 / 59 Ω | 44 / 49 Ω | 66 / 77 Ω |
-| Least Re(Z_X), schematic / extracted | 50.3 / 26.4 Ω | 52.2 / 28.1 Ω | 48.3 / 25.1 Ω |
-| Delay, schematic / extracted | 7.8 / 9.7 ns | 7.7 / 9.5 ns | 8.2 / 10.9 ns |
-| Sigma of R_X over 40 runs, extracted | 25.1 Ω | 25.7 Ω | 26.3 Ω |
+| R_X at 100 kHz, schematic / extracted | 117 / 101 Ω | 116 / 114 Ω | 116 / 110 Ω |
+| \|Z_X\| at 1 MHz, schematic / extracted | 146 / 149 Ω | 141 / 143 Ω | 157 / 160 Ω |
+| Im(Z_X) at 1 MHz, schematic / extracted | 73 / 92 Ω | 60 / 64 Ω | 90 / 100 Ω |
+| Least Re(Z_X), schematic / extracted | 50.1 / 26.9 Ω | 52.1 / 28.6 Ω | 48.0 / 25.6 Ω |
+| Delay, schematic / extracted | 10.2 / 12.1 ns | 9.4 / 11.1 ns | 11.3 / 13.4 ns |
+| N and P gate loop margins, schematic / extracted | 75 and 79° / 69 and 72° | 74 and 78° / 68 and 73° | 70 and 73° / 65 and 67° |
+| Sigma of R_X over 40 runs, extracted | 12.7 Ω | 13.6 Ω | 12.3 Ω |
 
 The datasheet, `doc/datasheet.rst`, gives every row at each corner with the
 core extracted and as a schematic side by side, the mismatch spreads, the
@@ -113,8 +119,9 @@ model's parameters and its agreement with the transistors, the planted faults,
 the layout and the main curves.
 
 Sweeps too long for CI are make targets, and each writes its results, misses
-too, into `doc/`: `make crossings` (zx, delay and prbs at 14 crossings,
-`doc/crossings.rst`), `make oppoint` (operating point, R0 and the loop gain at
+too, into `doc/`: `make crossings` (zx, delay, prbs, offset and mirror_loop at
+14 crossings and at IREF of 8 and 12 µA, `doc/crossings.rst`), `make offset_terms`
+(the offset split by device group, `doc/offset_terms.rst`), `make oppoint` (operating point, R0 and the loop gain at
 every corner and crossing, `doc/oppoint.rst`), `make level` (R_X with Y at
 0.8 and 1.0 V, `doc/level.rst`), `make startup` (X − Y after the supply
 ramp at every corner and crossing, `doc/startup.rst`), `make records` (bit errors over 10^4 PRBS
