@@ -110,8 +110,6 @@ def read_loop(folder, case):
     return frequency, loop_gain(voltage, current)
 
 
-
-
 def figures(folder, name):
     """Figures of one mirror from the files of its run."""
     found = {}
