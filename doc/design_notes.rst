@@ -414,6 +414,47 @@ this revision are listed below.
      - 179 nA
      - 339 nA
 
+The local loops and the headroom were estimated by hand in the same way,
+from single-device operating points at tt and at the tight corners. The
+estimates and the figures that the first build measured are listed below
+(schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Estimate
+     - Measured
+   * - N follower pole, 458 uS into 0.7 pF of gate line
+     - 104 MHz
+     - 28 degrees of lag at 66 MHz (26 estimated)
+   * - N third pole, at DNI from junctions and gates alone
+     - 830 MHz
+     - acts near 124 MHz, from the drain charge of the input units
+   * - N phase margin, 7.6 kOhm and 0.17 pF
+     - 85 degrees
+     - 50 degrees at tt
+   * - P phase margin, LVT follower, 7.8 kOhm and 0.17 pF
+     - 61 degrees at quiescent, 58 at 6.2 uA
+     - 45, 55 and 43 degrees
+   * - Mirror delay, (C_lead + C_gate) / gm of the input array
+     - 3.5 ns
+     - 3.5 ns (N) and 4.3 ns (P) at tt
+   * - MN at ss_cold, GN plus the follower's Vgs
+     - 1.20 V
+     - 1.23 V at +5 uA
+   * - Vds - Vdsat of Mcommon_p and Msource at ss_cold
+     - about 100 mV each
+     - 91 mV and 106 mV at +5 uA
+   * - Vsg of the P input units less the follower's Vgs, LVT follower
+     - 0.55 V at tt, ss_cold and ff_hot
+     - 0.29 V at fs, 1.71 V, 85 C
+
+The two misses changed the design before the final build. The excess phase of
+the long input units led to shorter P units and to lead networks sized by
+simulation (note 28), and the narrow window at fs, 1.71 V, 85 C led to the
+native P follower (note 29).
+
 The feedback units' mismatch sends a DC error current into A and B, which
 moves X - Y and is removed by the servo, and each follower's own mismatch
 stays inside its local loop, so neither enters the estimate. The Z term now
