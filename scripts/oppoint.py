@@ -5,6 +5,7 @@
 
 import re
 
+import spice
 import waves
 
 # Devices in the order that the deck shows them at rest, with the parallel
@@ -32,7 +33,6 @@ CLAMPS = ("mclamp_n",)
 
 QUANTITIES = ("id", "gm", "gds", "vds", "vdsat")
 LINE = re.compile(r"^\s*(id|gm|gds|vds|vdsat)\s+(\S+)\s*$")
-PRINTED = re.compile(r"^(rx_100k_ohm|r0_ohm)\s*=\s*(\S+)\s*$")
 
 
 def shown_name(line):
@@ -60,22 +60,6 @@ def blocks(text):
                 current[match.group(1)] = float(match.group(2))
             except ValueError:
                 raise waves.WaveError(f"unreadable value in '{line.strip()}'") from None
-    return found
-
-
-def printed(text):
-    """R_X and R0 as the deck prints them, the last of each."""
-    found = {}
-    for line in text.splitlines():
-        match = PRINTED.match(line.strip())
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise waves.WaveError(f"unreadable value in '{line.strip()}'") from None
-    missing = [name for name in ("rx_100k_ohm", "r0_ohm") if name not in found]
-    if missing:
-        raise waves.WaveError(f"the log prints no {', '.join(missing)}")
     return found
 
 
@@ -118,8 +102,8 @@ def table(text):
                                         for name in STACK if name not in CLAMPS for case in INPUTS)
 
     # loop gain from R_X and R0
-    resistances = printed(text)
-    figures["loop_gain"] = 1 - resistances["rx_100k_ohm"] / resistances["r0_ohm"]
+    rx, r0 = spice.need(spice.figures_of(text), ["rx_100k_ohm", "r0_ohm"], "the operating-point log")
+    figures["loop_gain"] = 1 - rx / r0
     return figures
 
 
