@@ -9,7 +9,8 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT   := build/layout/conveyor_core.gds
+DRAWN    := conveyor_core
+LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 MODEL    := build/model/slicer_model.osdi
 
 # The PRBS run starts after a 1 us supply ramp and 4 us of settling.
@@ -34,7 +35,7 @@ netlists: $(NETLISTS)
 
 stimulus: $(STIMULUS)
 
-layout: $(LAYOUT)
+layout: $(LAYOUTS)
 
 model: $(MODEL)
 
@@ -52,19 +53,24 @@ build/netlists/%.spice: design/%.sch
 	@grep -qi '^\.subckt $*' $@ || { cat $@.log; rm -f $@; echo "no netlist for $*"; exit 1; }
 
 # ------------------------------------------------------------------------------
-# Layout of the conveyor core
+# Layout of the drawn blocks
 # ------------------------------------------------------------------------------
 
-# Magic exits 0 after most errors, so a run that leaves no GDS fails here.
-$(LAYOUT): layout/conveyor_core.tcl layout/conveyor_core_table.tcl
-	@mkdir -p $(@D)
-	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/conveyor_core.tcl \
-	  < /dev/null > $(@D)/conveyor_core.log 2>&1 || { cat $(@D)/conveyor_core.log; exit 1; }
-	@test -s $@ || { cat $(@D)/conveyor_core.log; echo "no layout for conveyor_core"; exit 1; }
+.PRECIOUS: build/layout/%_devices.tcl
 
-doc/conveyor_core.png: $(LAYOUT) layout/png.py
-	klayout -zz -r layout/png.py
+build/layout/%_devices.tcl: build/netlists/%.spice scripts/layout_table.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/layout_table.py $< --cell $* --out $@
+
+# Magic exits 0 after most errors, so a run that leaves no GDS fails here.
+build/layout/%.gds: layout/%.tcl layout/%_table.tcl layout/cell.tcl build/layout/%_devices.tcl
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl \
+	  < /dev/null > $(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
+	@test -s $@ || { cat $(@D)/$*.log; echo "no layout for $*"; exit 1; }
+
+doc/%.png: build/layout/%.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
 
 # ------------------------------------------------------------------------------
 # Behavioural model

@@ -598,9 +598,9 @@ L=8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 640 450 0 1 {name=l121 sig_type=std_logic lab=MN}
+C {lab_pin.sym} 640 450 0 1 {name=l121 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 620 480 0 0 {name=l122 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 640 510 0 1 {name=l123 sig_type=std_logic lab=LN}
+C {lab_pin.sym} 640 510 0 1 {name=l123 sig_type=std_logic lab=MN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 620 0 0 {name=Clead_n model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 640 590 0 1 {name=l124 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 640 650 0 1 {name=l125 sig_type=std_logic lab=VSS}

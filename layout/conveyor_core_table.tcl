@@ -1,53 +1,6 @@
 # ==============================================================================
-# conveyor_core_table.tcl    Devices and floorplan of the conveyor core
+# conveyor_core_table.tcl    Floorplan and nets of the conveyor core
 # ==============================================================================
-
-# ------------------------------------------------------------------------------
-# Devices
-# ------------------------------------------------------------------------------
-
-# Width is per finger in um. Every unit is drawn as its own device with all of
-# its fingers. A resistor or capacitor takes its two ends as d and s, and a
-# capacitor lists its top plate as d.
-#   name           type              w     l     nf   units  d       g    s    b
-set devices {
-    Mn1            nfet_01v8_lvt     10    0.5   14   1      N1M     YS   A    A
-    Mn1c           nfet_01v8_lvt     10    0.5   14   1      DN1     YS   N1M  A
-    Mp1            pfet_01v8_lvt     10    0.5   20   1      P1M     YS   B    B
-    Mp1c           pfet_01v8_lvt     10    0.35  20   1      DP1     YS   P1M  B
-    Mn2            nfet_01v8_lvt     10    0.5   13   1      N2M     B    X    X
-    Mn2c           nfet_01v8_lvt     10    0.5   13   1      FN      B    N2M  X
-    Mp2            pfet_01v8_lvt     10    0.5   18   1      P2M     A    X    X
-    Mp2c           pfet_01v8_lvt     10    0.35  18   1      FP      A    P2M  X
-    Mdiode_dn1     pfet_01v8_lvt     2     0.5   1    1      DN1     DN1  VDD  VDD
-    Mdiode_dp1     nfet_01v8         2     0.5   1    1      DP1     DP1  VSS  VSS
-    Mfeed_gan      pfet_01v8         4     4     1    1      GAN     VBP  VDD  VDD
-    Mdiode_gan     nfet_01v8         16    8     1    1      GAN     GAN  VSS  VSS
-    Mbias_a        nfet_01v8         16    8     1    10     A       GAN  VSS  VSS
-    Mfeed_gbp      nfet_01v8         4     8     1    1      GBP     VBN  VSS  VSS
-    Mdiode_gbp     pfet_01v8         16    4     1    1      GBP     GBP  VDD  VDD
-    Mbias_b        pfet_01v8         16    4     1    10     B       GBP  VDD  VDD
-    Mn_in          nfet_01v8         1     2     1    20     DNI     GN   VSS  VSS
-    Mn_z           nfet_01v8         1     2     1    20     DNZ     GN   VSS  VSS
-    Mn_fb          nfet_01v8         1     2     1    19     A       GN   VSS  VSS
-    Mcas_n_in      nfet_01v8         2     0.5   1    1      MN      VCN  DNI  VSS
-    Mcas_n_z       nfet_01v8         2     0.5   1    1      Z       VCN  DNZ  VSS
-    Mfollow_n      nfet_01v8_lvt     10    0.25  3    1      VDD     MN   GN   GN
-    Mbias_gn       nfet_01v8         4     8     1    6      GN      VBN  VSS  VSS
-    Rlead_n        res_high_po_0p35  0.35  8     1    1      MN      -    LN   VSS
-    Clead_n        cap_mim_m3_1      15    15    1    1      LN      -    VSS  -
-    Mp_in          pfet_01v8         2     1     1    20     DPI     GP   VDD  VDD
-    Mp_z           pfet_01v8         2     1     1    20     DPZ     GP   VDD  VDD
-    Mp_fb          pfet_01v8         2     1     1    19     B       GP   VDD  VDD
-    Mcas_p_in      pfet_01v8         4     0.5   1    1      MP      VCP  DPI  VDD
-    Mcas_p_z       pfet_01v8         4     0.5   1    1      Z       VCP  DPZ  VDD
-    Mfollow_p      nfet_03v3_nvt     10    0.6   2    1      VDD     MP   GP   VSS
-    Msink_gp       nfet_01v8         4     8     1    10     GP      VBN  VSS  VSS
-    Rlead_p        res_high_po_0p35  0.35  7     1    1      LEAD_P  -    MP   VSS
-    Clead_p        cap_mim_m3_1      13    13    1    1      LEAD_P  -    VDD  -
-    Mdecouple_vcn  nfet_01v8         6     10    1    1      VSS     VCN  VSS  VSS
-    Mdecouple_vcp  pfet_01v8         6     10    1    1      VDD     VCP  VDD  VDD
-}
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -96,6 +49,13 @@ set floorplan {
 
 # Ports in the order of the schematic's subcircuit
 set ports {VDD VSS X YS VBN VBP VCN VCP FN FP MN MP Z}
+
+# The blocks stand in one row, bias, servo, fold, core, z_gain and
+# out_buffer from left to right, so Z leaves on the right.
+set port_sides {
+    VDD left  VSS left  X  left  YS left  VBN left  VBP left  VCN left
+    VCP left  FN  left  FP left  MN left  MP  left  Z   right
+}
 
 set supply_net VDD
 set ground_net VSS
