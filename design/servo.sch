@@ -470,7 +470,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1450 0 1 {name=l83 sig_type=std_logic lab=BTAIL,BOOST[1:4]}
+C {lab_pin.sym} 20 1450 0 1 {name=l83 sig_type=std_logic lab=BOOST_ON,BOOST[1:4]}
 C {lab_pin.sym} -20 1480 0 0 {name=l84 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 1480 0 1 {name=l85 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1510 0 1 {name=l86 sig_type=std_logic lab=BOOST[1:4],VSS}
@@ -492,3 +492,62 @@ C {lab_pin.sym} 520 1450 0 1 {name=l87 sig_type=std_logic lab=SHARE,SHARE_SINK[1
 C {lab_pin.sym} 480 1480 0 0 {name=l88 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 520 1480 0 1 {name=l89 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 1510 0 1 {name=l90 sig_type=std_logic lab=SHARE_SINK[1:8],VSS}
+T {Boost timer} -420 1600 0 0 0.25 0.25 {}
+T {The boost acts only for about 30 us after the supply ramp. TIMER starts
+at VDD through Ctimer and is pulled down by a copy of the main tail, and
+Mboost_switch opens the boost tail once TIMER falls below about 0.9 V.
+An overload then moves YS only through the main pair, at 0.7 mV/us, where the
+boost would move it at about 50 mV/us. TIMER follows VDD down when the
+supply falls, so the next ramp restarts it.} -420 1640 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1840 0 0 {name=Mboost_switch
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1810 0 1 {name=l91 sig_type=std_logic lab=BTAIL}
+C {lab_pin.sym} -20 1840 0 0 {name=l92 sig_type=std_logic lab=TIMER}
+C {lab_pin.sym} 20 1840 0 1 {name=l93 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1870 0 1 {name=l94 sig_type=std_logic lab=BOOST_ON}
+T {W=1 L=1 in series with the boost tail,
+only a switch} 40 1780 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1840 0 0 {name=Mtimer[1:3]
+W=4
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 520 1810 0 1 {name=l95 sig_type=std_logic lab=TIMER,TIMER_SINK[1:2]}
+C {lab_pin.sym} 480 1840 0 0 {name=l96 sig_type=std_logic lab=DIODE}
+C {lab_pin.sym} 520 1840 0 1 {name=l97 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 1870 0 1 {name=l98 sig_type=std_logic lab=TIMER_SINK[1:2],VSS}
+T {3 n units in series as in the main
+tail, about 13 nA} 540 1780 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1840 0 0 {name=Ctimer
+model=cap_mim_m3_1
+W=15
+L=15
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 1810 0 1 {name=l99 sig_type=std_logic lab=TIMER}
+C {lab_pin.sym} 1000 1870 0 1 {name=l100 sig_type=std_logic lab=VDD}
+T {W=15 L=15, about 0.5 pF. 0.5 pF times the
+0.9 V that TIMER falls over 13 nA is about
+30 us, twice the slowest boost settling} 1040 1780 0 0 0.18 0.18 {}

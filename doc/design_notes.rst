@@ -590,3 +590,26 @@ so its impedance is high there, and about 0.2 fF of layout coupling from Z
 into YS, MN and MP each closes a second path into the loop (as in note 12).
 The least Re(Z_X) there is still 33 Ohm. Shielding Z from those nets in the
 layout is the fix, and it is left open with the R_X budget.
+
+34. YS displaced by an overload
+-------------------------------
+
+An overload of +-200 uA from the source drives X about 1.7 V past Y, so the
+servo's boost pair leaves its dead zone and moves YS at about 50 mV/us for
+the whole overload. With the previous servo, X - Y was -79.8 mV 1 us after
+a 2 us overload of +200 uA and +63.8 mV after one of -200 uA, and still
+-13.4 and +12.8 mV 10 us later, a standing input of up to 0.8 uA through the
+source. Every bit was still decided correctly (``overload`` bench at tt,
+schematic blocks, before the change). The boost is needed only while the
+loop's own X - Y offset is removed after power-up, which takes at most
+10.5 us (``make startup``). A timer now ends it. ``Ctimer`` (0.5 pF) holds
+TIMER at VDD through the supply ramp, a 13 nA copy of the main tail pulls it
+down, and ``Mboost_switch`` opens the boost tail once TIMER falls below about
+0.9 V, 31 us after the ramp at fs, 1.71 V, 85 C and 36 us at ss_cold
+(scratch startup runs of 100 us with TIMER probed, core extracted). X - Y then
+settles within 20 mV 10.5 us after the ramp at fs, 1.71 V, 85 C as before.
+After the change an overload moves YS only through the main pair, and X - Y
+1 us after it is -2.1 and +0.1 mV at tt, -2.5 and 0.0 mV at ss_cold, and
+-1.8 and +0.3 mV at ff_hot, with all 44 bits right (``overload`` bench,
+core extracted). The timer restarts with every supply ramp, because TIMER
+follows VDD down through ``Ctimer``.
