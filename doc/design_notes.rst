@@ -611,5 +611,6 @@ settles within 20 mV 10.5 us after the ramp at fs, 1.71 V, 85 C as before.
 After the change an overload moves YS only through the main pair, and X - Y
 1 us after it is -2.1 and +0.1 mV at tt, -2.5 and 0.0 mV at ss_cold, and
 -1.8 and +0.3 mV at ff_hot, with all 44 bits right (``overload`` bench,
-core extracted). The timer restarts with every supply ramp, because TIMER
-follows VDD down through ``Ctimer``.
+core extracted). TIMER follows VDD down through ``Ctimer`` when the supply
+falls, so the timer should restart with the next ramp. No run has ramped the
+supply twice.
