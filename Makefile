@@ -24,7 +24,7 @@ CROSSINGS := sf_cold_low sf_cold_high sf_hot_low sf_hot_high \
 SWEEPS    := build/sweeps
 REVISION   = $(shell git describe --always --dirty)
 
-.PHONY: all build netlists stimulus layout model test pytest signoff oppoint crossings offset_terms startup level records datasheet clean
+.PHONY: all build netlists stimulus layout floorplan model test pytest signoff oppoint crossings offset_terms startup level records datasheet clean
 
 all: build
 	signoff sim signoff/slicer.toml prbs --corner tt
@@ -68,6 +68,13 @@ build/layout/%.gds: layout/%.tcl layout/%_table.tcl layout/cell.tcl build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl \
 	  < /dev/null > $(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
 	@test -s $@ || { cat $(@D)/$*.log; echo "no layout for $*"; exit 1; }
+
+# The blocks in one row, their areas and the lengths of the nets between them
+FLOORPLAN := bias servo fold conveyor_core z_gain out_buffer
+
+floorplan: layout
+	$(PYTHON) scripts/floorplan.py $(FLOORPLAN:%=build/layout/%.gds) --png doc/floorplan.png \
+	  --command "make floorplan" --revision $(REVISION) > doc/floorplan.rst
 
 doc/%.png: build/layout/%.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
