@@ -4,6 +4,49 @@ K {}
 V {}
 S {}
 E {}
+N 20 -270 20 -90 {lab=YS}
+N 520 -270 520 -90 {lab=MIRROR}
+N 480 -300 480 -270 {lab=MIRROR}
+N 480 -270 520 -270 {lab=MIRROR}
+N -20 -360 -20 -300 {lab=MIRROR}
+N -20 -360 480 -360 {lab=MIRROR}
+N 480 -360 480 -300 {lab=MIRROR}
+N 20 -30 20 0 {lab=TAIL}
+N 20 0 520 0 {lab=TAIL}
+N 520 -30 520 0 {lab=TAIL}
+N 480 230 480 260 {lab=DIODE}
+N 480 230 520 230 {lab=DIODE}
+N 940 260 980 260 {lab=DIODE}
+N 940 200 940 260 {lab=DIODE}
+N 520 200 940 200 {lab=DIODE}
+N 520 200 520 230 {lab=DIODE}
+N 1620 -300 1640 -300 {lab=NW}
+N 1640 -300 1640 -270 {lab=NW}
+N 1620 -270 1640 -270 {lab=NW}
+N 1520 1030 1520 1210 {lab=YS}
+N 20 1030 20 1210 {lab=BX}
+N -20 1000 -20 1030 {lab=BX}
+N -20 1030 20 1030 {lab=BX}
+N 520 1030 520 1210 {lab=BY}
+N 480 1000 480 1030 {lab=BY}
+N 480 1030 520 1030 {lab=BY}
+N 20 1270 20 1300 {lab=BTAIL}
+N 20 1300 520 1300 {lab=BTAIL}
+N 520 1270 520 1300 {lab=BTAIL}
+N 1020 1030 1020 1180 {lab=DOWN}
+N 1020 1180 1020 1210 {lab=DOWN}
+N 980 1210 980 1240 {lab=DOWN}
+N 980 1210 1020 1210 {lab=DOWN}
+N 1440 1240 1480 1240 {lab=DOWN}
+N 1440 1180 1440 1240 {lab=DOWN}
+N 1020 1180 1440 1180 {lab=DOWN}
+N 980 760 980 790 {lab=SHARE}
+N 980 790 1020 790 {lab=SHARE}
+N -20 700 -20 760 {lab=SHARE}
+N -20 700 480 700 {lab=SHARE}
+N 480 700 980 700 {lab=SHARE}
+N 980 700 980 760 {lab=SHARE}
+N 480 700 480 760 {lab=SHARE}
 T {==============================================================================
 servo.sch    Slow transconductor holding X at Y through YS
 ==============================================================================} -420 -660 0 0 0.3 0.3 {}
@@ -102,9 +145,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -330 0 1 {name=l1 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 20 -300 0 1 {name=l3 sig_type=std_logic lab=NW}
-C {lab_pin.sym} 20 -270 0 1 {name=l4 sig_type=std_logic lab=YS}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=Mload_diode
 W=4
 L=16
@@ -120,9 +161,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 520 -330 0 1 {name=l5 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 -300 0 0 {name=l6 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 520 -300 0 1 {name=l7 sig_type=std_logic lab=NW}
-C {lab_pin.sym} 520 -270 0 1 {name=l8 sig_type=std_logic lab=MIRROR}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=Min_x
 W=1
 L=8
@@ -139,8 +178,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 -90 0 1 {name=l9 sig_type=std_logic lab=YS}
 C {lab_pin.sym} -20 -60 0 0 {name=l10 sig_type=std_logic lab=X}
-C {lab_pin.sym} 20 -60 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -30 0 1 {name=l12 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 20 -60 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -60 0 0 {name=Min_y
 W=1
 L=8
@@ -158,7 +197,6 @@ spiceprefix=X
 C {lab_pin.sym} 520 -90 0 1 {name=l13 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 480 -60 0 0 {name=l14 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 520 -60 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 520 -30 0 1 {name=l16 sig_type=std_logic lab=TAIL}
 C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=Msource[1:8]
 W=4
 L=4
@@ -173,10 +211,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 230 0 1 {name=l17 sig_type=std_logic lab=VDD,SOURCE[1:7]}
-C {lab_pin.sym} -20 260 0 0 {name=l18 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 20 260 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 290 0 1 {name=l20 sig_type=std_logic lab=SOURCE[1:7],DIODE}
+C {lab_pin.sym} -20 260 0 0 {name=l18 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 20 230 0 1 {name=l17 sig_type=std_logic lab=VDD,SOURCE[1:7]}
+C {lab_pin.sym} 20 260 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 500 260 0 0 {name=Mdiode[1:8]
 W=4
 L=8
@@ -192,9 +230,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 520 230 0 1 {name=l21 sig_type=std_logic lab=DIODE}
-C {lab_pin.sym} 480 260 0 0 {name=l22 sig_type=std_logic lab=DIODE}
-C {lab_pin.sym} 520 260 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 290 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 260 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 260 0 0 {name=Mtail[1:3]
 W=4
 L=8
@@ -210,9 +247,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1020 230 0 1 {name=l25 sig_type=std_logic lab=TAIL,SINK[1:2]}
-C {lab_pin.sym} 980 260 0 0 {name=l26 sig_type=std_logic lab=DIODE}
-C {lab_pin.sym} 1020 260 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 290 0 1 {name=l28 sig_type=std_logic lab=SINK[1:2],VSS}
+C {lab_pin.sym} 1020 260 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -300 0 0 {name=Cint[1:16]
 model=cap_mim_m3_1
 W=25
@@ -236,10 +272,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 -330 0 1 {name=l31 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1580 -300 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 -300 0 1 {name=l33 sig_type=std_logic lab=NW}
 C {lab_pin.sym} 1620 -270 0 1 {name=l34 sig_type=std_logic lab=NW}
+C {lab_pin.sym} 1580 -300 0 0 {name=l32 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 -330 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 760 0 0 {name=Mshare_x
 W=2
 L=16
@@ -254,10 +289,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 730 0 1 {name=l35 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 760 0 0 {name=l36 sig_type=std_logic lab=SHARE}
-C {lab_pin.sym} 20 760 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 790 0 1 {name=l38 sig_type=std_logic lab=BX}
+C {lab_pin.sym} 20 730 0 1 {name=l35 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 760 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 500 760 0 0 {name=Mshare_y
 W=2
 L=16
@@ -272,10 +306,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 520 730 0 1 {name=l39 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 760 0 0 {name=l40 sig_type=std_logic lab=SHARE}
-C {lab_pin.sym} 520 760 0 1 {name=l41 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 790 0 1 {name=l42 sig_type=std_logic lab=BY}
+C {lab_pin.sym} 520 730 0 1 {name=l39 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 520 760 0 1 {name=l41 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 760 0 0 {name=Mshare
 W=2
 L=16
@@ -290,10 +323,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 730 0 1 {name=l43 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 980 760 0 0 {name=l44 sig_type=std_logic lab=SHARE}
-C {lab_pin.sym} 1020 760 0 1 {name=l45 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 790 0 1 {name=l46 sig_type=std_logic lab=SHARE}
+C {lab_pin.sym} 1020 730 0 1 {name=l43 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 760 0 1 {name=l45 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=Mcatch_x
 W=1
 L=2
@@ -309,9 +341,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 20 970 0 1 {name=l47 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 1000 0 0 {name=l48 sig_type=std_logic lab=BX}
 C {lab_pin.sym} 20 1000 0 1 {name=l49 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1030 0 1 {name=l50 sig_type=std_logic lab=BX}
 C {sky130_fd_pr/pfet_01v8.sym} 500 1000 0 0 {name=Mcatch_y
 W=1
 L=2
@@ -327,9 +357,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 520 970 0 1 {name=l51 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 1000 0 0 {name=l52 sig_type=std_logic lab=BY}
 C {lab_pin.sym} 520 1000 0 1 {name=l53 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 520 1030 0 1 {name=l54 sig_type=std_logic lab=BY}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1000 0 0 {name=Mpush[1:5]
 W=1
 L=2
@@ -344,10 +372,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 970 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 1000 0 0 {name=l56 sig_type=std_logic lab=BX}
+C {lab_pin.sym} 1020 970 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 1000 0 1 {name=l57 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1020 1030 0 1 {name=l58 sig_type=std_logic lab=DOWN}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1000 0 0 {name=Mup[1:5]
 W=1
 L=2
@@ -362,10 +389,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 970 0 1 {name=l59 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1480 1000 0 0 {name=l60 sig_type=std_logic lab=BY}
+C {lab_pin.sym} 1520 970 0 1 {name=l59 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 1000 0 1 {name=l61 sig_type=std_logic lab=NW}
-C {lab_pin.sym} 1520 1030 0 1 {name=l62 sig_type=std_logic lab=YS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1240 0 0 {name=Mboost_x
 W=4
 L=2
@@ -382,8 +408,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 1210 0 1 {name=l63 sig_type=std_logic lab=BX}
 C {lab_pin.sym} -20 1240 0 0 {name=l64 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 20 1240 0 1 {name=l65 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1270 0 1 {name=l66 sig_type=std_logic lab=BTAIL}
+C {lab_pin.sym} 20 1240 0 1 {name=l65 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1240 0 0 {name=Mboost_y
 W=4
 L=2
@@ -401,7 +427,6 @@ spiceprefix=X
 C {lab_pin.sym} 520 1210 0 1 {name=l67 sig_type=std_logic lab=BY}
 C {lab_pin.sym} 480 1240 0 0 {name=l68 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 520 1240 0 1 {name=l69 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 520 1270 0 1 {name=l70 sig_type=std_logic lab=BTAIL}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1240 0 0 {name=Mdown_diode
 W=1
 L=2
@@ -417,9 +442,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1020 1210 0 1 {name=l71 sig_type=std_logic lab=DOWN}
-C {lab_pin.sym} 980 1240 0 0 {name=l72 sig_type=std_logic lab=DOWN}
-C {lab_pin.sym} 1020 1240 0 1 {name=l73 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 1270 0 1 {name=l74 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 1240 0 1 {name=l73 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1240 0 0 {name=Mdown
 W=1
 L=2
@@ -435,9 +459,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1520 1210 0 1 {name=l75 sig_type=std_logic lab=YS}
-C {lab_pin.sym} 1480 1240 0 0 {name=l76 sig_type=std_logic lab=DOWN}
-C {lab_pin.sym} 1520 1240 0 1 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 1270 0 1 {name=l78 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 1240 0 1 {name=l77 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1240 0 0 {name=Mfilter
 W=0.42
 L=2
@@ -454,8 +477,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2020 1210 0 1 {name=l79 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1980 1240 0 0 {name=l80 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2020 1240 0 1 {name=l81 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 1270 0 1 {name=l82 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 2020 1240 0 1 {name=l81 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1480 0 0 {name=Mboost_tail[1:5]
 W=4
 L=8
@@ -472,8 +495,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 1450 0 1 {name=l83 sig_type=std_logic lab=BOOST_ON,BOOST[1:4]}
 C {lab_pin.sym} -20 1480 0 0 {name=l84 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 20 1480 0 1 {name=l85 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1510 0 1 {name=l86 sig_type=std_logic lab=BOOST[1:4],VSS}
+C {lab_pin.sym} 20 1480 0 1 {name=l85 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1480 0 0 {name=Mshare_sink[1:9]
 W=4
 L=8
@@ -490,8 +513,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 520 1450 0 1 {name=l87 sig_type=std_logic lab=SHARE,SHARE_SINK[1:8]}
 C {lab_pin.sym} 480 1480 0 0 {name=l88 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 520 1480 0 1 {name=l89 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 1510 0 1 {name=l90 sig_type=std_logic lab=SHARE_SINK[1:8],VSS}
+C {lab_pin.sym} 520 1480 0 1 {name=l89 sig_type=std_logic lab=VSS}
 T {Boost timer} -420 1600 0 0 0.25 0.25 {}
 T {The boost acts only for about 30 us after the supply ramp. TIMER starts
 at VDD through Ctimer and is pulled down by a copy of the main tail, and
@@ -515,8 +538,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 1810 0 1 {name=l91 sig_type=std_logic lab=BTAIL}
 C {lab_pin.sym} -20 1840 0 0 {name=l92 sig_type=std_logic lab=TIMER}
-C {lab_pin.sym} 20 1840 0 1 {name=l93 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1870 0 1 {name=l94 sig_type=std_logic lab=BOOST_ON}
+C {lab_pin.sym} 20 1840 0 1 {name=l93 sig_type=std_logic lab=VSS}
 T {W=1 L=1 in series with the boost tail,
 only a switch} 40 1780 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1840 0 0 {name=Mtimer[1:3]
@@ -535,8 +558,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 520 1810 0 1 {name=l95 sig_type=std_logic lab=TIMER,TIMER_SINK[1:2]}
 C {lab_pin.sym} 480 1840 0 0 {name=l96 sig_type=std_logic lab=DIODE}
-C {lab_pin.sym} 520 1840 0 1 {name=l97 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 1870 0 1 {name=l98 sig_type=std_logic lab=TIMER_SINK[1:2],VSS}
+C {lab_pin.sym} 520 1840 0 1 {name=l97 sig_type=std_logic lab=VSS}
 T {3 n units in series as in the main
 tail, about 13 nA} 540 1780 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1840 0 0 {name=Ctimer
