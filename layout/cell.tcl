@@ -51,6 +51,12 @@ set gate_stack_lift 40
 set tab_half        50
 set island_gap      [um 1.4]
 
+# Top plate bar of a capacitor grid. It keeps 0.6 um from the bottom plate
+# strips, because metal 4 joined to a wide plate needs 0.4 um.
+set plate_bar_gap   [um 0.6]
+set plate_bar_width [um 1.0]
+set plate_stub_half [um 1.0]
+
 # Half sizes of the via stacks
 set half_via1   26
 set half_via2   28
@@ -107,10 +113,40 @@ proc bbox_of {layer area} {
     return $found
 }
 
-# One generated cell for each type, width, length and finger count
-proc prototype {type width length fingers} {
+# The generator joins the units of each column of a grid, the top plates by
+# metal 4 and the bottom plates by the metal 4 strip of their contacts. The
+# columns are joined here, the bottom plates by one sheet of metal 3 and the
+# top plates by a metal 4 bar above the ends of those strips.
+proc join_plates {width columns} {
+    global plate_bar_gap plate_bar_width plate_stub_half
+    select top cell
+    set cell_box [box values]
+    lassign [bbox_of mimcap $cell_box] cx1 cy1 cx2 cy2
+    box values {*}[bbox_of metal3 $cell_box]
+    paint metal3
+    set bar_y1 [expr {[lindex $cell_box 3] + $plate_bar_gap}]
+    set bar_y2 [expr {$bar_y1 + $plate_bar_width}]
+    box values $cx1 $bar_y1 $cx2 $bar_y2
+    paint metal4
+    set pitch [expr {$columns > 1 ? ($cx2 - $cx1 - $width) / ($columns - 1) : 0}]
+    for {set k 0} {$k < $columns} {incr k} {
+        set x [expr {$cx1 + $width / 2 + $k * $pitch}]
+        box values [expr {$x - $plate_stub_half}] [expr {$cy2 - $plate_bar_width}] \
+            [expr {$x + $plate_stub_half}] $bar_y2
+        paint metal4
+    }
+
+    # The generator leaves the fixed bounding box of its last unit, and getcell
+    # places a cell by that box, so it is widened to the whole grid.
+    select top cell
+    property FIXED_BBOX [box values]
+}
+
+# One generated cell for each type, width, length and finger count, and for
+# each grid of capacitor units
+proc prototype {type width length fingers {grid {}}} {
     global proto
-    set key [list $type $width $length $fingers]
+    set key [list $type $width $length $fingers {*}$grid]
     if {[info exists proto($key)]} { return $key }
 
     load proto_scratch
@@ -128,6 +164,12 @@ proc prototype {type width length fingers} {
             dict set params full_metal 1
         }
         resistor { dict set params guard 0 }
+        capacitor {
+            if {$grid ne ""} {
+                dict set params nx [lindex $grid 0]
+                dict set params ny [lindex $grid 1]
+            }
+        }
     }
     set instance proto_[llength [array names proto]]
     box values 0 0 0 0
@@ -135,6 +177,7 @@ proc prototype {type width length fingers} {
     set def [instance list celldef $instance]
 
     load $def
+    if {$grid ne ""} { join_plates [um $width] [lindex $grid 0] }
     select top cell
     set cell_box [box values]
     lassign $cell_box x1 y1 x2 y2
@@ -155,7 +198,8 @@ proc prototype {type width length fingers} {
         }
         capacitor {
             set plate [bbox_of metal3 $cell_box]
-            set top_plate [bbox_of metal4 [list $x1 $y1 [lindex [bbox_of mimcap $cell_box] 2] $y2]]
+            lassign [bbox_of mimcap $cell_box] cx1 cy1 cx2 cy2
+            set top_plate [bbox_of metal4 [list $x1 $cy1 $cx2 $cy2]]
             set tab [expr {2 * $::tab_half + $::island_gap}]
             set entry [dict create plate $plate top_plate $top_plate \
                            extent [list $x1 [expr {$y1 - $tab}] $x2 [expr {$y2 + $tab}]]]
@@ -242,6 +286,12 @@ proc expand_block {block rail} {
         for {set k 0} {$k < $dummies} {incr k} {
             set units [concat [list $dummy] $units [list $dummy]]
         }
+    } elseif {$style eq "array"} {
+        lassign $block style columns name
+        set count [device_field $name units]
+        if {$count % $columns} { error "$name has $count units, which do not fill $columns columns" }
+        lappend units [list $name 1 [device_field $name d] [device_field $name g] [device_field $name s] \
+                           [list $columns [expr {$count / $columns}]]]
     } else {
         error "unknown block style $style"
     }
@@ -253,7 +303,8 @@ proc expand_block {block rail} {
 # ------------------------------------------------------------------------------
 
 # Well kind, body net and oxide of a group. A capacitor has no body and may
-# join any group. Thick-oxide units stand 1.2 um apart, so that the HVI of
+# join any group, and a group of capacitors alone is ringed on the ground
+# net. Thick-oxide units stand 1.2 um apart, so that the HVI of
 # one cell keeps 0.83 um from the next. Closer cells merge their HVI only in
 # the parent, which Magic writes as a sliver under the 0.6 um width rule.
 proc group_well {group} {
@@ -262,7 +313,8 @@ proc group_well {group} {
     set body {}
     set thick {}
     foreach block $group {
-        foreach name [lrange $block [expr {[lindex $block 0] eq "centroid" ? 3 : 1}] end] {
+        set first [dict get {line 1 centroid 3 array 2} [lindex $block 0]]
+        foreach name [lrange $block $first end] {
             set device_type [device_field $name type]
             if {[device_kind $device_type] eq "capacitor"} { continue }
             set this [expr {[is_pfet $device_type] ? "p" : "n"}]
@@ -275,7 +327,7 @@ proc group_well {group} {
             set thick $oxide
         }
     }
-    if {$type eq ""} { error "group [list $group] has no well" }
+    if {$type eq ""} { return [list substrate $ground_net 0] }
     if {$type eq "p"} { return [list nwell $body $thick] }
     if {$body eq $ground_net} { return [list substrate $body $thick] }
     return [list isolated $body $thick]
@@ -295,8 +347,8 @@ proc place_group {group x0} {
     set previous {}
     foreach block $group {
         foreach unit [expand_block $block $body] {
-            lassign $unit name fingers drain gate source
-            set key [prototype [device_field $name type] [device_field $name w] [device_field $name l] $fingers]
+            lassign $unit name fingers drain gate source grid
+            set key [prototype [device_field $name type] [device_field $name w] [device_field $name l] $fingers $grid]
             set p $proto($key)
             set this [dict get $p kind]
             if {$previous ne ""} {
