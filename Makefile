@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN    := bias conveyor_core fold servo
+DRAWN    := bias conveyor_core fold servo z_gain out_buffer
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 MODEL    := build/model/slicer_model.osdi
 

@@ -4,26 +4,42 @@ K {}
 V {}
 S {}
 E {}
+N -140 -180 -60 -180 {lab=ZB}
+N -60 -260 -60 -180 {lab=ZB}
+N -60 -180 -60 -100 {lab=ZB}
+N -60 -260 -20 -260 {lab=ZB}
+N -60 -100 -20 -100 {lab=ZB}
+N 20 -230 20 -180 {lab=ZBUF}
+N 20 -180 20 -130 {lab=ZBUF}
+N 20 -180 320 -180 {lab=ZBUF}
+N 320 -180 640 -180 {lab=ZBUF}
+N 640 -260 640 -180 {lab=ZBUF}
+N 640 -180 640 -100 {lab=ZBUF}
+N 640 -260 680 -260 {lab=ZBUF}
+N 640 -100 680 -100 {lab=ZBUF}
+N 720 -230 720 -180 {lab=OUT}
+N 720 -180 720 -130 {lab=OUT}
+N 720 -180 800 -180 {lab=OUT}
 T {==============================================================================
 out_buffer.sch    Non-inverting buffer from ZB to OUT
-==============================================================================} -420 -520 0 0 0.3 0.3 {}
-T {First inverter} -420 -400 0 0 0.25 0.25 {}
-T {Output inverter} 360 -400 0 0 0.25 0.25 {}
+==============================================================================} -420 -560 0 0 0.3 0.3 {}
+T {First inverter} -140 -400 0 0 0.25 0.25 {}
+T {Output inverter} 600 -400 0 0 0.25 0.25 {}
 T {W=0.55 L=0.15, the z_gain pair again, which
 keeps the load on ZB light and the crowbar
-small while ZB crosses slowly} 40 -350 0 0 0.18 0.18 {}
+small while ZB crosses slowly} 140 -290 0 0 0.18 0.18 {}
 T {W=0.42 L=0.6, lengthened to match the
-pfet as in z_gain} 40 -190 0 0 0.18 0.18 {}
+pfet as in z_gain} 140 -130 0 0 0.18 0.18 {}
 T {W=0.84 L=0.15, the minimum 2:1 inverter
 already drives inv_1 and 5 fF of wire with
-edges under 0.2 ns at ss, 1.71 V, -40 C} 440 -350 0 0 0.18 0.18 {}
+edges under 0.2 ns at ss, 1.71 V, -40 C} 840 -290 0 0 0.18 0.18 {}
 T {W=0.42 L=0.15. A wider pair would only raise
-the crowbar spike while Z crosses slowly} 440 -190 0 0 0.18 0.18 {}
-C {iopin.sym} -380 -460 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -380 -440 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -300 -460 0 0 {name=p3 lab=ZB}
-C {opin.sym} -220 -460 0 0 {name=p4 lab=OUT}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -320 0 0 {name=Mfirst_p
+the crowbar spike while Z crosses slowly} 840 -130 0 0 0.18 0.18 {}
+C {iopin.sym} -380 -500 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -380 -480 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -240 -500 0 0 {name=p3 lab=ZB}
+C {opin.sym} -100 -500 0 0 {name=p4 lab=OUT}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -260 0 0 {name=Mfirst_p
 W=0.55
 L=0.15
 nf=1
@@ -37,11 +53,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -350 0 1 {name=l1 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 -320 0 0 {name=l2 sig_type=std_logic lab=ZB}
-C {lab_pin.sym} 20 -320 0 1 {name=l3 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 -290 0 1 {name=l4 sig_type=std_logic lab=ZBUF}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -160 0 0 {name=Mfirst_n
+C {lab_pin.sym} 20 -290 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -260 0 1 {name=l2 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=Mfirst_n
 W=0.42
 L=0.6
 nf=1
@@ -55,11 +69,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -190 0 1 {name=l5 sig_type=std_logic lab=ZBUF}
-C {lab_pin.sym} -20 -160 0 0 {name=l6 sig_type=std_logic lab=ZB}
-C {lab_pin.sym} 20 -160 0 1 {name=l7 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 -130 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -320 0 0 {name=Mdrive_p
+C {lab_pin.sym} 20 -100 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 -70 0 1 {name=l4 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -260 0 0 {name=Mdrive_p
 W=0.84
 L=0.15
 nf=1
@@ -73,11 +85,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -350 0 1 {name=l9 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 380 -320 0 0 {name=l10 sig_type=std_logic lab=ZBUF}
-C {lab_pin.sym} 420 -320 0 1 {name=l11 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 420 -290 0 1 {name=l12 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -160 0 0 {name=Mdrive_n
+C {lab_pin.sym} 720 -290 0 1 {name=l5 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 720 -260 0 1 {name=l6 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=Mdrive_n
 W=0.42
 L=0.15
 nf=1
@@ -91,7 +101,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -190 0 1 {name=l13 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 380 -160 0 0 {name=l14 sig_type=std_logic lab=ZBUF}
-C {lab_pin.sym} 420 -160 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 -130 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 -100 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 -70 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -140 -180 0 0 {name=l9 sig_type=std_logic lab=ZB}
+C {lab_pin.sym} 800 -180 0 1 {name=l10 sig_type=std_logic lab=OUT}
+C {lab_wire.sym} 320 -180 0 0 {name=l11 sig_type=std_logic lab=ZBUF}

@@ -471,7 +471,7 @@ proc passive_terminals {item p upward_nets} {
 # gaps in the channel for trunks. Gate stacks sit on the bar above the fingers.
 proc row_terminals {groups} {
     global proto gate_strap_step source_strap_step bar_pitch bar_min_height pin_inset half_m2_x half_m2_y
-    global strip_inset half_m3 dnwell_ring gate_stack_lift
+    global strip_inset half_m3 m3_space dnwell_ring gate_stack_lift
     set lower {}
     set upper {}
     set bar_vias {}
@@ -503,6 +503,18 @@ proc row_terminals {groups} {
             set y_source [expr {$dy1 + $half_m3}]
             set y_drain [expr {$y_source + $bar_pitch}]
 
+            # On a short or narrow finger the stacks move apart, and down
+            # from the gate stack, to keep metal 3 spacing. Each still lands
+            # on its strip.
+            set spread 0
+            if {$fingers == 1 && [dict get $item s] ne $body && [dict get $item d] ne $body} {
+                set spread [expr {max(0, (2 * $half_m3 + $m3_space - $pitch + 1) / 2)}]
+            }
+            set y_stack $y_source
+            if {[gate_tie $item] eq ""} {
+                set y_stack [expr {min($y_source, $gy1 + $gate_stack_lift - 2 * $half_m3 - $m3_space)}]
+            }
+
             if {$fingers == 1 || $dy2 - $dy1 < $bar_min_height} {
                 for {set k 0} {$k <= $fingers} {incr k} {
                     set net [dict get $item [expr {$k % 2 ? "d" : "s"}]]
@@ -510,7 +522,7 @@ proc row_terminals {groups} {
                     if {$fingers == 1 && $net eq $body} {
                         lappend ties [list $x $ring_y $y_source]
                     } else {
-                        lappend lower [list $x $y_source $net]
+                        lappend lower [list [expr {$x + ($k ? $spread : -$spread)}] $y_stack $net]
                     }
                 }
             } else {
