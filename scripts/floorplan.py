@@ -12,7 +12,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 # Blocks stand in one row with a routing gap between them. Each is raised
-# so that its ports line up with those of the same nets on the anchor.
+# so that its ports line up with those of the same nets on the anchor, or
+# on its left neighbour where it shares no net with the anchor.
 GAP_UM = 10.0
 ANCHOR = "conveyor_core"
 
@@ -52,12 +53,15 @@ def place(blocks, ignore=()):
         block["y"] = 0.0
         x += block["width"] + GAP_UM
     anchor = next((block for block in blocks if block["name"] == ANCHOR), None)
-    if anchor is not None:
-        for block in blocks:
-            shifts = sorted(anchor["ports"][net][1] - y for net, (_, y) in block["ports"].items()
-                            if net in anchor["ports"] and net not in ignore)
-            if block is not anchor and shifts:
+    for index, block in enumerate(blocks):
+        for other in (anchor, blocks[index - 1] if index else None):
+            if other is None or other is block:
+                continue
+            shifts = sorted(other["y"] + other["ports"][net][1] - y for net, (_, y) in block["ports"].items()
+                            if net in other["ports"] and net not in ignore)
+            if shifts:
                 block["y"] = shifts[len(shifts) // 2]
+                break
     low = min(block["y"] for block in blocks)
     for block in blocks:
         block["y"] -= low
@@ -97,7 +101,8 @@ def document(blocks, nets, size, command, revision):
         "---------",
         "",
         f"The blocks stand in one row, {GAP_UM:g} um apart, each raised so that its ports",
-        f"line up with those of the same nets on the core. The floorplan is {width:.1f} um",
+        f"line up with those of the same nets on the core, or on its left neighbour where it",
+        f"shares no net with the core. The floorplan is {width:.1f} um",
         f"by {height:.1f} um ({width * height:,.0f} um2), and the blocks cover {covered:,.0f} um2.",
         "",
         ".. list-table::",
