@@ -54,6 +54,8 @@ def place(blocks, ignore=()):
         x += block["width"] + GAP_UM
     anchor = next((block for block in blocks if block["name"] == ANCHOR), None)
     for index, block in enumerate(blocks):
+        if block is anchor:
+            continue
         for other in (anchor, blocks[index - 1] if index else None):
             if other is None or other is block:
                 continue

@@ -33,3 +33,10 @@ def test_blocks_line_up_with_the_anchor():
     blocks = [block("a", 20, 20, {"N": (20, 30)}), block(floorplan.ANCHOR, 50, 60, {"N": (0, 40)})]
     floorplan.place(blocks)
     assert [item["y"] for item in blocks] == [10, 0]
+
+
+def test_anchor_stays_put():
+    blocks = [block("a", 20, 20, {"N": (20, 5)}), block(floorplan.ANCHOR, 50, 60, {"N": (0, 40)}),
+              block("c", 20, 20, {"M": (0, 5)})]
+    floorplan.place(blocks)
+    assert [item["y"] for item in blocks] == [35, 0, 0]
