@@ -69,11 +69,12 @@ build/layout/%.gds: layout/%.tcl layout/%_table.tcl layout/cell.tcl build/layout
 	  < /dev/null > $(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
 	@test -s $@ || { cat $(@D)/$*.log; echo "no layout for $*"; exit 1; }
 
-# The blocks in one row, their areas and the lengths of the nets between them
-FLOORPLAN := bias servo fold conveyor_core z_gain out_buffer
+# Columns of blocks from left to right, their areas and the lengths of the
+# nets between them
+FLOORPLAN := bias servo fold/out_buffer+z_gain conveyor_core
 
 floorplan: layout
-	$(PYTHON) scripts/floorplan.py $(FLOORPLAN:%=build/layout/%.gds) --png doc/floorplan.png \
+	$(PYTHON) scripts/floorplan.py $(FLOORPLAN) --gds "build/layout/{cell}.gds" --png doc/floorplan.png \
 	  --command "make floorplan" --revision $(REVISION) > doc/floorplan.rst
 
 doc/%.png: build/layout/%.gds layout/png.py

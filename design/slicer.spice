@@ -14,24 +14,21 @@ xzgain  VDD VSS Z ZB                                  z_gain
 xbuffer VDD VSS ZB OUT                                out_buffer
 
 * Estimated wire loads between blocks
-* The bias lines run the length of the core and the fold, so they get the
-* larger estimate. Z and ZB are kept short to hold the decision delay.
-cwire_x    X    VSS  5f
-cwire_y    Y    VSS  5f
-cwire_ys   YS   VSS  5f
-cwire_iref IREF VSS  5f
-cwire_vbn  VBN  VSS 10f
-cwire_vbp  VBP  VSS 10f
-cwire_vcn  VCN  VSS 10f
-cwire_vcp  VCP  VSS 10f
-cwire_vfn  VFN  VSS 10f
-cwire_vfp  VFP  VSS 10f
-cwire_fn   FN   VSS  5f
-cwire_fp   FP   VSS  5f
-cwire_mn   MN   VSS  5f
-cwire_mp   MP   VSS  5f
-cwire_z    Z    VSS  3f
-cwire_zb   ZB   VSS  2f
-cwire_out  OUT  VSS  5f
+* Lengths come from the floorplan of the drawn blocks (Floorplan, section 2),
+* at 0.171 fF/um. Every block is drawn, so no load stands inside one.
+cwire_x    X    VSS 31.5f
+cwire_ys   YS   VSS 27.9f
+cwire_vbn  VBN  VSS 70.7f
+cwire_vbp  VBP  VSS 62.8f
+cwire_vcn  VCN  VSS 73.6f
+cwire_vcp  VCP  VSS 57.6f
+cwire_vfn  VFN  VSS 38.0f
+cwire_vfp  VFP  VSS 33.1f
+cwire_fn   FN   VSS  9.3f
+cwire_fp   FP   VSS  1.9f
+cwire_mn   MN   VSS 12.1f
+cwire_mp   MP   VSS  6.0f
+cwire_z    Z    VSS  1.9f
+cwire_zb   ZB   VSS  1.9f
 
 .ends slicer

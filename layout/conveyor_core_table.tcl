@@ -50,11 +50,12 @@ set floorplan {
 # Ports in the order of the schematic's subcircuit
 set ports {VDD VSS X YS VBN VBP VCN VCP FN FP MN MP Z}
 
-# The blocks stand in one row, bias, servo, fold, core, z_gain and
-# out_buffer from left to right, so Z leaves on the right.
+# Every other block stands to the left of the core. Z leaves on the left
+# too, where its trunk runs, because a port on the right would carry Z along
+# a whole channel beside DNI and A.
 set port_sides {
     VDD left  VSS left  X  left  YS left  VBN left  VBP left  VCN left
-    VCP left  FN  left  FP left  MN left  MP  left  Z   right
+    VCP left  FN  left  FP left  MN left  MP  left  Z   left
 }
 
 set supply_net VDD

@@ -28,9 +28,9 @@ set floorplan {
 # Ports in the order of the schematic's subcircuit
 set ports {VDD VSS ZB OUT}
 
-# ZB comes from the gain stage on the left and OUT goes on to the load
+# ZB comes from the gain stage on the right and OUT goes on to the load
 set port_sides {
-    VDD left  VSS left  ZB left  OUT right
+    VDD left  VSS left  ZB right  OUT left
 }
 
 set supply_net VDD

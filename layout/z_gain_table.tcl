@@ -29,9 +29,9 @@ set floorplan {
 # Ports in the order of the schematic's subcircuit
 set ports {VDD VSS Z ZB}
 
-# Z comes from the core on the left and ZB goes on to the output buffer
+# Z comes from the core on the right and ZB goes on to the output buffer
 set port_sides {
-    VDD left  VSS left  Z left  ZB right
+    VDD left  VSS left  Z right  ZB left
 }
 
 set supply_net VDD

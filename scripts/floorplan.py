@@ -11,9 +11,11 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-# Blocks stand in one row with a routing gap between them. Each is raised
-# so that its ports line up with those of the same nets on the anchor, or
-# on its left neighbour where it shares no net with the anchor.
+# Blocks stand in columns with a routing gap between them. A column holds
+# entries one above the other, and an entry holds blocks side by side, right
+# aligned to face the core. Each block is raised so that its ports line up
+# with those of the same nets on the anchor, or on its right neighbour where
+# it shares no net with the anchor.
 GAP_UM = 10.0
 ANCHOR = "conveyor_core"
 
@@ -45,25 +47,49 @@ def read_block(path):
     return {"name": top.name, "width": box.width(), "height": box.height(), "ports": ports}
 
 
-def place(blocks, ignore=()):
-    """Block origins in a row, and the floorplan's width and height."""
-    x = 0.0
-    for block in blocks:
-        block["x"] = x
-        block["y"] = 0.0
-        x += block["width"] + GAP_UM
+def shift_to(block, other, ignore):
+    """Raise of block that lines its ports up with other's, or None with no net shared."""
+    shifts = sorted(other["y"] + other["ports"][net][1] - y for net, (_, y) in block["ports"].items()
+                    if net in other["ports"] and net not in ignore)
+    return shifts[len(shifts) // 2] if shifts else None
+
+
+def place(columns, ignore=()):
+    """Block origins from columns of entries of blocks, and the floorplan's width and height."""
+    blocks = [block for column in columns for entry in column for block in entry]
     anchor = next((block for block in blocks if block["name"] == ANCHOR), None)
-    for index, block in enumerate(blocks):
-        if block is anchor:
-            continue
-        for other in (anchor, blocks[index - 1] if index else None):
-            if other is None or other is block:
-                continue
-            shifts = sorted(other["y"] + other["ports"][net][1] - y for net, (_, y) in block["ports"].items()
-                            if net in other["ports"] and net not in ignore)
-            if shifts:
-                block["y"] = shifts[len(shifts) // 2]
-                break
+    for block in blocks:
+        block["y"] = 0.0
+
+    x = 0.0
+    for column in columns:
+        width = max(sum(block["width"] for block in entry) + GAP_UM * (len(entry) - 1) for entry in column)
+        for entry in column:
+            right = x + width
+            for index in reversed(range(len(entry))):
+                block = entry[index]
+                block["x"] = right - block["width"]
+                right = block["x"] - GAP_UM
+                if block is anchor:
+                    continue
+                for other in (anchor, entry[index + 1] if index + 1 < len(entry) else None):
+                    if other is not None:
+                        shift = shift_to(block, other, ignore)
+                        if shift is not None:
+                            block["y"] = shift
+                            break
+        x += width + GAP_UM
+
+    # Entries of a column that would overlap are stacked upward.
+    for column in columns:
+        top = None
+        for entry in sorted(column, key=lambda entry: min(block["y"] for block in entry)):
+            bottom = min(block["y"] for block in entry)
+            if top is not None and bottom < top + GAP_UM:
+                for block in entry:
+                    block["y"] += top + GAP_UM - bottom
+            top = max(block["y"] + block["height"] for block in entry)
+
     low = min(block["y"] for block in blocks)
     for block in blocks:
         block["y"] -= low
@@ -102,9 +128,9 @@ def document(blocks, nets, size, command, revision):
         "1. Blocks",
         "---------",
         "",
-        f"The blocks stand in one row, {GAP_UM:g} um apart, each raised so that its ports",
-        f"line up with those of the same nets on the core, or on its left neighbour where it",
-        f"shares no net with the core. The floorplan is {width:.1f} um",
+        f"The blocks stand in columns {GAP_UM:g} um apart, all of them to the left of the",
+        f"core, and each is raised so that its ports line up with those of the same nets on",
+        f"the core or on its right neighbour. The floorplan is {width:.1f} um",
         f"by {height:.1f} um ({width * height:,.0f} um2), and the blocks cover {covered:,.0f} um2.",
         "",
         ".. list-table::",
@@ -150,8 +176,10 @@ def picture(blocks, nets, size, path):
     for block in blocks:
         axes.add_patch(plt.Rectangle((block["x"], block["y"]), block["width"], block["height"],
                                      fill=False, linewidth=1.2))
-        axes.text(block["x"] + block["width"] / 2, block["y"] + block["height"] / 2, block["name"],
-                  ha="center", va="center", fontsize=8, rotation=90 if block["width"] < 60 else 0)
+        small = block["width"] < 30
+        axes.text(block["x"] + block["width"] / 2, block["y"] - 3 if small else block["y"] + block["height"] / 2,
+                  block["name"], ha="center", va="top" if small else "center", fontsize=6 if small else 8,
+                  rotation=90 if small else 0)
     for net in nets:
         for _, x, y in net["spots"]:
             axes.plot(x, y, ".", color="tab:blue", markersize=3)
@@ -166,14 +194,17 @@ def picture(blocks, nets, size, path):
 
 def main():
     parser = argparse.ArgumentParser(prog="floorplan.py")
-    parser.add_argument("gds", nargs="+")
+    parser.add_argument("columns", nargs="+", help="left to right, each as ENTRY/ENTRY with ENTRY as BLOCK+BLOCK")
+    parser.add_argument("--gds", required=True, help="GDS path with {cell} for the block name")
     parser.add_argument("--ignore", nargs="*", default=["VDD", "VSS"])
     parser.add_argument("--png", required=True)
     parser.add_argument("--command", required=True)
     parser.add_argument("--revision", required=True)
     arguments = parser.parse_args()
-    blocks = [read_block(Path(path)) for path in arguments.gds]
-    size = place(blocks, set(arguments.ignore))
+    columns = [[[read_block(Path(arguments.gds.format(cell=name))) for name in entry.split("+")]
+                for entry in column.split("/")] for column in arguments.columns]
+    blocks = [block for column in columns for entry in column for block in entry]
+    size = place(columns, set(arguments.ignore))
     nets = nets_between(blocks, set(arguments.ignore))
     print(document(blocks, nets, size, arguments.command, arguments.revision), end="")
     picture(blocks, nets, size, arguments.png)
