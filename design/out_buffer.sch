@@ -28,8 +28,9 @@ T {Output inverter} 600 -400 0 0 0.25 0.25 {}
 T {W=0.55 L=0.15, the z_gain pair again, which
 keeps the load on ZB light and the crowbar
 small while ZB crosses slowly} 140 -290 0 0 0.18 0.18 {}
-T {W=0.42 L=0.6, lengthened to match the
-pfet as in z_gain} 140 -130 0 0 0.18 0.18 {}
+T {W=0.42 L=0.3. At L=0.6 it took 0.74 ns to pull
+ZBUF down on a rising edge at ff_hot with every
+block drawn, the longest step after Z} 140 -130 0 0 0.18 0.18 {}
 T {W=0.84 L=0.15, the minimum 2:1 inverter
 already drives inv_1 and 5 fF of wire with
 edges under 0.2 ns at ss, 1.71 V, -40 C} 840 -290 0 0 0.18 0.18 {}
@@ -57,7 +58,7 @@ C {lab_pin.sym} 20 -290 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -260 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=Mfirst_n
 W=0.42
-L=0.6
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
