@@ -614,3 +614,33 @@ After the change an overload moves YS only through the main pair, and X - Y
 core extracted). TIMER follows VDD down through ``Ctimer`` when the supply
 falls, so the timer should restart with the next ramp. No run has ramped the
 supply twice.
+
+35. Z port on the core's right edge
+-----------------------------------
+
+When the ports were first brought out to the core's edge, Z left on the
+right, toward z_gain. Its track then ran the whole width of the N mirror's
+channel beside DNI and A, with 16.5 fF into DNI and 5.5 fF into A against
+0.3 and 0.1 fF before (extracted core, both drawings compared), and
+\|Z_X\| at 1 MHz rose from 149 to 240 Ohm at tt (zx bench with the core
+drawn and the other blocks as schematics). Z's trunk runs along the core's
+left edge, so Z now leaves on the left, and z_gain and out_buffer stand to
+the left of the core below the fold. \|Z_X\| is back at 151 Ohm in the same
+run.
+
+36. Delay with every block drawn
+--------------------------------
+
+With all six blocks drawn and the floorplan's loads on the nets between
+them, the delay at ff_hot was 15.05 ns against the limit of 15 ns (delay
+bench). One block drawn at a time over 11.41 ns with every block as a
+schematic, the core added about 2.0 ns, the fold 0.71 ns, z_gain 0.34 ns and
+out_buffer 0.27 ns, and the floorplan's loads on FN, FP, MN and MP cost
+0.39 ns (scratch decks, ff_hot). Probes of Z, ZB and ZBUF on the rising edge
+put Z at the threshold after 13.67 ns, ZB at mid-rail after 14.19 ns and
+ZBUF only after 14.93 ns, because the first inverter of out_buffer pulled
+ZBUF down through an nfet of L=0.6 um. At L=0.3 um the delay is 14.51 ns at
+ff_hot (rising edge, the falling edge 14.46 ns) and 13.07 ns at ss_cold, and
+the supply at tt is 199.4 uA. Most of the delay is still the path from X to
+Z through the two mirrors (note 33), which the budget of 12.5 ns keeps
+open.
