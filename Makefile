@@ -71,7 +71,7 @@ build/layout/%.gds: layout/%.tcl layout/%_table.tcl layout/cell.tcl build/layout
 
 # Columns of blocks from left to right, their areas and the lengths of the
 # nets between them
-FLOORPLAN := bias servo fold/out_buffer+z_gain conveyor_core
+FLOORPLAN := bias fold/out_buffer+z_gain/servo conveyor_core
 
 floorplan: layout
 	$(PYTHON) scripts/floorplan.py $(FLOORPLAN) --gds "build/layout/{cell}.gds" --png doc/floorplan.png \
@@ -206,7 +206,7 @@ records: build
 # ------------------------------------------------------------------------------
 
 DATASHEET         := build/datasheet
-DATASHEET_BENCHES := zx offset delay prbs stab supply zpath servo mirror_loop model
+DATASHEET_BENCHES := zx offset delay prbs stab supply zpath servo mirror_loop overload model
 DATASHEET_JOBS    ?= 4
 
 # Each line is CONFIG BENCH CORNER FOLDER and the options of one run. The

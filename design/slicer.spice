@@ -16,14 +16,14 @@ xbuffer VDD VSS ZB OUT                                out_buffer
 * Estimated wire loads between blocks
 * Lengths come from the floorplan of the drawn blocks (Floorplan, section 2),
 * at 0.171 fF/um. Every block is drawn, so no load stands inside one.
-cwire_x    X    VSS 31.5f
-cwire_ys   YS   VSS 27.9f
-cwire_vbn  VBN  VSS 70.7f
-cwire_vbp  VBP  VSS 62.8f
-cwire_vcn  VCN  VSS 73.6f
-cwire_vcp  VCP  VSS 57.6f
-cwire_vfn  VFN  VSS 38.0f
-cwire_vfp  VFP  VSS 33.1f
+cwire_x    X    VSS 20.2f
+cwire_ys   YS   VSS 16.6f
+cwire_vbn  VBN  VSS 51.2f
+cwire_vbp  VBP  VSS 44.5f
+cwire_vcn  VCN  VSS 47.5f
+cwire_vcp  VCP  VSS 31.6f
+cwire_vfn  VFN  VSS 12.0f
+cwire_vfp  VFP  VSS  7.1f
 cwire_fn   FN   VSS  9.3f
 cwire_fp   FP   VSS  1.9f
 cwire_mn   MN   VSS 12.1f

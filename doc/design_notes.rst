@@ -644,3 +644,23 @@ ff_hot (rising edge, the falling edge 14.46 ns) and 13.07 ns at ss_cold, and
 the supply at tt is 199.4 uA. Most of the delay is still the path from X to
 Z through the two mirrors (note 33), which the budget of 12.5 ns keeps
 open.
+
+37. Delay and least Re(Z_X) at the hot skewed crossings
+-------------------------------------------------------
+
+With every block drawn, ``make crossings`` found the delay over 15 ns at
+four hot skewed crossings (15.78 ns at fs, 1.71 V, 85 C on the falling edge,
+15.19 ns at sf, 1.71 V, 85 C on the rising edge) and the least Re(Z_X) just
+under 20 Ohm at fs and at ss with 1.71 V and 85 C (19.2 to 19.6 Ohm). Three
+changes were tried. The shorter first nfet of out_buffer (note 36) took
+0.54 ns off ff_hot and is kept, but the slow edges at the skewed crossings
+are set elsewhere. An nfet of L=0.3 um in place of L=0.6 um in z_gain took
+the falling edge at fs, 1.71 V, 85 C to 15.15 ns, but moved the threshold of
+z_gain down, so the rising edge at ff_hot grew from 14.51 to 14.82 ns and the
+supply at tt rose to 201.7 uA. It was not kept. Stacking the servo above the
+fold in the floorplan shortened X from 184 to 118 um and its load from 31.5
+to 20.2 fF, which raised the least Re(Z_X) by 0.7 Ohm at tt and ff_hot and to
+19.8 Ohm at fs, 1.71 V, 85 C, with the delay unchanged. It is kept. Probes of
+the decision show that more than 13 ns of each slow edge is the path from X
+to Z through the two mirrors, whose lead networks set it (note 33), so these
+crossings stay open in ``signoff/pending`` with their figures.

@@ -12,8 +12,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 # Blocks stand in columns with a routing gap between them. A column holds
-# entries one above the other, and an entry holds blocks side by side, right
-# aligned to face the core. Each block is raised so that its ports line up
+# entries one above the other, the first listed keeping its place, and an
+# entry holds blocks side by side, right aligned to face the core. Each block is raised so that its ports line up
 # with those of the same nets on the anchor, or on its right neighbour where
 # it shares no net with the anchor.
 GAP_UM = 10.0
@@ -80,15 +80,23 @@ def place(columns, ignore=()):
                             break
         x += width + GAP_UM
 
-    # Entries of a column that would overlap are stacked upward.
+    # An entry that would overlap one listed before it in its column is moved
+    # up above it, so the first entries keep their places.
     for column in columns:
-        top = None
-        for entry in sorted(column, key=lambda entry: min(block["y"] for block in entry)):
-            bottom = min(block["y"] for block in entry)
-            if top is not None and bottom < top + GAP_UM:
-                for block in entry:
-                    block["y"] += top + GAP_UM - bottom
-            top = max(block["y"] + block["height"] for block in entry)
+        placed = []
+        for entry in column:
+            moved = True
+            while moved:
+                moved = False
+                bottom = min(block["y"] for block in entry)
+                top = max(block["y"] + block["height"] for block in entry)
+                for low, high in placed:
+                    if bottom < high + GAP_UM and top + GAP_UM > low:
+                        for block in entry:
+                            block["y"] += high + GAP_UM - bottom
+                        moved = True
+                        break
+            placed.append((min(block["y"] for block in entry), max(block["y"] + block["height"] for block in entry)))
 
     low = min(block["y"] for block in blocks)
     for block in blocks:

@@ -46,3 +46,12 @@ def test_entries_of_a_column_are_stacked():
     assert low["y"] == 5
     assert high["y"] == 5 + 30 + GAP
     assert high["x"] == 30
+
+
+def test_first_entry_keeps_its_place():
+    first = block("first", 40, 30, {"N": (40, 15)})
+    second = block("second", 40, 30, {"M": (40, 5)})
+    core = block(floorplan.ANCHOR, 50, 60, {"N": (0, 40), "M": (0, 35)})
+    floorplan.place([[[first], [second]], [[core]]])
+    assert first["y"] == 25
+    assert second["y"] == 25 + 30 + GAP
