@@ -150,7 +150,7 @@ on the extracted view.
 
 .. begin rows
 
-.. Written by scripts/datasheet.py in ``make datasheet`` on revision ce9ec4c.
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874.
 
 Every row of ``signoff/slicer.toml`` and of the limits file that it includes is
 listed below. Rows of the specification come from the locked limits, and the
@@ -304,6 +304,24 @@ gates nothing.
      - own
      - nominal
      - yes
+   * - ``overload_bits``
+     - ``overload.bits_correct``
+     - alternating bits of +-5 uA decided after overloads of +200 and -200 uA for 2 us, 44 bits
+     - own
+     - nominal
+     - yes
+   * - ``overload_x_minus_y_positive``
+     - ``overload.x_minus_y_positive_1us_mv``
+     - X - Y 1 us after an overload of +200 uA for 2 us
+     - own
+     - nominal
+     - yes
+   * - ``overload_x_minus_y_negative``
+     - ``overload.x_minus_y_negative_1us_mv``
+     - X - Y 1 us after an overload of -200 uA for 2 us
+     - own
+     - nominal
+     - yes
 
 .. end rows
 
@@ -312,13 +330,13 @@ gates nothing.
 
 .. begin results
 
-.. Written by scripts/datasheet.py in ``make datasheet`` on revision ce9ec4c.
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874.
 
 Every row is listed below at each corner that it applies to, on the schematic
 and with the extracted core side by side. Each figure comes from ``signoff sim
 signoff/slicer.toml BENCH --corner CORNER --samples 0 -j 1``, once with the
 core extracted (build/datasheet/extracted) and once with ``--schematic``
-(build/datasheet/schematic), run by ``make datasheet`` on revision ce9ec4c.
+(build/datasheet/schematic), run by ``make datasheet`` on revision ffda874.
 Mismatch rows come from ``--samples 40`` on the extracted core
 (build/datasheet/mismatch) and are not run on the schematic. The margin is the
 distance of the extracted figure inside the limit, in the limit's unit, and is
@@ -339,106 +357,106 @@ negative where the row is missed. 'pending' marks a row that
      - tt
      - at most 250 nA
      - not run
-     - 187.7
-     - +62.33
+     - 194.9
+     - +55.13
      - met
    * - ``offset_sigma_stretch``
      - tt
      - at most 100 nA
      - not run
-     - 187.7
-     - -87.67
+     - 194.9
+     - -94.87
      - missed, stretch
    * - ``zx_1mhz``
      - tt
      - at most 200 Ω
-     - 146
-     - 149.3
-     - +50.69
+     - 146.2
+     - 154.4
+     - +45.59
      - met
    * - ``zx_1mhz``
      - ss_cold
      - at most 200 Ω
      - 141.3
-     - 142.8
-     - +57.2
+     - 146
+     - +54.02
      - met
    * - ``zx_1mhz``
      - ff_hot
      - at most 200 Ω
-     - 156.8
-     - 160.3
-     - +39.7
+     - 157.1
+     - 167.3
+     - +32.75
      - met
    * - ``zx_1mhz_stretch``
      - tt
      - at most 50 Ω
-     - 146
-     - 149.3
-     - -99.31
+     - 146.2
+     - 154.4
+     - -104.4
      - missed, stretch
    * - ``zx_1mhz_stretch``
      - ss_cold
      - at most 50 Ω
      - 141.3
-     - 142.8
-     - -92.8
+     - 146
+     - -95.98
      - missed, stretch
    * - ``zx_1mhz_stretch``
      - ff_hot
      - at most 50 Ω
-     - 156.8
-     - 160.3
-     - -110.3
+     - 157.1
+     - 167.3
+     - -117.3
      - missed, stretch
    * - ``zx_real``
      - tt
      - at least 20 Ω
-     - 50.07
-     - 26.88
-     - +6.879
+     - 47.34
+     - 23.94
+     - +3.943
      - met
    * - ``zx_real``
      - ss_cold
      - at least 20 Ω
-     - 52.12
-     - 28.59
-     - +8.59
+     - 49.37
+     - 25.64
+     - +5.64
      - met
    * - ``zx_real``
      - ff_hot
      - at least 20 Ω
-     - 47.98
-     - 25.58
-     - +5.577
+     - 45.35
+     - 22.69
+     - +2.689
      - met
    * - ``zx_real_mismatch``
      - tt
      - at least 20 Ω
      - not run
-     - 26.61
-     - +6.615
+     - 23.62
+     - +3.617
      - met
    * - ``delay``
      - tt
      - at most 15 ns
-     - 10.2
-     - 12.06
-     - +2.938
+     - 10.09
+     - 13.55
+     - +1.446
      - met
    * - ``delay``
      - ss_cold
      - at most 15 ns
-     - 9.35
-     - 11.1
-     - +3.899
+     - 9.188
+     - 13.07
+     - +1.928
      - met
    * - ``delay``
      - ff_hot
      - at most 15 ns
-     - 11.31
-     - 13.41
-     - +1.586
+     - 11.03
+     - 14.5
+     - +0.4998
      - met
    * - ``prbs``
      - tt
@@ -471,113 +489,113 @@ negative where the row is missed. 'pending' marks a row that
    * - ``stability``
      - tt
      - at most 1 mV
-     - 0.02499
-     - 0.03035
-     - +0.9697
+     - 0.02505
+     - 0.03179
+     - +0.9682
      - met
    * - ``stability``
      - ss_cold
      - at most 1 mV
-     - 0.03632
-     - 0.0405
-     - +0.9595
+     - 0.03637
+     - 0.0415
+     - +0.9585
      - met
    * - ``stability``
      - ff_hot
      - at most 1 mV
-     - 0.02892
-     - 0.03517
-     - +0.9648
+     - 0.02905
+     - 0.03675
+     - +0.9632
      - met
    * - ``supply``
      - tt
      - at most 300 µA
-     - 199.7
-     - 199.7
-     - +100.3
+     - 199.2
+     - 199.4
+     - +100.6
      - met
    * - ``model_delay``
      - tt
      - at most 20 %
-     - 8.25
-     - 1.52
-     - +18.48
+     - 8.504
+     - 6.674
+     - +13.33
      - met
    * - ``zx_real_mismatch_corners``
      - ss_cold
      - at least 20 Ω
      - not run
-     - 28.31
-     - +8.313
+     - 25.28
+     - +5.285
      - met
    * - ``zx_real_mismatch_corners``
      - ff_hot
      - at least 20 Ω
      - not run
-     - 25.35
-     - +5.347
+     - 22.39
+     - +2.394
      - met
    * - ``offset_sigma_corners``
      - ss_cold
      - at most 250 nA
      - not run
-     - 216.1
-     - +33.94
+     - 225.6
+     - +24.37
      - met
    * - ``offset_sigma_corners``
      - ff_hot
      - at most 250 nA
      - not run
-     - 169.9
-     - +80.05
+     - 190.5
+     - +59.47
      - met
    * - ``servo_phase_margin``
      - tt
      - at least 60°
-     - 89.62
-     - 89.62
-     - +29.62
+     - 89.63
+     - 89.58
+     - +29.58
      - met
    * - ``servo_phase_margin``
      - ss_cold
      - at least 60°
-     - 89.66
-     - 89.66
-     - +29.66
+     - 89.67
+     - 89.63
+     - +29.63
      - met
    * - ``servo_phase_margin``
      - ff_hot
      - at least 60°
-     - 89.59
-     - 89.59
-     - +29.59
+     - 89.62
+     - 89.57
+     - +29.57
      - met
    * - ``servo_bandwidth``
      - tt
      - at most 3000 Hz
      - 1206
-     - 1206
-     - +1794
+     - 1150
+     - +1850
      - met
    * - ``servo_bandwidth``
      - ss_cold
      - at most 3000 Hz
      - 1233
-     - 1233
-     - +1767
+     - 1183
+     - +1817
      - met
    * - ``servo_bandwidth``
      - ff_hot
      - at most 3000 Hz
-     - 1214
-     - 1214
-     - +1786
+     - 1213
+     - 1150
+     - +1850
      - met
    * - ``x_minus_y``
      - tt
      - -20 to 20 mV
-     - -0.93
-     - -0.9302
+     - -0.9322
+     - -0.9323
      - +19.07
      - met
    * - ``x_minus_y``
@@ -590,9 +608,9 @@ negative where the row is missed. 'pending' marks a row that
    * - ``x_minus_y``
      - ff_hot
      - -20 to 20 mV
-     - -0.4855
-     - -0.4904
-     - +19.51
+     - -0.4949
+     - -0.4999
+     - +19.5
      - met
    * - ``headroom_a``
      - tt
@@ -606,7 +624,7 @@ negative where the row is missed. 'pending' marks a row that
      - at least 0.15 V
      - 0.2498
      - 0.2488
-     - +0.0988
+     - +0.09883
      - met
    * - ``headroom_a``
      - ff_hot
@@ -627,98 +645,161 @@ negative where the row is missed. 'pending' marks a row that
      - at least 0.15 V
      - 0.2465
      - 0.2461
-     - +0.09605
+     - +0.09608
      - met
    * - ``headroom_b``
      - ff_hot
      - at least 0.15 V
-     - 0.5596
-     - 0.5601
-     - +0.4101
+     - 0.5597
+     - 0.5602
+     - +0.4102
      - met
    * - ``mirror_n_phase_margin``
      - tt
      - at least 60°
-     - 75.32
-     - 69.4
-     - +9.399
+     - 74.8
+     - 68.46
+     - +8.461
      - met
    * - ``mirror_n_phase_margin``
      - ss_cold
      - at least 60°
-     - 73.59
-     - 68.28
-     - +8.283
+     - 73.22
+     - 67.74
+     - +7.738
      - met
    * - ``mirror_n_phase_margin``
      - ff_hot
      - at least 60°
-     - 70.22
-     - 64.5
-     - +4.502
+     - 69.73
+     - 63.55
+     - +3.555
      - met
    * - ``mirror_p_phase_margin``
      - tt
      - at least 60°
-     - 78.56
-     - 72.32
-     - +12.32
+     - 78.39
+     - 71.46
+     - +11.46
      - met
    * - ``mirror_p_phase_margin``
      - ss_cold
      - at least 60°
-     - 78.36
-     - 72.6
-     - +12.6
+     - 78.23
+     - 72.26
+     - +12.26
      - met
    * - ``mirror_p_phase_margin``
      - ff_hot
      - at least 60°
-     - 72.72
-     - 67
-     - +7.003
+     - 72.59
+     - 66.17
+     - +6.17
      - met
    * - ``model_rx``
      - tt
      - at least 20 Ω
      - 116.7
-     - 101.2
-     - +81.19
+     - 107.5
+     - +87.49
      - met
    * - ``model_rx``
      - ss_cold
      - at least 20 Ω
      - 115.8
-     - 113.7
-     - +93.75
+     - 115.7
+     - +95.72
      - met
    * - ``model_rx``
      - ff_hot
      - at least 20 Ω
-     - 116.4
-     - 110.3
-     - +90.33
-     - met
+     - no figure
+     - no figure
+     - no figure
+     - no figure
    * - ``z_current_gain``
      - tt
      - 0.95 to 1.05
      - 0.9709
-     - 0.9709
-     - +0.0209
+     - 0.9704
+     - +0.02044
      - met
    * - ``z_current_gain``
      - ss_cold
      - 0.95 to 1.05
      - 0.9678
-     - 0.9677
-     - +0.01773
+     - 0.9671
+     - +0.01714
      - met
    * - ``z_current_gain``
      - ff_hot
      - 0.95 to 1.05
      - 0.9677
-     - 0.9677
-     - +0.01765
+     - 0.9672
+     - +0.01719
+     - met
+   * - ``overload_bits``
+     - tt
+     - 44 bits
+     - 44
+     - 44
+     - +0
+     - met
+   * - ``overload_bits``
+     - ss_cold
+     - 44 bits
+     - 44
+     - 44
+     - +0
+     - met
+   * - ``overload_bits``
+     - ff_hot
+     - 44 bits
+     - 44
+     - 44
+     - +0
+     - met
+   * - ``overload_x_minus_y_positive``
+     - tt
+     - -20 to 20 mV
+     - -2.318
+     - -2.074
+     - +17.93
+     - met
+   * - ``overload_x_minus_y_positive``
+     - ss_cold
+     - -20 to 20 mV
+     - -2.677
+     - -2.43
+     - +17.57
+     - met
+   * - ``overload_x_minus_y_positive``
+     - ff_hot
+     - -20 to 20 mV
+     - -2.033
+     - -1.805
+     - +18.19
+     - met
+   * - ``overload_x_minus_y_negative``
+     - tt
+     - -20 to 20 mV
+     - 0.352
+     - -0.2474
+     - +19.75
+     - met
+   * - ``overload_x_minus_y_negative``
+     - ss_cold
+     - -20 to 20 mV
+     - 0.2381
+     - -0.2181
+     - +19.78
+     - met
+   * - ``overload_x_minus_y_negative``
+     - ff_hot
+     - -20 to 20 mV
+     - 0.676
+     - -0.02166
+     - +19.98
      - met
 
 .. end results
@@ -728,7 +809,7 @@ negative where the row is missed. 'pending' marks a row that
 
 .. begin summary
 
-.. Written by scripts/datasheet.py in ``make datasheet`` on revision ce9ec4c.
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874.
 
 The least, typical (tt) and greatest figures over tt, ss_cold, ff_hot are
 listed below, with the core extracted. Min and Max read 'no figure' unless
@@ -744,59 +825,59 @@ every corner gave one.
      - Max
    * - R_X at 100 kHz
      - Ω
-     - 101.2
-     - 101.2
-     - 113.7
+     - 107.5
+     - 107.5
+     - 115.7
    * - \|Z_X\| at 1 MHz
      - Ω
-     - 142.8
-     - 149.3
-     - 160.3
+     - 146
+     - 154.4
+     - 167.3
    * - Least Re(Z_X)
      - Ω
-     - 25.58
-     - 26.88
-     - 28.59
+     - 22.69
+     - 23.94
+     - 25.64
    * - X - Y
      - mV
      - -1.414
-     - -0.9302
-     - -0.4904
+     - -0.9323
+     - -0.4999
    * - Delay, worst edge
      - ns
-     - 11.1
-     - 12.06
-     - 13.41
+     - 13.07
+     - 13.55
+     - 14.5
    * - Offset, no mismatch
      - nA
-     - -31.01
-     - -11
-     - 50.5
+     - -106.8
+     - -12.5
+     - 49.5
    * - N mirror loop phase margin
      - °
-     - 64.5
-     - 69.4
-     - 69.4
+     - 63.55
+     - 68.46
+     - 68.46
    * - P mirror loop phase margin
      - °
-     - 67
-     - 72.32
-     - 72.6
+     - 66.17
+     - 71.46
+     - 72.26
    * - N mirror delay
      - ns
-     - 6.183
-     - 6.669
-     - 7.014
+     - 6.297
+     - 6.793
+     - 7.156
    * - P mirror delay
      - ns
-     - 6.285
-     - 7.196
-     - 7.686
+     - 6.38
+     - 7.322
+     - 7.836
    * - Supply current
      - µA
-     - 192.5
-     - 199.7
-     - 209.3
+     - 192
+     - 199.4
+     - 210.6
 
 .. end summary
 
@@ -814,7 +895,7 @@ rise and R_X with it. The currents are listed below at each corner.
 
 .. begin currents
 
-.. Written by scripts/datasheet.py in ``make datasheet`` on revision ce9ec4c.
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874.
 
 The currents of the conveyor, R0 and the loop gain are listed below at each
 corner, from ``signoff sim sweeps/crossings.toml oppoint --schematic --corner
@@ -855,8 +936,8 @@ CORNER`` (build/datasheet/schematic/oppoint).
      - 1206
    * - Loop gain L
      - 
-     - 0.8905
-     - 0.8724
+     - 0.8904
+     - 0.8723
      - 0.9035
 
 .. end currents
@@ -924,7 +1005,7 @@ couples into YS through the layout (design notes, note 33).
 
 .. begin crossings
 
-.. Written by scripts/datasheet.py in ``make datasheet`` on revision ce9ec4c.
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874.
 
 The corner crossings are copied below from ``doc/crossings.rst``, which ``make
 crossings`` wrote on revision 123f7b2. Every figure there comes from the
@@ -1481,7 +1562,7 @@ the first bit.
 
 .. begin startup
 
-.. Written by scripts/datasheet.py in ``make datasheet`` on revision ce9ec4c.
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874.
 
 The figures below are copied from ``doc/startup.rst``, which ``make startup``
 wrote on revision 123f7b2, with the core extracted.
@@ -1614,7 +1695,7 @@ ramp up and down through zero.
 
 .. begin spreads
 
-.. Written by scripts/datasheet.py in ``make datasheet`` on revision ce9ec4c.
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874.
 
 The spreads over the mismatch runs are listed below, from ``signoff sim
 signoff/slicer.toml zx`` and ``offset`` with ``--samples 40 -j 1`` at each
@@ -1635,100 +1716,100 @@ run of the same bench and corner without mismatch.
      - Largest
    * - Least Re(Z_X) (Ω)
      - tt
-     - 26.88
+     - 23.94
      - 40 of 40
-     - 26.85
-     - 0.1081
-     - 26.61
-     - 27.07
+     - 23.92
+     - 0.1038
+     - 23.62
+     - 24.12
    * - Least Re(Z_X) (Ω)
      - ss_cold
-     - 28.59
+     - 25.64
      - 40 of 40
-     - 28.56
-     - 0.1431
-     - 28.31
-     - 28.83
+     - 25.61
+     - 0.1272
+     - 25.28
+     - 25.86
    * - Least Re(Z_X) (Ω)
      - ff_hot
-     - 25.58
+     - 22.69
      - 40 of 40
-     - 25.55
-     - 0.09837
-     - 25.35
-     - 25.75
+     - 22.67
+     - 0.09339
+     - 22.39
+     - 22.84
    * - R_X at 100 kHz (Ω)
      - tt
-     - 101.2
+     - 107.5
      - 40 of 40
-     - 112.6
-     - 12.7
-     - 75.87
-     - 143
-   * - R_X at 100 kHz (Ω)
-     - ss_cold
-     - 113.7
-     - 40 of 40
-     - 113.1
-     - 13.56
-     - 72.9
+     - 116.1
+     - 14.19
+     - 81.1
      - 145.7
    * - R_X at 100 kHz (Ω)
-     - ff_hot
-     - 110.3
+     - ss_cold
+     - 115.7
      - 40 of 40
-     - 110.2
-     - 12.28
-     - 76.95
-     - 140.1
+     - 116.1
+     - 14.58
+     - 81.34
+     - 147.1
+   * - R_X at 100 kHz (Ω)
+     - ff_hot
+     - 114.6
+     - 40 of 40
+     - 115.1
+     - 15.17
+     - 80.01
+     - 144.1
    * - \|Z_X\| at 1 MHz (Ω)
      - tt
-     - 149.3
+     - 154.4
      - 40 of 40
-     - 148.6
-     - 9.372
-     - 126.4
-     - 173
+     - 153.2
+     - 10.77
+     - 130.3
+     - 176
    * - \|Z_X\| at 1 MHz (Ω)
      - ss_cold
-     - 142.8
+     - 146
      - 40 of 40
-     - 142.8
-     - 10.68
-     - 114.4
-     - 169.5
+     - 146.1
+     - 11.77
+     - 120.5
+     - 172.1
    * - \|Z_X\| at 1 MHz (Ω)
      - ff_hot
-     - 160.3
+     - 167.3
      - 40 of 40
-     - 160.4
-     - 8.588
-     - 143.8
-     - 185.7
+     - 167
+     - 9.958
+     - 146.7
+     - 186.3
    * - Offset (nA)
      - tt
-     - -11
+     - -12.5
      - 40 of 40
-     - 16.8
-     - 187.7
-     - -363.5
-     - 344.5
+     - -21.65
+     - 194.9
+     - -508
+     - 420.5
    * - Offset (nA)
      - ss_cold
-     - 50.5
+     - 49.5
      - 40 of 40
-     - 84.27
-     - 216.1
-     - -342.5
-     - 434
+     - 41.75
+     - 225.6
+     - -509
+     - 583.7
    * - Offset (nA)
      - ff_hot
-     - -31.01
+     - -106.8
      - 40 of 40
-     - -7.602
-     - 169.9
-     - -353.4
-     - 305.4
+     - -132.6
+     - 190.5
+     - -728.6
+     - 205.4
 
 .. end spreads
 
@@ -1799,7 +1880,7 @@ with. The block run behind each parameter is listed below.
 
 .. begin model
 
-.. Written by scripts/datasheet.py in ``make datasheet`` on revision ce9ec4c.
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874.
 
 The card of the Verilog-A model fitted at each corner is listed below, as
 printed by ``signoff sim signoff/slicer.toml model --corner CORNER --samples 0
@@ -1815,80 +1896,80 @@ printed by ``signoff sim signoff/slicer.toml model --corner CORNER --samples 0
      - ff_hot
    * - ``r_x``
      - Ω
-     - 101.2
-     - 113.7
-     - 110.3
+     - 107.5
+     - 115.7
+     - no figure
    * - ``l_x``
      - µH
-     - 17.37
-     - 13.8
-     - 18.74
+     - 17.46
+     - 14.2
+     - no figure
    * - ``r_p``
      - Ω
-     - 1289
-     - 1015
-     - 1741
+     - 1303
+     - 1023
+     - no figure
    * - ``i_os``
      - nA
-     - -11
-     - 50.5
-     - -31.01
+     - -12.5
+     - 49.5
+     - no figure
    * - ``gain_z``
      - 
-     - 0.9724
-     - 0.97
-     - 0.9708
+     - 0.9719
+     - 0.9694
+     - no figure
    * - ``t_z``
      - ns
-     - 10.99
-     - 9.86
-     - 11.87
+     - 11.62
+     - 10.37
+     - no figure
    * - ``c_z``
      - fF
-     - 28.01
-     - 28.27
-     - 22.88
+     - 38.42
+     - 34.64
+     - no figure
    * - ``v_hi``
      - V
-     - 0.9232
-     - 0.8704
-     - 1.039
+     - 0.9245
+     - 0.8692
+     - no figure
    * - ``v_lo``
      - V
-     - 0.8481
-     - 0.7445
-     - 0.9569
+     - 0.8495
+     - 0.7447
+     - no figure
    * - ``v_soft``
      - mV
-     - 7.231
-     - 26.25
-     - 9.148
+     - 7.035
+     - 25.72
+     - no figure
    * - ``v_th``
      - V
-     - 0.8869
-     - 0.7727
-     - 1.008
+     - 0.8909
+     - 0.7733
+     - no figure
    * - ``v_wide``
      - mV
-     - 0.183
-     - 0.1502
-     - 0.5061
+     - 0.2034
+     - 0.1103
+     - no figure
    * - ``t_out``
      - ns
-     - 1.506
-     - 3.584
-     - 0.917
+     - 3.312
+     - 8.595
+     - no figure
    * - ``idd``
      - µA
-     - 195.3
-     - 189.4
-     - 208.4
+     - 194.8
+     - 188.9
+     - no figure
 
 .. end model
 
 .. begin agreement
 
-.. Written by scripts/datasheet.py in ``make datasheet`` on revision ce9ec4c.
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874.
 
 The model is set against the transistors below, from the same model runs. The
 transistor figures come from the slicer with the extracted core, the model
@@ -1904,39 +1985,39 @@ figures from the fitted card alone.
      - ff_hot
    * - \|Z_X\| at 1 MHz, model
      - Ω
-     - 154.7
-     - 148.6
-     - 166.5
+     - 159.6
+     - 151.9
+     - no figure
    * - \|Z_X\| at 1 MHz, transistors
      - Ω
-     - 149.3
-     - 142.8
-     - 160.3
+     - 154.4
+     - 146
+     - no figure
    * - R_X, model
      - Ω
-     - 101.3
-     - 113.8
-     - 110.4
+     - 107.6
+     - 115.8
+     - no figure
    * - R_X, transistors
      - Ω
-     - 101.2
-     - 113.7
-     - 110.3
+     - 107.5
+     - 115.7
+     - no figure
    * - Delay, model
      - ns
-     - 12.25
-     - 13.18
-     - 12.84
+     - 14.46
+     - 17.36
+     - no figure
    * - Delay, transistors
      - ns
-     - 12.06
-     - 11.1
-     - 13.41
+     - 13.55
+     - 13.07
+     - no figure
    * - Delay error
      - \%
-     - 1.52
-     - 18.77
-     - 4.314
+     - 6.674
+     - 32.8
+     - no figure
 
 .. end agreement
 
