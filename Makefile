@@ -24,7 +24,7 @@ CROSSINGS := sf_cold_low sf_cold_high sf_hot_low sf_hot_high \
 SWEEPS    := build/sweeps
 REVISION   = $(shell git describe --always --dirty)
 
-.PHONY: all build netlists stimulus layout floorplan model test pytest signoff oppoint crossings offset_terms startup level records datasheet clean
+.PHONY: all build netlists stimulus layout floorplan pictures model test pytest signoff oppoint crossings offset_terms startup level records datasheet clean
 
 all: build
 	signoff sim signoff/slicer.toml prbs --corner tt
@@ -76,6 +76,8 @@ FLOORPLAN := bias servo fold/out_buffer+z_gain conveyor_core
 floorplan: layout
 	$(PYTHON) scripts/floorplan.py $(FLOORPLAN) --gds "build/layout/{cell}.gds" --png doc/floorplan.png \
 	  --command "make floorplan" --revision $(REVISION) > doc/floorplan.rst
+
+pictures: $(DRAWN:%=doc/%.png)
 
 doc/%.png: build/layout/%.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@

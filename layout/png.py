@@ -1,5 +1,5 @@
 # ==============================================================================
-# png.py    PNG view of the drawn conveyor core
+# png.py    PNG view of a drawn block
 # ==============================================================================
 
 # Run as: klayout -zz -r layout/png.py [-rd gds=FILE] [-rd png=FILE] [-rd width=PIXELS]
@@ -28,7 +28,6 @@ SHOWN = {
 
 gds = globals().get("gds", "build/layout/conveyor_core.gds")
 png = globals().get("png", "doc/conveyor_core.png")
-width = int(globals().get("width", "1000"))
 
 view = pya.LayoutView()
 view.load_layout(gds, True)
@@ -47,7 +46,9 @@ view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
 
+# Five pixels a micrometre, within 200 to 1000 pixels across
 box = view.active_cellview().cell.dbbox()
+width = int(globals().get("width", min(1000, max(200, round(5 * box.width())))))
 height = max(1, int(width * box.height() / box.width()))
 view.save_image(png, width, height)
 print(f"{png}: {width} x {height} pixels")
