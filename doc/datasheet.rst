@@ -2048,22 +2048,104 @@ below.
 11. Layout
 ----------
 
-The conveyor core is drawn by ``layout/conveyor_core.tcl`` in Magic from the
-PDK's device generators and measures 26,833 µm². The P and N mirrors are
-common-centroid arrays of unit devices with dummies, each gate follower sits
-beside its gate line and each lead network beside its mirror input, and the
-loop pairs sit in their own wells. The gate lines GN and GP carry labels, so
-the extracted netlist keeps their names for the ``mirror_loop`` bench. CI runs
-DRC (KLayout and Magic), LVS and extraction (capacitance only) on every
-landing through ``signoff run signoff/conveyor_core.toml``, and DRC and LVS
-must be clean. The last such run on this layout found no DRC error and matched
-180 devices and 13 ports in LVS. The core alone must also hold ``core_zx_real`` (least Re(Z_X) of
-at least 20 Ω, extracted, with the other blocks as schematics).
+Every block is drawn in Magic from the PDK's device generators by a short
+script, ``layout/NAME.tcl``, which reads the block's floorplan from
+``layout/NAME_table.tcl`` and draws it through ``layout/cell.tcl``. The sizes
+of the devices are never typed there. ``scripts/layout_table.py`` derives the
+device table of each block from its schematic's netlist, so a slip in the
+schematic is drawn in the layout too. Every port is labelled on metal 2 at the
+edge of its block that faces the block it connects to. The blocks, their areas
+and their checks are listed below, from ``signoff run`` of each block's own
+configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (µm²)
+     - Devices in LVS
+     - Matching drawn
+   * - bias
+     - 11,338
+     - 81
+     - the IREF diode with every n unit on its gate, and the VBP diode with
+       every p unit on VBP, common-centroid with dummies
+   * - servo
+     - 33,003
+     - 79
+     - input pair and boost pair between dummies, Cint as a 4 by 4 grid of
+       MIM units
+   * - fold
+     - 6,456
+     - 28
+     - nfet sinks and pfet sources common-centroid with dummies, the
+       cascodes beside them
+   * - conveyor_core
+     - 26,833
+     - 180
+     - P and N mirrors common-centroid with dummies, loop pairs in their own
+       wells
+   * - z_gain
+     - 144
+     - 4
+     - none, one row of devices
+   * - out_buffer
+     - 128
+     - 4
+     - none, one row of devices
+
+DRC (KLayout and Magic) finds no error in any block, and LVS matches every
+block with its schematic. Each block's configuration, ``signoff/NAME.toml``,
+also runs one bench of the slicer with that block extracted and the others as
+schematics, against its locked row (section 11.2). The gate lines GN and GP
+and the servo's well NW carry labels, so the extracted netlists keep their
+names for the benches.
+
+11.1 Floorplan
+~~~~~~~~~~~~~~
+
+The blocks stand to the left of the core, in the order bias, servo, and a
+column of the fold above z_gain and out_buffer. Each block is raised so that
+its ports line up with those of the same nets on the core. The floorplan is
+793.6 µm by 239.3 µm, and the blocks cover 77,908 µm². The top level
+``design/slicer.spice`` carries the load of every net between blocks, from its
+half-perimeter length at 0.171 fF/µm, twice that of a metal 3 track over
+substrate. The largest loads are 71 to 74 fF on the bias lines, 31.5 fF on X
+and 27.9 fF on YS, and the signal nets between the fold, the core and z_gain
+carry 1.9 to 12.1 fF. The table of every net is the floorplan record written
+by ``make floorplan``.
+
+.. figure:: floorplan.png
+
+   Figure 5. Floorplan of the six blocks, with their ports, from
+   ``make floorplan``.
 
 .. figure:: conveyor_core.png
 
-   Figure 5. Layout of the conveyor core, made by ``layout/png.py`` from the
-   GDS of ``make layout``.
+   Figure 6. Layout of the conveyor core.
+
+.. figure:: bias.png
+
+   Figure 7. Layout of the bias.
+
+.. figure:: servo.png
+
+   Figure 8. Layout of the servo, with Cint above the devices.
+
+.. figure:: fold.png
+
+   Figure 9. Layout of the fold.
+
+.. figure:: z_gain.png
+
+   Figure 10. Layout of z_gain.
+
+.. figure:: out_buffer.png
+
+   Figure 11. Layout of out_buffer.
+
+The pictures are drawn by ``make pictures`` with ``layout/png.py`` from the GDS
+of ``make layout``.
 
 12. Verification scope
 ----------------------
