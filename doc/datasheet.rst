@@ -25,8 +25,8 @@ input current to the high-impedance node Z. LVT followers
 from ZB hold Z near the threshold of the inverter gain stage (z_gain), and an
 output buffer turns ZB into a logic level.
 
-The blocks are connected as shown below. The conveyor core is drawn in Magic,
-and the other blocks are xschem schematics.
+The blocks are connected as shown below. Every block is an xschem schematic
+and is drawn in Magic.
 
 ::
 
@@ -40,7 +40,7 @@ and the other blocks are xschem schematics.
                         |      +---------+                                     |
                         |           | YS                                       |
     Norton source    X  |  +--------------------------+  FN FP MN MP  +------+ |
-    100k || 0.2p ---+---+--| conveyor_core (drawn)    |===============| fold |-+
+    100k || 0.2p ---+---+--| conveyor_core            |===============| fold |-+
     to 0.9 V               | composite loop, gates    |               +------+
                            | of Mn1 and Mp1 on YS     |  Z   +--------+   +------------+  OUT
                            | P and N mirrors          |------| z_gain |---| out_buffer |------> inv_1 load
@@ -137,13 +137,14 @@ are written into this page by ``scripts/datasheet.py`` in ``make datasheet``.
 Each generated table sits between a ``.. begin`` and a ``.. end`` comment,
 with a comment that names the revision it ran on, and is rewritten by the next
 run. Every bench of ``signoff/slicer.toml`` is run once at each
-corner through ``signoff sim`` in two views. In the extracted view the
-conveyor core comes from its layout (Magic, capacitance only) and the other
-blocks from their schematics with estimated wire loads. In the schematic view
-(``--schematic``) every block is a schematic. Note that the sign-off tool
-labels both views "on the schematic", because the configuration is of kind
-``models`` and some blocks stay schematic. The specification's rows are judged
-on the extracted view.
+corner through ``signoff sim`` in two views. In the extracted view every block
+comes from its layout (Magic, capacitance only), and the top level adds the
+floorplan's loads on the nets between blocks (section 11.1). In the schematic
+view (``--schematic``) every block is a schematic, with the same loads between
+blocks. Note that the sign-off tool labels both views "on the schematic",
+because the configuration is of kind ``models`` and the top level and the
+load inverter stay SPICE. The specification's rows are judged on the extracted
+view.
 
 4.1 Rows
 ~~~~~~~~
@@ -2104,16 +2105,17 @@ names for the benches.
 11.1 Floorplan
 ~~~~~~~~~~~~~~
 
-The blocks stand to the left of the core, in the order bias, servo, and a
-column of the fold above z_gain and out_buffer. Each block is raised so that
-its ports line up with those of the same nets on the core. The floorplan is
-793.6 µm by 239.3 µm, and the blocks cover 77,908 µm². The top level
-``design/slicer.spice`` carries the load of every net between blocks, from its
-half-perimeter length at 0.171 fF/µm, twice that of a metal 3 track over
-substrate. The largest loads are 71 to 74 fF on the bias lines, 31.5 fF on X
-and 27.9 fF on YS, and the signal nets between the fold, the core and z_gain
-carry 1.9 to 12.1 fF. The table of every net is the floorplan record written
-by ``make floorplan``.
+The bias stands at the left, and a column of blocks between it and the core
+holds the fold, with z_gain and out_buffer below it and the servo above it.
+Each block is raised so that its ports line up with those of the same nets on
+the core, the fold first, because its four nets to the core set the mirrors'
+speed. The floorplan is 604.3 µm by 325.2 µm, and the blocks cover 77,903 µm².
+The top level ``design/slicer.spice`` carries the load of every net between
+blocks, from its half-perimeter length at 0.171 fF/µm, twice that of a metal 3
+track over substrate. The bias lines carry 7.1 to 51.2 fF, X 20.2 fF and YS
+16.6 fF, and the signal nets between the fold, the core and z_gain 1.9 to
+12.1 fF. The table of every net is the floorplan record written by
+``make floorplan``.
 
 .. figure:: floorplan.png
 
@@ -2150,20 +2152,16 @@ of ``make layout``.
 12. Verification scope
 ----------------------
 
-CI builds the netlists, the layout and the model from source and runs
-``signoff run`` on ``signoff/slicer.toml`` and ``signoff/conveyor_core.toml``
-at tt, ss_cold and ff_hot, with 40 mismatch runs where a row asks for them.
-The tables of this datasheet come from ``make datasheet`` outside CI, which
-reruns the same benches one at a time, so its figures can be set against the
-tables that CI leaves in ``build/signoff/``. Rows that are missed or not yet
+CI builds the netlists, the layouts and the model from source and runs
+``signoff run`` on ``signoff/slicer.toml`` and on the configuration of every
+drawn block at tt, ss_cold and ff_hot, with 40 mismatch runs where a row asks
+for them. The tables of this datasheet come from ``make datasheet`` outside CI,
+which reruns the same benches one at a time, so its figures can be set against
+the tables that CI leaves in ``build/signoff/``. Rows that are missed or not yet
 built stand in ``signoff/pending`` with their reason. So do the design budgets
-that are missed (keys beginning ``budget:``): R_X of 100 Ω to 160 Ω at the
-crossings, a loop delay no worse than 9.0 ns, a mirror delay of at most
-3.5 ns, a delay of at most 12.5 ns at every crossing, every row held with
-IREF at 8 µA, Vdsat of at most 0.1 V at A and B, R_X within 10 % for Y moved
-by 0.1 V, and the servo's range of 0.3 V. They gate nothing in CI, and every
-row of the specification is met with them missed. The blocks other than the
-core are listed there as not yet drawn.
+that are missed (keys beginning ``budget:``) and the crossings where a limit is
+missed (keys beginning ``crossing:``). They gate nothing in CI, and every row
+of the specification is met at the three corners with them missed.
 
 This revision has no digital logic, because no logic acts while the slicer
 runs. The specification's logic checks (the reset test in Icarus, the OpenROAD
@@ -2174,5 +2172,5 @@ Noise enters only the long records of section 9, because ngspice devices are
 silent in transient. Its size there is an estimate from a ``.noise`` run of the
 transistors. The model is held to the
 transistors on delay at tt only, and its X impedance and its delay at ss_cold
-and ff_hot are printed without a limit. Only the conveyor core is drawn, and
-the other blocks are judged as schematics with estimated wire loads.
+and ff_hot are printed without a limit. The routes between blocks are not
+drawn, so the top level carries their loads from the floorplan's lengths.
