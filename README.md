@@ -17,7 +17,8 @@ currents into two mirrors, whose shared gate lines are driven by followers
 with lead-compensated local loops, so the mirror units match by area without
 slowing the mirror gate. A slow servo holds X at Y through YS, the common
 gate of the Y followers, and a boost that acts only on large errors lets it
-settle within about 10 µs of power-up. The conveyor copies the input current
+settle within about 10 µs of power-up. A timer ends the boost about 30 µs
+after the supply ramp, so that an overload at the input no longer moves YS. The conveyor copies the input current
 to a high-impedance node Z, which LVT followers from ZB hold near the
 threshold of the inverter gain stage, and an output buffer turns ZB into a
 logic level.
@@ -33,7 +34,7 @@ logic level.
                       |      +---------+                                     |
                       |           | YS                                       |
   Norton source    X  |  +--------------------------+  FN FP MN MP  +------+ |
-  100k || 0.2p ---+---+--| conveyor_core (drawn)    |===============| fold |-+
+  100k || 0.2p ---+---+--| conveyor_core            |===============| fold |-+
   to 0.9 V               | composite loop, gates    |               +------+
                          | of Mn1 and Mp1 on YS     |  Z   +--------+   +------------+  OUT
                          | P and N mirrors          |------| z_gain |---| out_buffer |------> inv_1 load
@@ -58,10 +59,10 @@ The slicer has the following ports.
 The table below comes from the runs of `make datasheet` on revision ce9ec4c,
 which repeat every bench of `signoff/slicer.toml` one corner at a time, with
 the same 40 fixed seeds for the mismatch rows. CI runs the same benches through
-`signoff run` and leaves its table in `build/signoff/slicer/spec/table.md`. The
-conveyor core is simulated from its layout, extracted in the same run (Magic,
-capacitance only), and every other block from its schematic with estimated
-wire loads. The corners are tt (1.8 V, 27 °C), ss_cold (1.71 V, −40 °C) and
+`signoff run` and leaves its table in `build/signoff/slicer/spec/table.md`.
+Every block is simulated from its layout, extracted in the same run (Magic,
+capacitance only), and the top level carries the loads of the nets between
+blocks from the floorplan's lengths. The corners are tt (1.8 V, 27 °C), ss_cold (1.71 V, −40 °C) and
 ff_hot (1.89 V, 85 °C).
 
 | Row | Limit | Worst | Where | Status |
@@ -157,7 +158,7 @@ gives each are listed in the datasheet.
 
 ## 4. Use
 
-`make` builds the leaf netlists, the layout of the core, the model and the
+`make` builds the leaf netlists, the layout of every block, the model and the
 stimulus, and runs the PRBS bench at typical:
 
     make
@@ -173,15 +174,18 @@ One bench at one corner is run by hand through the sign-off command, after
 
     signoff sim signoff/slicer.toml zx --corner tt --samples 0 -j 1 --out build/sim/zx_tt
 
-Add `--schematic` to simulate the core from its schematic rather than its
-layout, and `--samples 40` for the mismatch runs of a bench.
+Add `--schematic` to simulate every block from its schematic rather than its
+layout, and `--samples 40` for the mismatch runs of a bench. `make floorplan`
+writes the floorplan of the drawn blocks and the lengths of the nets between
+them into `doc/floorplan.rst`, and `make pictures` draws each block's layout
+into `doc/`.
 
 The repository is laid out as follows.
 
 | Folder | Contents |
 |--------|----------|
 | `design/` | leaf schematics (`*.sch`, `*.sym`) and the top level `slicer.spice` |
-| `layout/` | Magic script and device table of the conveyor core, and the script of its picture |
+| `layout/` | Magic script and floorplan table of each block, the drawing engine `cell.tcl`, and the script of the pictures |
 | `model/` | Verilog-A model `slicer_model.va` |
 | `benches/` | one ngspice deck for each bench, and the decks of the model fit under `model/` |
 | `scripts/` | Python measurement scripts, stimulus writers and the generators of the records |
