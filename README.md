@@ -198,6 +198,6 @@ The repository is laid out as follows.
 
 The sign-off command `signoff` is required and is installed on the machine. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. ngspice, xschem,
-Magic, OpenVAF, KLayout (for the layout picture) and the SKY130 PDK under `$PDK_ROOT`
+Magic, OpenVAF, KLayout (for the layout pictures) and the SKY130 PDK under `$PDK_ROOT`
 are required as installed. The scripts need Python 3 with NumPy, the plots
-matplotlib, and the tests pytest.
+matplotlib, the floorplan the `klayout` Python module, and the tests pytest.
