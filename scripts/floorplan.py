@@ -123,9 +123,21 @@ def nets_between(blocks, ignore):
     return nets
 
 
+def list_table(header, rows):
+    """Lines of a reST list-table."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [header] + rows:
+        lines += [f"   * - {cells[0]}"] + [f"     - {cell}" for cell in cells[1:]]
+    return lines
+
+
 def document(blocks, nets, size, command, revision):
     width, height = size
     covered = sum(block["width"] * block["height"] for block in blocks)
+    block_rows = [[block["name"], f"{block['x']:.1f}", f"{block['y']:.1f}", f"{block['width']:.1f}",
+                   f"{block['height']:.1f}", f"{block['width'] * block['height']:,.0f}"] for block in blocks]
+    net_rows = [[net["net"], ", ".join(net["blocks"]), f"{net['length']:.0f}", f"{net['cap']:.1f}"]
+                for net in nets]
     lines = [
         "Floorplan",
         "=========",
@@ -141,21 +153,7 @@ def document(blocks, nets, size, command, revision):
         f"the core or on its right neighbour. The floorplan is {width:.1f} um",
         f"by {height:.1f} um ({width * height:,.0f} um2), and the blocks cover {covered:,.0f} um2.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - block",
-        "     - x (um)",
-        "     - y (um)",
-        "     - width (um)",
-        "     - height (um)",
-        "     - area (um2)",
-    ]
-    for block in blocks:
-        lines += [f"   * - {block['name']}", f"     - {block['x']:.1f}", f"     - {block['y']:.1f}",
-                  f"     - {block['width']:.1f}",
-                  f"     - {block['height']:.1f}", f"     - {block['width'] * block['height']:,.0f}"]
-    lines += [
+        *list_table(["block", "x (um)", "y (um)", "width (um)", "height (um)", "area (um2)"], block_rows),
         "",
         "2. Nets between blocks",
         "----------------------",
@@ -164,17 +162,8 @@ def document(blocks, nets, size, command, revision):
         f"{C_PER_UM_FF:.3f} fF/um, twice that of a 0.3 um metal 3 track over substrate in the",
         "PDK's Magic technology. The top level carries these loads.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - net",
-        "     - blocks",
-        "     - length (um)",
-        "     - load (fF)",
+        *list_table(["net", "blocks", "length (um)", "load (fF)"], net_rows),
     ]
-    for net in nets:
-        lines += [f"   * - {net['net']}", f"     - {', '.join(net['blocks'])}", f"     - {net['length']:.0f}",
-                  f"     - {net['cap']:.1f}"]
     return "\n".join(lines) + "\n"
 
 
