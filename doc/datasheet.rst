@@ -2098,7 +2098,9 @@ configuration.
 DRC (KLayout and Magic) finds no error in any block, and LVS matches every
 block with its schematic. Each block's configuration, ``signoff/NAME.toml``,
 also runs one bench of the slicer with that block extracted and the others as
-schematics, against its locked row (section 11.2). The gate lines GN and GP
+schematics, against its own locked row: 100 PRBS bits with the bias drawn, the
+delay with the fold, z_gain or out_buffer drawn, and the least Re(Z_X) with
+the servo drawn. The gate lines GN and GP
 and the servo's well NW carry labels, so the extracted netlists keep their
 names for the benches.
 

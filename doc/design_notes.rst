@@ -664,3 +664,25 @@ to 20.2 fF, which raised the least Re(Z_X) by 0.7 Ohm at tt and ff_hot and to
 the decision show that more than 13 ns of each slow edge is the path from X
 to Z through the two mirrors, whose lead networks set it (note 33), so these
 crossings stay open in ``signoff/pending`` with their figures.
+
+38. Stacks on short single fingers
+----------------------------------
+
+The first drawings of z_gain and out_buffer failed the metal 3 spacing rule
+(met3.2). On a single finger of L=0.15 um the source and drain strips are only
+0.44 um apart, so the two via stacks nearly touched, and on the W=0.42 um
+``Mdrive_n`` the drain stack came 0.285 um from the gate stack. The engine now
+moves the two stacks of such a finger apart and below the gate stack, each
+still on its strip. The core's GDS is unchanged by it (KLayout's LayoutDiff).
+
+39. Grid of MIM units in the servo
+----------------------------------
+
+Cint is 16 MIM units of 25 by 25 um. Drawn one by one in a row they made the
+servo about 450 um wide, so the kit's generator now draws them as one 4 by 4
+grid, and the engine joins its columns, the bottom plates by a sheet of metal
+3 and the top plates by a metal 4 bar. The generator leaves the fixed bounding
+box of its last unit on the grid, which placed the grid off its slot until the
+box was widened to the whole grid. The timer's capacitor first stood in a row
+of transistors and failed the spacing of a MIM plate to unrelated metal 3
+(capm.11), so it stands in its own group beside the grid.
