@@ -88,14 +88,27 @@ ff_hot (1.89 V, 85 °C).
 | VDD − B (own row) | at least 0.15 V | 0.25 V | ss_cold | met |
 | Current gain X to Z (own row) | 0.95 to 1.05 | 0.968 | ss_cold | met |
 
-The drawn core has its own configuration, `signoff/conveyor_core.toml`, which
-passes DRC (KLayout and Magic), LVS (180 devices and 13 ports), extraction and
-its row on the core alone (least Re(Z_X) of 25.6 Ω, extracted, with the other
-blocks as schematics). The core measures 26,833 µm². Both planted circuit
-faults are caught on the extracted core, and the planted layout fault fails
-LVS. The feedback-units fault is caught twice, by the least Re(Z_X) of the
-transistors and by the R_X of the fitted model (14.0 Ω at tt, 0.4 Ω at
-ff_hot), so it moves a figure of the model.
+Every block is drawn, and each has its own configuration `signoff/NAME.toml`,
+which runs DRC (KLayout and Magic), LVS, extraction and one locked row on that
+block alone, with the other blocks as schematics. The blocks are listed below,
+with their areas and LVS counts from `signoff run --only drc,lvs`. DRC finds
+no error in any of them.
+
+| Block | Area | Devices in LVS | Own row |
+|-------|------|----------------|---------|
+| bias | 11,338 µm² | 81 | 100 PRBS bits decided (`bias_prbs`) |
+| servo | 33,003 µm² | 79 | least Re(Z_X) of at least 20 Ω (`servo_zx_real`) |
+| fold | 6,456 µm² | 28 | delay of at most 15 ns (`fold_delay`) |
+| conveyor_core | 26,833 µm² | 180 | least Re(Z_X) of at least 20 Ω (`core_zx_real`) |
+| z_gain | 144 µm² | 4 | delay of at most 15 ns (`z_gain_delay`) |
+| out_buffer | 128 µm² | 4 | delay of at most 15 ns (`out_buffer_delay`) |
+
+The floorplan of the six blocks (`doc/floorplan.rst`) is 604 µm by 325 µm.
+The top level carries the loads of the nets between blocks from its lengths.
+Both planted circuit faults are caught with every block extracted, and the
+planted layout fault fails LVS of the core. The feedback-units fault is caught
+twice, by the least Re(Z_X) of the transistors and by the R_X of the fitted
+model, so it moves a figure of the model.
 
 The extracted core is set against its schematic below. Both come from the zx,
 delay and mirror_loop benches of `make datasheet` at each corner, the
