@@ -464,3 +464,66 @@ clamp of ``Mmirror_n`` sits up to 34 mV in triode at the cold and hot
 low-supply corners with the systematic offset still within 11 to 58 nA, and
 the supply is 196 uA at tt. It did not run mismatch, the PRBS, delay, stab or
 supply transients, or DRC and LVS of the native device in the drawn core.
+
+7. Review of the drawn blocks and the servo's timer
+---------------------------------------------------
+
+The timer that ends the servo's boost, the drawing of every block with its
+derived device table, the floorplan's loads and the shorter first nfet of
+out_buffer came up while the blocks were drawn, so their review came after
+the build. One fresh review, given the specification, the plan and the
+changes as built, ran its own cases with every block extracted, and its
+findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by and result
+   * - Z1
+     - The boost fades out rather than ending. BOOST_ON stays near 0.3 V
+       until about 26 us after the supply ramp and reaches zero only near
+       50 us, so an overload of +200 uA for 2 us placed 40 us after the ramp
+       at tt moves YS by 61 mV, and X - Y is still -53.5 mV 37 us later,
+       against the ±20 mV of the overload rows. The ``overload`` bench
+       starts from the operating point, where TIMER is already at 0 V, so it
+       cannot see this.
+     - Medium
+     - None in this revision. A comparator with hysteresis on TIMER that
+       opens the boost tail within 1 us, and an overload case from the
+       supply ramp at the end of the boost window, are left open.
+     - Listed in ``signoff/pending`` (``overload_after_power_up``) with the
+       review's figure.
+   * - Z2
+     - At fs, 1.71 V, 85 C the delay is 15.77 ns against 15 ns and the
+       least Re(Z_X) 19.76 Ohm against 20 Ohm, with every block drawn, and
+       neither stood in ``signoff/pending``. Two pending rows still gave
+       figures from before the blocks were drawn.
+     - High
+     - Every crossing that misses a limit now stands in ``signoff/pending``
+       (keys beginning ``crossing:``) with its figure from ``make crossings``,
+       and the stale rows were rewritten. Three attempts on the delay are
+       recorded in the design notes, note 37.
+     - ``make crossings`` on the drawn blocks, ``doc/crossings.rst``.
+   * - Z3
+     - The committed records of the crossings and of power-up predated the
+       timer and the drawn blocks.
+     - Low
+     - ``make crossings``, ``make startup`` and ``make datasheet`` were run
+       again on the drawn blocks.
+     - ``doc/crossings.rst``, ``doc/startup.rst`` and the datasheet, each
+       naming its revision.
+
+The review also found holding: after 20 us with the supply off, TIMER
+restarts at 1.55 V and X - Y is back within ±20 mV about 13 us after the
+second ramp (fs, 1.71 V, 85 C). With supply ramps of 100 us and 1 ms, X - Y
+is -7.6 and +15.9 mV at the end of the ramp. The overload rows hold at
+ss_cold, the PRBS run decides 100 bits at tt and ff_hot, the delay is
+14.50 ns at ff_hot, the gate loops keep 62.8 and 61.8 degrees at ss, 1.71 V,
+-40 C with low-resistance passives, and ZBUF stays high at -1 uA at ff_hot
+and at the hot crossings with the shorter nfet. LVS of every block matched
+and every fault patch still applied.
