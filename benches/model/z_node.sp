@@ -22,8 +22,8 @@ vsrc vref 0 0.9
 rsrc x    vref 100k
 isig vref x dc 0 ac 0
 
-* Z held at the threshold for DC and free above a few hertz. The hold opens
-* with rhold at a teraohm, and chold shorts Z for AC when it is a microfarad.
+* Z held for DC and free above a few hertz. The hold opens with rhold at a
+* teraohm, and chold shorts Z for AC when it is a microfarad.
 rhold xdut.z hold   1m
 lhold hold   zhold  1
 vhold zhold  0      $V_TH
@@ -43,7 +43,11 @@ dc isig -5u -1u 1u
 meas dc z_out_5u find v(xdut.z) at=-5u
 meas dc z_out_2u find v(xdut.z) at=-2u
 
-* Current gain and capacitance with Z held
+* Current gain and capacitance with Z held midway between its clamps, where
+* both clamp followers are off. At ff_hot the threshold lies within 20 mV of
+* the upper clamp, whose follower would add its own conductance and lag.
+let z_mid = (dc1.z_in_5u + dc2.z_out_5u) / 2
+alter @vhold[dc] = $$&z_mid
 alter rhold 1m
 dc isig -5u 5u 5u
 let iz = i(vhold)
