@@ -944,13 +944,12 @@ CORNER`` (build/datasheet/schematic/oppoint).
 .. end currents
 
 Every row of the specification is met at every corner that it applies to,
-with the core extracted. The offset sigma over 40 mismatch runs is 188 nA at
-tt against 250 nA (``signoff sim signoff/slicer.toml offset --corner tt
---samples 40 -j 1`` in ``make datasheet``), and the own row holds 216 nA at
-ss_cold and 170 nA at ff_hot. The two stretch rows (\|Z_X\| at 1 MHz of at
+with every block extracted. The offset sigma over 40 mismatch runs is 195 nA
+at tt against 250 nA (``signoff sim signoff/slicer.toml offset --corner tt
+--samples 40 -j 1`` in ``make datasheet``), and the own row holds 226 nA at
+ss_cold and 191 nA at ff_hot. The two stretch rows (\|Z_X\| at 1 MHz of at
 most 50 Ω and an offset sigma of at most 100 nA) are missed and gate nothing.
-The model's delay error is printed at ss_cold and ff_hot without a limit, and
-at ss_cold it is 18.8 % with the core extracted and 27.8 % on the schematic.
+The model's delay error is printed at ss_cold and ff_hot without a limit.
 
 5. X impedance and decision
 ---------------------------
@@ -981,6 +980,22 @@ ZB swings through the threshold of the buffer, and OUT follows.
    Figure 2. X, Z, ZB and OUT on the slowest ±5 µA edge, extracted core, from
    the decision bench.
 
+5.1 Recovery from overload
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``overload`` bench starts from the operating point, drives alternating
+±5 µA bits from the Norton source, and adds +200 µA for 2 µs and later
+-200 µA for 2 µs. Each overload ends where the next bit takes the opposite
+sign. With every block extracted all 44 bits after the two overloads are
+decided correctly at tt, ss_cold and ff_hot, and X - Y 1 µs after the
+overloads is -2.1 and -0.2 mV at tt, -2.4 and -0.2 mV at ss_cold and -1.8 and
+0.0 mV at ff_hot, and within 3 mV 10 µs after them (``make datasheet``,
+revision ffda874). The servo's boost, which would move YS at about 50 mV/µs
+while X is driven past its rails, acts only in the first 30 µs or so after the
+supply ramp, so an overload moves YS only through the slow main pair. An
+overload inside that window still moves YS (``signoff/pending``,
+``overload_after_power_up``).
+
 6. Corner crossings
 -------------------
 
@@ -992,17 +1007,22 @@ systematic offset. Figures marked '(out)' lie outside a budget of the
 architecture, such as R_X of 100 Ω to 160 Ω or a delay of 12.5 ns, or outside
 a limit of the specification.
 
-Every crossing decides all 100 PRBS bits and meets every limit of the
-specification at 10 µA of IREF. The delay is at most 14.0 ns (fs, 1.71 V,
-85 °C), \|Z_X\| at 1 MHz at most 193 Ω (ss, 1.71 V, 85 °C), the least
-Re(Z_X) 22.2 Ω and the systematic offset within -91 nA to +51 nA. With IREF
-at 8 µA every current of the slicer falls with the reference, and the delay
-reaches 19.0 ns at tt, 16.0 ns at ss_cold and 22.3 ns at ff_hot, with
-\|Z_X\| of 214 Ω at ff_hot, beyond the limits that the specification sets
-at 10 µA. This margin stands open in ``signoff/pending``. At 12 µA every
-figure is within its limit. R_X at ff, 1.89 V, -40 °C is 49 Ω, against 86 Ω
-on the schematic, because Z rests between its clamps at zero input and
-couples into YS through the layout (design notes, note 33).
+Every crossing decides all 100 PRBS bits, also at IREF of 8 µA and 12 µA.
+With every block drawn, four hot crossings miss the delay limit of 15 ns,
+with 15.77 ns at fs, 1.71 V, 85 °C, 15.39 ns at fs, 1.89 V, 85 °C, 15.18 ns
+at sf, 1.71 V, 85 °C and 15.06 ns at ss, 1.71 V, 85 °C, and the least
+Re(Z_X) falls to 19.76 Ω and 19.94 Ω at the two fs crossings at 85 °C. With
+only the core drawn every crossing met every limit, at most 14.0 ns and at
+least 22.2 Ω. These misses stand open in ``signoff/pending`` (keys beginning
+``crossing:``), and the attempts on them are in the design notes, note 37.
+\|Z_X\| at 1 MHz is at most 198.7 Ω (ss, 1.71 V, 85 °C), and the
+systematic offset lies within -214 nA to +50 nA, beyond the budget of
+±200 nA at fs, 1.89 V, 85 °C. With IREF at 8 µA every current of the slicer
+falls with the reference, and the delay reaches 19.0 ns at tt, 16.0 ns at
+ss_cold and 22.3 ns at ff_hot, with \|Z_X\| of 224 Ω at ff_hot, beyond the
+limits that the specification sets at 10 µA. At 12 µA every figure is within
+its limit. R_X at ff, 1.89 V, -40 °C is now 75 Ω, against 49 Ω when Z left the
+core on its right (design notes, note 35).
 
 .. begin crossings
 
@@ -1554,10 +1574,14 @@ Its deck ramps the supply from 0 V in 1 µs with Y already held, starts with no
 operating point and leaves the Norton source at rest for 1.5 ms. The servo
 starts at zero correction and nulls X - Y through YS. Its boost carries up to
 about 1 µA into YS while \|X - Y\| exceeds about 14 mV, so X - Y reaches its
-settled value within about 10 µs. Within the first 55 µs the boost holds X - Y
-near the edge of its dead zone (about -10 mV, an input current of 0.1 µA)
-while the main pair of the servo recovers. The figures below are copied from
-``doc/startup.rst``, which names the revision that it ran on. A receiver
+settled value within about 10 µs (11 µs at fs, 1.71 V, 85 °C). Within the
+first 55 µs X - Y stays near the edge of the dead zone (-5 to -16 mV, an input
+current of up to 0.16 µA), and a timer ends the boost about 30 µs after the
+ramp. The main pair alone then brings X - Y within 3 mV after 263 to 302 µs at
+the three corners and up to 562 µs at fs, 1.71 V, -40 °C, later than the 240
+to 270 µs with the boost always on (``signoff/pending``, ``servo_settling``).
+The figures below are copied from ``doc/startup.rst``, which names the
+revision that it ran on. A receiver
 should allow 15 µs after the supply reaches its level before it relies on
 the first bit.
 
@@ -2114,7 +2138,8 @@ below.
      - both feedback arrays of the conveyor core get two units too many, which
        lifts the loop gain toward 1. The fitted model's R_X falls from
        101.2 Ω to 14.0 Ω at tt and from 110.3 Ω to 0.4 Ω at ff_hot (model
-       bench on the patched copy and on the clean design)
+       bench on the patched copy and on the clean design of revision ce9ec4c,
+       with only the core drawn)
      - ``zx_real`` (least Re(Z_X) of at least 20 Ω), and as the entry
        ``feedback_units_model`` the row ``model_rx`` (R_X of the fitted model of
        at least 20 Ω), in ``signoff/slicer.toml``
@@ -2231,6 +2256,50 @@ track over substrate. The bias lines carry 7.1 to 51.2 fF, X 20.2 fF and YS
 
 The pictures are drawn by ``make pictures`` with ``layout/png.py`` from the GDS
 of ``make layout``.
+
+11.2 From schematic blocks to drawn blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below set the slicer with every block as a schematic against the
+previous revision, where only the core was drawn, and against the slicer with
+every block drawn. The first and last come from the zx, delay and supply
+benches of ``make datasheet`` on revision ffda874 (the schematic view keeps
+the floorplan's loads between blocks), and the middle one from ``make
+datasheet`` on revision ce9ec4c, which ran the supply bench at tt alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Schematic blocks
+     - Core drawn
+     - Every block drawn
+   * - \|Z_X\| at 1 MHz
+     - tt / ss_cold / ff_hot
+     - 146 / 141 / 157 Ω
+     - 149 / 143 / 160 Ω
+     - 154 / 146 / 167 Ω
+   * - Least Re(Z_X)
+     - tt / ss_cold / ff_hot
+     - 47.3 / 49.4 / 45.3 Ω
+     - 26.9 / 28.6 / 25.6 Ω
+     - 23.9 / 25.6 / 22.7 Ω
+   * - Delay, worst edge
+     - tt / ss_cold / ff_hot
+     - 10.1 / 9.2 / 11.0 ns
+     - 12.1 / 11.1 / 13.4 ns
+     - 13.6 / 13.1 / 14.5 ns
+   * - Supply current
+     - tt / ss_cold / ff_hot
+     - 199.2 / 192.0 / 209.9 µA
+     - 199.7 µA at tt
+     - 199.4 / 192.0 / 210.6 µA
+
+One block drawn at a time at ff_hot, the fold adds 0.71 ns to the delay,
+z_gain 0.34 ns and out_buffer 0.27 ns, and the core about 2.0 ns (design notes,
+note 36). The least Re(Z_X) falls by about 3 Ω where the drawn blocks and the
+floorplan add capacitance at X.
 
 12. Verification scope
 ----------------------

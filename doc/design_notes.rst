@@ -686,3 +686,15 @@ box of its last unit on the grid, which placed the grid off its slot until the
 box was widened to the whole grid. The timer's capacitor first stood in a row
 of transistors and failed the spacing of a MIM plate to unrelated metal 3
 (capm.11), so it stands in its own group beside the grid.
+
+40. Model's Z node held at a clamp
+----------------------------------
+
+The model bench held Z at the threshold of OUT to read C_Z, the current gain
+and its delay. With every block drawn and the shorter nfet of note 36, that
+threshold lies within 20 mV of the upper clamp at ff_hot, whose follower then
+conducts, and C_Z came out as -3.9 fF with 22.9 uS at Z (model bench,
+ff_hot), so the fit failed. Holding Z midway between the clamps failed at
+ss_cold in the same way (-20 fF), because the clamps follow ZB and are on
+wherever ZB has left mid-rail. Z is now held where ZB sits at mid-rail, read
+from the same DC run of z_gain and out_buffer, where both followers are off.

@@ -152,11 +152,13 @@ def main(argv):
 
     # Decision threshold
     found = simulate("z_gain", folder, common)
-    v_th, z_below, z_above = spice.need(found, ["v_th_v", "z_below_v", "z_above_v"], "z_gain")
+    v_th, z_below, z_above, z_hold = spice.need(found, ["v_th_v", "z_below_v", "z_above_v", "z_hold_v"], "z_gain")
     v_wide = threshold_width(z_below, z_above)
 
-    # Z node
-    found = simulate("z_node", folder, common | {"V_TH": f"{v_th:.6g}", "F_CZ": f"{F_CZ:g}", "F_DELAY": f"{F_DELAY:g}"})
+    # Z node, held where ZB is at mid-rail and both clamps are off. The
+    # threshold of OUT can lie close enough to a clamp that its follower
+    # conducts there (within 20 mV of the upper clamp at ff_hot).
+    found = simulate("z_node", folder, common | {"V_HOLD": f"{z_hold:.6g}", "F_CZ": f"{F_CZ:g}", "F_DELAY": f"{F_DELAY:g}"})
     z_in_5u, z_in_2u, z_out_5u, z_out_2u, gain_z, c_z_ff, t_z_ns = spice.need(
         found, ["z_in_5u", "z_in_2u", "z_out_5u", "z_out_2u", "gain_z", "c_z_ff", "t_z_ns"], "z_node")
     if not 0 < t_z_ns < 100:

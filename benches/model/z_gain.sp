@@ -21,6 +21,7 @@ dc vz 0.5 1.3 0.2m
 meas dc v_th_v    find v(z) when v(out)=$OUT_MID
 meas dc z_below_v find v(z) when v(out)=$OUT_HIGH
 meas dc z_above_v find v(z) when v(out)=$OUT_LOW
+meas dc z_hold_v  find v(z) when v(zb)=$OUT_MID
 .endc
 
 .end

@@ -26,7 +26,7 @@ isig vref x dc 0 ac 0
 * teraohm, and chold shorts Z for AC when it is a microfarad.
 rhold xdut.z hold   1m
 lhold hold   zhold  1
-vhold zhold  0      $V_TH
+vhold zhold  0      $V_HOLD
 chold xdut.z zshort 1e-18
 vac   zshort 0      0
 iz    0      xdut.z dc 0 ac 1
@@ -43,11 +43,8 @@ dc isig -5u -1u 1u
 meas dc z_out_5u find v(xdut.z) at=-5u
 meas dc z_out_2u find v(xdut.z) at=-2u
 
-* Current gain and capacitance with Z held midway between its clamps, where
-* both clamp followers are off. At ff_hot the threshold lies within 20 mV of
-* the upper clamp, whose follower would add its own conductance and lag.
-let z_mid = (dc1.z_in_5u + dc2.z_out_5u) / 2
-alter @vhold[dc] = $$&z_mid
+* Current gain and capacitance with Z held where ZB is at mid-rail, so that
+* both clamp followers are off
 alter rhold 1m
 dc isig -5u 5u 5u
 let iz = i(vhold)

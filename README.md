@@ -56,37 +56,42 @@ The slicer has the following ports.
 
 ## 2. Results
 
-The table below comes from the runs of `make datasheet` on revision ce9ec4c,
+The table below comes from the runs of `make datasheet` on revision ffda874,
 which repeat every bench of `signoff/slicer.toml` one corner at a time, with
-the same 40 fixed seeds for the mismatch rows. CI runs the same benches through
+the same 40 fixed seeds for the mismatch rows. The model's runs were repeated on
+a later revision with the same design, once its Z node run held Z where both
+clamps are off (design notes, note 40). CI runs the same benches through
 `signoff run` and leaves its table in `build/signoff/slicer/spec/table.md`.
 Every block is simulated from its layout, extracted in the same run (Magic,
 capacitance only), and the top level carries the loads of the nets between
-blocks from the floorplan's lengths. The corners are tt (1.8 V, 27 °C), ss_cold (1.71 V, −40 °C) and
-ff_hot (1.89 V, 85 °C).
+blocks from the floorplan's lengths. The corners are tt (1.8 V, 27 °C),
+ss_cold (1.71 V, −40 °C) and ff_hot (1.89 V, 85 °C).
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
-| Offset, sigma of 40 runs | at most 250 nA | 188 nA | tt | met |
-| Offset, sigma of 40 runs at ss_cold and ff_hot (own row) | at most 250 nA | 216 nA | ss_cold | met |
-| \|Z_X\| at 1 MHz | at most 200 Ω | 160 Ω | ff_hot (tt 149 Ω) | met |
-| Least Re(Z_X), 10 kHz to 1 GHz | at least 20 Ω | 25.6 Ω | ff_hot, at 1 GHz | met |
-| Least Re(Z_X), 40 mismatch runs | at least 20 Ω | 26.6 Ω | tt | met |
-| Least Re(Z_X), 40 runs at ss_cold and ff_hot (own row) | at least 20 Ω | 25.3 Ω | ff_hot | met |
-| Delay, worst edge | at most 15 ns | 13.4 ns | ff_hot (tt 12.1 ns) | met |
+| Offset, sigma of 40 runs | at most 250 nA | 195 nA | tt | met |
+| Offset, sigma of 40 runs at ss_cold and ff_hot (own row) | at most 250 nA | 226 nA | ss_cold | met |
+| \|Z_X\| at 1 MHz | at most 200 Ω | 167 Ω | ff_hot (tt 154 Ω) | met |
+| Least Re(Z_X), 10 kHz to 1 GHz | at least 20 Ω | 22.7 Ω | ff_hot, at 1 GHz | met |
+| Least Re(Z_X), 40 mismatch runs | at least 20 Ω | 23.6 Ω | tt | met |
+| Least Re(Z_X), 40 runs at ss_cold and ff_hot (own row) | at least 20 Ω | 22.4 Ω | ff_hot | met |
+| Delay, worst edge | at most 15 ns | 14.5 ns | ff_hot (tt 13.6 ns) | met |
 | PRBS, 100 bits at 2 Mb/s | 100 bits | 100 | every corner | met |
 | X ripple after a step | at most 1 mV | 0.041 mV | ss_cold | met |
-| Supply current | at most 300 µA | 200 µA | tt | met |
-| Model delay error | at most 20 % | 1.5 % | tt (ss_cold 18.8 %, ff_hot 4.3 %, not gated) | met |
-| Model R_X (own row) | at least 20 Ω | 101 Ω | tt | met |
-| N mirror gate loop, phase margin (own row) | at least 60° | 64.5° | ff_hot | met |
-| P mirror gate loop, phase margin (own row) | at least 60° | 67.0° | ff_hot | met |
+| Supply current | at most 300 µA | 199 µA | tt | met |
+| Model delay error | at most 20 % | 7.0 % | tt (ss_cold 33.6 %, ff_hot 3.7 %, not gated) | met |
+| Model R_X (own row) | at least 20 Ω | 107 Ω | tt | met |
+| N mirror gate loop, phase margin (own row) | at least 60° | 63.6° | ff_hot | met |
+| P mirror gate loop, phase margin (own row) | at least 60° | 66.2° | ff_hot | met |
 | Servo phase margin (own row) | at least 60° | 89.6° | ff_hot | met |
 | Servo unity gain (own row) | at most 3 kHz | 1.2 kHz | ss_cold | met |
 | X − Y, servo settled (own row) | within ±20 mV | −1.4 mV | ss_cold | met |
 | Node A (own row) | at least 0.15 V | 0.25 V | ss_cold | met |
 | VDD − B (own row) | at least 0.15 V | 0.25 V | ss_cold | met |
-| Current gain X to Z (own row) | 0.95 to 1.05 | 0.968 | ss_cold | met |
+| Current gain X to Z (own row) | 0.95 to 1.05 | 0.967 | ss_cold | met |
+| Bits after ±200 µA overloads (own row) | 44 of 44 | 44 | every corner | met |
+| X − Y 1 µs after +200 µA (own row) | within ±20 mV | −2.4 mV | ss_cold | met |
+| X − Y 1 µs after −200 µA (own row) | within ±20 mV | −0.25 mV | tt | met |
 
 Every block is drawn, and each has its own configuration `signoff/NAME.toml`,
 which runs DRC (KLayout and Magic), LVS, extraction and one locked row on that
@@ -110,25 +115,27 @@ planted layout fault fails LVS of the core. The feedback-units fault is caught
 twice, by the least Re(Z_X) of the transistors and by the R_X of the fitted
 model, so it moves a figure of the model.
 
-The extracted core is set against its schematic below. Both come from the zx,
-delay and mirror_loop benches of `make datasheet` at each corner, the
-schematic with `--schematic`, where the core carries no wire estimates of its
-own. Extraction lowers the least Re(Z_X), which lies at 1 GHz, because the
-wells on X and the wiring add capacitance there, and it lowers the gate loops'
-phase margins through the wiring at the mirror nodes.
+The drawn slicer is set against its schematic below, with the figures of the
+previous revision between them, where only the core was drawn. The schematic
+and drawn columns come from the zx, delay, supply and mirror_loop benches of
+`make datasheet` on revision ffda874 (the schematic with `--schematic`, which
+keeps the floorplan's loads between blocks), and the middle column from
+`make datasheet` on revision ce9ec4c. Drawing the other five blocks adds
+wiring at X, at the folded nodes and at Z, which slows the mirrors and the
+output stage and lowers the least Re(Z_X), which lies at 1 GHz.
 
 | Figure | tt | ss_cold | ff_hot |
 |--------|----|---------|--------|
-| R_X at 100 kHz, schematic / extracted | 117 / 101 Ω | 116 / 114 Ω | 116 / 110 Ω |
-| \|Z_X\| at 1 MHz, schematic / extracted | 146 / 149 Ω | 141 / 143 Ω | 157 / 160 Ω |
-| Im(Z_X) at 1 MHz, schematic / extracted | 73 / 92 Ω | 60 / 64 Ω | 90 / 100 Ω |
-| Least Re(Z_X), schematic / extracted | 50.1 / 26.9 Ω | 52.1 / 28.6 Ω | 48.0 / 25.6 Ω |
-| Delay, schematic / extracted | 10.2 / 12.1 ns | 9.4 / 11.1 ns | 11.3 / 13.4 ns |
-| N and P gate loop margins, schematic / extracted | 75 and 79° / 69 and 72° | 74 and 78° / 68 and 73° | 70 and 73° / 65 and 67° |
-| Sigma of R_X over 40 runs, extracted | 12.7 Ω | 13.6 Ω | 12.3 Ω |
+| R_X at 100 kHz: schematic / core drawn / all drawn | 117 / 101 / 107 Ω | 116 / 114 / 116 Ω | 116 / 110 / 115 Ω |
+| \|Z_X\| at 1 MHz | 146 / 149 / 154 Ω | 141 / 143 / 146 Ω | 157 / 160 / 167 Ω |
+| Im(Z_X) at 1 MHz | 74 / 92 / 93 Ω | 60 / 64 / 66 Ω | 91 / 100 / 105 Ω |
+| Least Re(Z_X) | 47.3 / 26.9 / 23.9 Ω | 49.4 / 28.6 / 25.6 Ω | 45.3 / 25.6 / 22.7 Ω |
+| Delay | 10.1 / 12.1 / 13.6 ns | 9.2 / 11.1 / 13.1 ns | 11.0 / 13.4 / 14.5 ns |
+| Supply current | 199.2 / 199.7 / 199.4 µA | 192.0 / not run / 192.0 µA | 209.9 / not run / 210.6 µA |
+| N and P gate loop margins | 75 and 78° / 69 and 72° / 68 and 71° | 73 and 78° / 68 and 73° / 68 and 72° | 70 and 73° / 65 and 67° / 64 and 66° |
 
-The datasheet, `doc/datasheet.rst`, gives every row at each corner with the
-core extracted and as a schematic side by side, the mismatch spreads, the
+The datasheet, `doc/datasheet.rst`, gives every row at each corner with every
+block extracted and as a schematic side by side, the mismatch spreads, the
 model's parameters and its agreement with the transistors, the planted faults,
 the layout and the main curves.
 
