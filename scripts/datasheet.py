@@ -67,7 +67,7 @@ CURRENTS = [
     ("loop_gain", "Loop gain L",               ""),
 ]
 
-# Figures of the Min/Typ/Max table, extracted core
+# Figures of the Min/Typ/Max table, every block extracted
 SUMMARY = [
     ("zx",          "rx_100k_ohm",        "R_X at 100 kHz",              "ohm"),
     ("zx",          "mag_1mhz_ohm",       "\\|Z_X\\| at 1 MHz",           "ohm"),
@@ -347,7 +347,7 @@ def currents_table(root, corners):
 
 
 def summary_table(root, corners):
-    """Least, typical and greatest of each summary figure over the corners, extracted core."""
+    """Least, typical and greatest of each summary figure over the corners, every block extracted."""
     lines = []
     for bench, name, label, unit in SUMMARY:
         values = {corner: figure(root, "extracted", bench, corner, name) for corner in corners}
@@ -395,9 +395,9 @@ def blocks(root, config, pending, command, revision, crossings=None, startup=Non
     name, corners, rows = configuration(config)
     waiting = pending_rows(pending, name)
     view_note = (f"Each figure comes from ``signoff sim {config} BENCH --corner CORNER --samples 0 -j 1``, "
-                 f"once with the core extracted ({root}/extracted) and once with ``--schematic`` "
+                 f"once with every block extracted ({root}/extracted) and once with ``--schematic`` "
                  f"({root}/schematic), run by ``{command}`` on revision {revision}.")
-    mismatch_note = (f"Mismatch rows come from ``--samples {SAMPLES}`` on the extracted core "
+    mismatch_note = (f"Mismatch rows come from ``--samples {SAMPLES}`` with every block extracted "
                      f"({root}/mismatch) and are not run on the schematic.")
     found = {}
 
@@ -408,13 +408,13 @@ def blocks(root, config, pending, command, revision, crossings=None, startup=Non
 
     found["results"] = part([
         "Every row is listed below at each corner that it applies to, on the schematic and with the",
-        f"extracted core side by side. {view_note} {mismatch_note} The margin is the distance of the",
+        f"every block extracted side by side. {view_note} {mismatch_note} The margin is the distance of the",
         "extracted figure inside the limit, in the limit's unit, and is negative where the row is missed. 'pending' marks a",
         "row that ``signoff/pending`` lists with its reason."], results_table(root, rows, corners, waiting))
 
     found["summary"] = part([
         f"The least, typical ({TYPICAL}) and greatest figures over {', '.join(corners)} are listed below,",
-        "with the core extracted. Min and Max read 'no figure' unless every corner gave one."],
+        "with every block extracted. Min and Max read 'no figure' unless every corner gave one."],
         summary_table(root, corners))
 
     found["currents"] = part([
@@ -424,25 +424,25 @@ def blocks(root, config, pending, command, revision, crossings=None, startup=Non
 
     found["spreads"] = part([
         f"The spreads over the mismatch runs are listed below, from ``signoff sim {config} zx`` and",
-        f"``offset`` with ``--samples {SAMPLES} -j 1`` at each corner, extracted core. The sigma is",
+        f"``offset`` with ``--samples {SAMPLES} -j 1`` at each corner, every block extracted. The sigma is",
         "that of a sample (n - 1 in the denominator), as the sign-off tool takes it. The nominal figure",
         "comes from the run of the same bench and corner without mismatch."], spread_table(root))
 
     found["model"] = part([
         f"The card of the Verilog-A model fitted at each corner is listed below, as printed by",
-        f"``signoff sim {config} model --corner CORNER --samples 0 -j 1`` with the core extracted",
+        f"``signoff sim {config} model --corner CORNER --samples 0 -j 1`` with every block extracted",
         f"({root}/extracted/model)."], model_table(root, corners, MODEL_PARAMETERS, "Parameter"))
 
     found["agreement"] = part([
         "The model is set against the transistors below, from the same model runs. The transistor",
-        "figures come from the slicer with the extracted core, the model figures from the fitted",
+        "figures come from the slicer with every block extracted, the model figures from the fitted",
         "card alone."], model_table(root, corners, MODEL_AGREEMENT, "Figure"))
 
     if crossings:
         revision_found, tables = sweep_tables(crossings)
         if revision_found:
             sentences = [f"The corner crossings are copied below from ``{crossings}``, which ``make crossings``",
-                         f"wrote on revision {revision_found}. Every figure there comes from the extracted core, one",
+                         f"wrote on revision {revision_found}. Every figure there comes from the extracted blocks, one",
                          "bench at one corner, and '(out)' marks a figure outside its limit or budget."]
         else:
             sentences = [f"``{crossings}`` is missing or names no revision, so the crossings have no figure."]
@@ -456,7 +456,7 @@ def blocks(root, config, pending, command, revision, crossings=None, startup=Non
         revision_found, tables = sweep_tables(startup, ("startup",))
         if revision_found and "startup" in tables:
             sentences = [f"The figures below are copied from ``{startup}``, which ``make startup`` wrote on",
-                         f"revision {revision_found}, with the core extracted."]
+                         f"revision {revision_found}, with every block extracted."]
             table = tables["startup"]
         else:
             sentences = [f"``{startup}`` is missing, names no revision or holds no startup table."]

@@ -144,7 +144,7 @@ def window(time, start):
 def impedance_plot(root, revision):
     curves = impedance_curves(root)
     figure, (magnitude, real) = figure_with(
-        2, "X input impedance against frequency, extracted core",
+        2, "X input impedance against frequency, blocks extracted",
         f"signoff sim sweeps/datasheet.toml zcurve --corner {{{', '.join(CORNERS)}}}, revision {revision}")
     for corner, (frequency, resistance, size) in curves.items():
         magnitude.loglog(frequency, size, color=COLOURS[corner], label=corner)
@@ -166,7 +166,7 @@ def decision_plot(root, revision):
     corner, data, start, end = decision(root)
     keep, time = window(data["time"], start)
     figure, (input_axis, nodes) = figure_with(
-        2, f"Decision on the slowest ±5 µA edge at {corner}, extracted core",
+        2, f"Decision on the slowest ±5 µA edge at {corner}, blocks extracted",
         f"signoff sim sweeps/datasheet.toml decision --corner {corner}, revision {revision}")
     input_axis.plot(time, 1e3 * (data["v(x)"][keep] - 0.9), color="tab:blue", label="X - 0.9 V (mV)")
     input_axis.plot(time, 1e6 * data["i(vsense)"][keep], color="tab:gray", label="source current (µA)")
@@ -189,7 +189,7 @@ def offset_plot(root, revision):
     quantiles = np.array([normal.inv_cdf((index + 0.5) / values.size) for index in range(values.size)])
     mean, sigma = float(values.mean()), float(values.std(ddof=1))
     figure, (axis,) = figure_with(
-        1, f"Input offset of {values.size} mismatch runs at tt, extracted core",
+        1, f"Input offset of {values.size} mismatch runs at tt, blocks extracted",
         f"signoff sim signoff/slicer.toml offset --corner tt --samples {values.size}, revision {revision}")
     axis.plot(quantiles, values, "o", markersize=3, color="tab:blue", label="runs, sorted")
     axis.plot(quantiles, mean + sigma * quantiles, color="tab:blue", linewidth=1,
@@ -206,7 +206,7 @@ def offset_plot(root, revision):
 def model_plot(root, revision):
     transistor, model, start = model_edges(root)
     figure, (output,) = figure_with(
-        1, f"Model against transistors on the slower edge at {MODEL_CORNER}, model and extracted core",
+        1, f"Model against transistors on the slower edge at {MODEL_CORNER}, model and extracted blocks",
         f"signoff sim signoff/slicer.toml model --corner {MODEL_CORNER}, revision {revision}")
     source = output.twinx()
     keep, time = window(transistor["time"], start)
