@@ -151,7 +151,7 @@ view.
 
 .. begin rows
 
-.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874.
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874 (the model runs on ba2f2e2).
 
 Every row of ``signoff/slicer.toml`` and of the limits file that it includes is
 listed below. Rows of the specification come from the locked limits, and the
@@ -331,18 +331,18 @@ gates nothing.
 
 .. begin results
 
-.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874.
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874 (the model runs on ba2f2e2).
 
 Every row is listed below at each corner that it applies to, on the schematic
-and with the extracted core side by side. Each figure comes from ``signoff sim
-signoff/slicer.toml BENCH --corner CORNER --samples 0 -j 1``, once with the
-core extracted (build/datasheet/extracted) and once with ``--schematic``
-(build/datasheet/schematic), run by ``make datasheet`` on revision ffda874.
-Mismatch rows come from ``--samples 40`` on the extracted core
-(build/datasheet/mismatch) and are not run on the schematic. The margin is the
-distance of the extracted figure inside the limit, in the limit's unit, and is
-negative where the row is missed. 'pending' marks a row that
-``signoff/pending`` lists with its reason.
+and with the every block extracted side by side. Each figure comes from
+``signoff sim signoff/slicer.toml BENCH --corner CORNER --samples 0 -j 1``,
+once with every block extracted (build/datasheet/extracted) and once with
+``--schematic`` (build/datasheet/schematic), run by ``make datasheet`` on
+revision ffda874 (the model runs on ba2f2e2). Mismatch rows come from
+``--samples 40`` with every block extracted (build/datasheet/mismatch) and are
+not run on the schematic. The margin is the distance of the extracted figure
+inside the limit, in the limit's unit, and is negative where the row is missed.
+'pending' marks a row that ``signoff/pending`` lists with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -519,8 +519,8 @@ negative where the row is missed. 'pending' marks a row that
      - tt
      - at most 20 %
      - 8.504
-     - 6.674
-     - +13.33
+     - 6.954
+     - +13.05
      - met
    * - ``zx_real_mismatch_corners``
      - ss_cold
@@ -714,10 +714,10 @@ negative where the row is missed. 'pending' marks a row that
    * - ``model_rx``
      - ff_hot
      - at least 20 Ω
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 116.4
+     - 114.6
+     - +94.55
+     - met
    * - ``z_current_gain``
      - tt
      - 0.95 to 1.05
@@ -810,10 +810,10 @@ negative where the row is missed. 'pending' marks a row that
 
 .. begin summary
 
-.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874.
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874 (the model runs on ba2f2e2).
 
 The least, typical (tt) and greatest figures over tt, ss_cold, ff_hot are
-listed below, with the core extracted. Min and Max read 'no figure' unless
+listed below, with every block extracted. Min and Max read 'no figure' unless
 every corner gave one.
 
 .. list-table::
@@ -896,7 +896,7 @@ rise and R_X with it. The currents are listed below at each corner.
 
 .. begin currents
 
-.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874.
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874 (the model runs on ba2f2e2).
 
 The currents of the conveyor, R0 and the loop gain are listed below at each
 corner, from ``signoff sim sweeps/crossings.toml oppoint --schematic --corner
@@ -960,11 +960,11 @@ The X impedance of the extracted slicer is plotted in Figure 1 from 10 kHz to
 whose deck repeats the AC run of the zx bench and writes Z_X at every point.
 ``sweeps/datasheet.toml`` includes ``signoff/slicer.toml`` and adds the two
 plotting benches, so CI does not run them. The real part is least at 1 GHz,
-where the wells on X and the wiring of the extracted core add capacitance.
+where the wells on X and the wiring of the extracted blocks add capacitance.
 
 .. figure:: datasheet_impedance.png
 
-   Figure 1. \|Z_X\| and Re(Z_X) against frequency, extracted core, from the
+   Figure 1. \|Z_X\| and Re(Z_X) against frequency, every block extracted, from the
    zcurve bench at tt, ss_cold and ff_hot.
 
 One decision is shown in Figure 2 at the corner whose decision run has the
@@ -977,7 +977,7 @@ ZB swings through the threshold of the buffer, and OUT follows.
 
 .. figure:: datasheet_decision.png
 
-   Figure 2. X, Z, ZB and OUT on the slowest ±5 µA edge, extracted core, from
+   Figure 2. X, Z, ZB and OUT on the slowest ±5 µA edge, every block extracted, from
    the decision bench.
 
 5.1 Recovery from overload
@@ -1026,12 +1026,12 @@ core on its right (design notes, note 35).
 
 .. begin crossings
 
-.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874.
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874 (the model runs on ba2f2e2).
 
 The corner crossings are copied below from ``doc/crossings.rst``, which ``make
-crossings`` wrote on revision 123f7b2. Every figure there comes from the
-extracted core, one bench at one corner, and '(out)' marks a figure outside its
-limit or budget.
+crossings`` wrote on revision ffda874. Every figure there comes from the
+extracted blocks, one bench at one corner, and '(out)' marks a figure outside
+its limit or budget.
 
 The figures of the zx bench at each crossing are listed below.
 
@@ -1046,166 +1046,166 @@ The figures of the zx bench at each crossing are listed below.
      - least Re
      - X - Y
    * - tt
-     - 101.2
-     - 118
-     - 91.52
-     - 149.3
-     - 26.88
-     - -0.9302
+     - 107.5
+     - 123.6
+     - 92.52
+     - 154.4
+     - 23.94
+     - -0.9323
    * - ss_cold
-     - 113.7
-     - 127.7
-     - 64
-     - 142.8
-     - 28.59
+     - 115.7
+     - 130.1
+     - 66.24
+     - 146
+     - 25.64
      - -1.414
    * - ff_hot
-     - 110.3
-     - 125
-     - 100.4
-     - 160.3
-     - 25.58
-     - -0.4904
+     - 114.6
+     - 130.1
+     - 105.1
+     - 167.3
+     - 22.69
+     - -0.4999
    * - sf_cold_low
-     - 105.5
-     - 123.5
-     - 66.46
-     - 140.2
-     - 30.6
-     - -0.844
+     - 107.9
+     - 126.3
+     - 68.84
+     - 143.8
+     - 27.43
+     - -0.8444
    * - sf_cold_high
-     - 97.48 (out)
-     - 113.7
-     - 66.62
-     - 131.8
-     - 31.09
-     - 0.574
+     - 99.41 (out)
+     - 116.2
+     - 69.68
+     - 135.5
+     - 27.83
+     - 0.5723
    * - sf_hot_low
-     - 141.4
-     - 157.2
-     - 99.77
-     - 186.2
-     - 25.83
-     - -0.3158
+     - 144.2
+     - 160.9
+     - 104.3
+     - 191.7
+     - 22.92
+     - -0.319
    * - sf_hot_high
-     - 135.4
-     - 150.3
-     - 100.2
-     - 180.6
-     - 26.04
-     - 1.128
+     - 138.4
+     - 154.2
+     - 104.7
+     - 186.4
+     - 23.09
+     - 1.118
    * - fs_cold_low
-     - 90.79 (out)
-     - 102.8
-     - 62.96
-     - 120.6
-     - 28.91
+     - 93.51 (out)
+     - 106.1
+     - 65.47
+     - 124.6
+     - 25.89
      - -2.817
    * - fs_cold_high
-     - 79.67 (out)
-     - 89.21
-     - 63.72
-     - 109.6
-     - 29.33
-     - -1.527
+     - 80.3 (out)
+     - 91.17
+     - 68.79
+     - 114.2
+     - 26.2
+     - -1.528
    * - fs_hot_low
-     - 106
-     - 135.9
-     - 128.7
-     - 187.1
-     - 22.2
-     - -2.464
+     - 113.5
+     - 142.2
+     - 130.4
+     - 192.9
+     - 19.76 (out)
+     - -2.469
    * - fs_hot_high
-     - 123.2
-     - 139.5
-     - 108.6
-     - 176.8
-     - 22.42
-     - -1.114
+     - 126.5
+     - 144
+     - 113.6
+     - 183.4
+     - 19.94 (out)
+     - -1.122
    * - ss_cold_high
-     - 99.86 (out)
-     - 110.7
-     - 59.91
-     - 125.8
-     - 28.99
-     - -0.08062
+     - 102.2
+     - 113.5
+     - 62.37
+     - 129.5
+     - 25.95
+     - -0.08181
    * - ss_hot_low
-     - 150.9
-     - 166.3
-     - 98.5
-     - 193.3
-     - 22.69
-     - -0.9394
+     - 153.8
+     - 170.1
+     - 102.6
+     - 198.7
+     - 20.19
+     - -0.9419
    * - ff_hot_low
-     - 119.5
-     - 137
-     - 108.7
-     - 174.9
-     - 25.35
-     - -1.899
+     - 122.9
+     - 141.4
+     - 113.4
+     - 181.3
+     - 22.51
+     - -1.903
    * - ff_cold_high
-     - 49.2 (out)
-     - 81.69
-     - 90.94
-     - 122.2
-     - 33.06
-     - -0.9607
+     - 75.19 (out)
+     - 88.45
+     - 73.81
+     - 115.2
+     - 29.45
+     - -0.9622
    * - ss_cold_low_rc
-     - 101.3
-     - 114.4
-     - 58.71
-     - 128.6
-     - 28.55
+     - 104.5
+     - 118
+     - 60.92
+     - 132.8
+     - 25.61
      - -1.414
    * - ff_hot_high_rc
-     - 128.2
-     - 145.2
-     - 111.5
-     - 183.1
-     - 25.61
-     - -0.4904
+     - 130.7
+     - 148.8
+     - 116.2
+     - 188.8
+     - 22.72
+     - -0.4999
    * - tt_iref_ua_8.0
-     - 132
-     - 151.8
-     - 122.2
-     - 194.9
-     - 23
-     - -0.8908
+     - 135.7
+     - 156.7
+     - 127.6
+     - 202.1 (out)
+     - 20.4
+     - -0.8933
    * - tt_iref_ua_12.0
-     - 96.9 (out)
-     - 105.6
-     - 59.86
-     - 121.4
-     - 30.28
-     - -0.9586
+     - 98.58 (out)
+     - 108
+     - 63.18
+     - 125.1
+     - 27.11
+     - -0.9604
    * - ss_cold_iref_ua_8.0
-     - 136.6
-     - 156.4
-     - 92.94
-     - 182
-     - 24.49
+     - 139.1
+     - 159.7
+     - 96.37
+     - 186.5
+     - 21.83
      - -1.392
    * - ss_cold_iref_ua_12.0
-     - 99.44 (out)
-     - 110.3
-     - 48.24
-     - 120.4
-     - 32.17
-     - -1.427
+     - 101
+     - 112.2
+     - 49.84
+     - 122.8
+     - 29.02
+     - -1.428
    * - ff_hot_iref_ua_8.0
-     - 130.1
-     - 153.4
-     - 149.5
-     - 214.3 (out)
-     - 21.86
-     - -0.4375
+     - 135.2
+     - 160.2
+     - 156.5
+     - 223.9 (out)
+     - 19.32 (out)
+     - -0.4483
    * - ff_hot_iref_ua_12.0
-     - 97.5 (out)
-     - 107.7
-     - 73.11
-     - 130.1
-     - 28.86
-     - -0.5312
+     - 101.1
+     - 111.9
+     - 76.49
+     - 135.5
+     - 25.7
+     - -0.5396
 
 The figures of the delay bench at each crossing are listed below.
 
@@ -1215,51 +1215,51 @@ The figures of the delay bench at each crossing are listed below.
    * - Corner
      - delay
    * - tt
-     - 12.06
+     - 13.55 (out)
    * - ss_cold
-     - 11.1
+     - 13.07 (out)
    * - ff_hot
-     - 13.41 (out)
+     - 14.5 (out)
    * - sf_cold_low
-     - 11.53
+     - 13.38 (out)
    * - sf_cold_high
-     - 10.87
+     - 12.46
    * - sf_hot_low
-     - 13.52 (out)
+     - 15.18 (out)
    * - sf_hot_high
-     - 13.43 (out)
+     - 15 (out)
    * - fs_cold_low
-     - 10.61
+     - 12.04
    * - fs_cold_high
-     - 10.58
+     - 11.89
    * - fs_hot_low
-     - 14.02 (out)
+     - 15.77 (out)
    * - fs_hot_high
-     - 13.73 (out)
+     - 15.39 (out)
    * - ss_cold_high
-     - 10.67
+     - 12.28
    * - ss_hot_low
-     - 13.36 (out)
+     - 15.06 (out)
    * - ff_hot_low
-     - 13.37 (out)
+     - 14.91 (out)
    * - ff_cold_high
-     - 10.53
+     - 11.79
    * - ss_cold_low_rc
-     - 11.22
+     - 12.99 (out)
    * - ff_hot_high_rc
-     - 13.32 (out)
+     - 14.96 (out)
    * - tt_iref_ua_8.0
-     - 18.96 (out)
+     - 20.84 (out)
    * - tt_iref_ua_12.0
-     - 9.422
+     - 10.7
    * - ss_cold_iref_ua_8.0
-     - 16.02 (out)
+     - 18.29 (out)
    * - ss_cold_iref_ua_12.0
-     - 9.11
+     - 10.9
    * - ff_hot_iref_ua_8.0
-     - 22.35 (out)
+     - 23.99 (out)
    * - ff_hot_iref_ua_12.0
-     - 10.47
+     - 11.81
 
 The figures of the prbs bench at each crossing are listed below.
 
@@ -1324,74 +1324,74 @@ The figures of the offset bench at each crossing are listed below.
      - systematic offset (nA)
      - hysteresis (nA)
    * - tt
-     - -11
-     - 9.993
+     - -12.5
+     - 11
    * - ss_cold
-     - 50.5
-     - 11
-   * - ff_hot
-     - -31.01
-     - 2.916
-   * - sf_cold_low
-     - 49
-     - 12
-   * - sf_cold_high
+     - 49.5
      - 13
+   * - ff_hot
+     - -106.8
+     - 2.811
+   * - sf_cold_low
+     - 47.5
+     - 13
+   * - sf_cold_high
      - 12
+     - 14
    * - sf_hot_low
-     - 10.5
-     - 9.003
+     - 9.29
+     - 10.58
    * - sf_hot_high
-     - 5.501
-     - 9.004
+     - 4.074
+     - 10.15
    * - fs_cold_low
-     - -9.5
-     - 9.001
+     - -11
+     - 10
    * - fs_cold_high
-     - -13.5
-     - 9.001
+     - -15
+     - 10
    * - fs_hot_low
-     - -90.54
-     - 2.962
+     - -197.5
+     - 3.066
    * - fs_hot_high
-     - -71.42
-     - 2.975
+     - -214.3 (out)
+     - 3.07
    * - ss_cold_high
-     - 13.5
-     - 11
-   * - ss_hot_low
      - 12.5
-     - 9.006
+     - 13
+   * - ss_hot_low
+     - 11.5
+     - 11
    * - ff_hot_low
-     - -41.68
-     - 3.037
+     - -101.8
+     - 2.986
    * - ff_cold_high
-     - -10.51
-     - 9.03
+     - -12.5
+     - 11
    * - ss_cold_low_rc
-     - 50.5
-     - 11
+     - 49.5
+     - 13
    * - ff_hot_high_rc
-     - -30.74
-     - 3.178
+     - -106.6
+     - 3.037
    * - tt_iref_ua_8.0
-     - -13.96
-     - 9.928
+     - -14.51
+     - 10.99
    * - tt_iref_ua_12.0
-     - -4.5
-     - 9.002
+     - -5.999
+     - 10
    * - ss_cold_iref_ua_8.0
-     - 8
-     - 12
+     - 7
+     - 14
    * - ss_cold_iref_ua_12.0
-     - 156.5
-     - 11
+     - 154.5
+     - 13
    * - ff_hot_iref_ua_8.0
-     - -29.11
-     - 3.336
+     - -105
+     - 3.224
    * - ff_hot_iref_ua_12.0
-     - -31.08
-     - 2.616
+     - -106.8
+     - 2.512
 
 The figures of the mirror_loop bench at each crossing are listed below.
 
@@ -1406,166 +1406,166 @@ The figures of the mirror_loop bench at each crossing are listed below.
      - N delay
      - P delay
    * - tt
-     - 69.4
-     - 72.32
-     - 32.15
-     - 31.5
-     - 6.669 (out)
-     - 7.196 (out)
+     - 68.46
+     - 71.46
+     - 30.52
+     - 31.1
+     - 6.793 (out)
+     - 7.322 (out)
    * - ss_cold
-     - 68.28
-     - 72.6
-     - 39.85
-     - 42.6
-     - 6.183 (out)
-     - 6.285 (out)
+     - 67.74
+     - 72.26
+     - 37.51
+     - 41.73
+     - 6.297 (out)
+     - 6.38 (out)
    * - ff_hot
-     - 64.5
-     - 67
-     - 27.62
-     - 27.25
-     - 7.014 (out)
-     - 7.686 (out)
+     - 63.55
+     - 66.17
+     - 26.34
+     - 26.9
+     - 7.156 (out)
+     - 7.836 (out)
    * - sf_cold_low
-     - 69.09
-     - 69.45
-     - 39.34
-     - 44.5
-     - 5.567 (out)
-     - 5.701 (out)
+     - 68.24
+     - 69.04
+     - 37.26
+     - 43.63
+     - 5.679 (out)
+     - 5.797 (out)
    * - sf_cold_high
-     - 69.14
-     - 69.23
-     - 39.21
-     - 44.42
-     - 5.578 (out)
-     - 5.726 (out)
+     - 68.2
+     - 68.74
+     - 37.09
+     - 43.53
+     - 5.686 (out)
+     - 5.823 (out)
    * - sf_hot_low
-     - 69.92
-     - 73.49
-     - 27.96
-     - 26.75
-     - 7.49 (out)
-     - 8.214 (out)
+     - 68.92
+     - 72.73
+     - 26.63
+     - 26.49
+     - 7.626 (out)
+     - 8.357 (out)
    * - sf_hot_high
-     - 70.06
-     - 73.15
-     - 27.93
-     - 26.99
-     - 7.496 (out)
-     - 8.2 (out)
+     - 69.01
+     - 72.39
+     - 26.5
+     - 26.64
+     - 7.629 (out)
+     - 8.343 (out)
    * - fs_cold_low
-     - 67.11
-     - 69.76
-     - 39
-     - 41.21
-     - 5.774 (out)
-     - 5.928 (out)
+     - 66.52
+     - 69.1
+     - 36.86
+     - 40.54
+     - 5.894 (out)
+     - 6.026 (out)
    * - fs_cold_high
-     - 67.04
-     - 69.55
-     - 38.51
-     - 41.05
-     - 5.793 (out)
-     - 5.966 (out)
+     - 66.26
+     - 68.78
+     - 36.39
+     - 40.33
+     - 5.91 (out)
+     - 6.068 (out)
    * - fs_hot_low
-     - 69.11
-     - 73.32
-     - 27.33
-     - 25.34
-     - 7.776 (out)
-     - 8.458 (out)
+     - 68.14
+     - 72.43
+     - 25.98
+     - 25.06
+     - 7.921 (out)
+     - 8.604 (out)
    * - fs_hot_high
-     - 69.32
-     - 73
-     - 27.25
-     - 25.61
-     - 7.758 (out)
-     - 8.407 (out)
-   * - ss_cold_high
-     - 67.77
-     - 68.42
-     - 38.65
-     - 43.64
-     - 5.552 (out)
-     - 5.711 (out)
-   * - ss_hot_low
-     - 68.73
-     - 72.23
-     - 27.88
-     - 26.83
-     - 7.391 (out)
-     - 8.032 (out)
-   * - ff_hot_low
-     - 70.33
-     - 74.55
-     - 26.98
-     - 24.97
-     - 7.857 (out)
-     - 8.607 (out)
-   * - ff_cold_high
-     - 67.4
-     - 70.27
-     - 39.49
-     - 41.48
-     - 5.814 (out)
-     - 5.98 (out)
-   * - ss_cold_low_rc
-     - 63.45
-     - 62.36
-     - 37.91
-     - 44.75
-     - 4.958 (out)
-     - 5.114 (out)
-   * - ff_hot_high_rc
-     - 73.56
-     - 80.6
-     - 26.99
-     - 23.74
-     - 8.743 (out)
-     - 9.497 (out)
-   * - tt_iref_ua_8.0
-     - 69.33
+     - 68.28
      - 72.09
-     - 23.82
-     - 23.8
-     - 8.295 (out)
-     - 9.031 (out)
+     - 25.91
+     - 25.32
+     - 7.901 (out)
+     - 8.554 (out)
+   * - ss_cold_high
+     - 66.92
+     - 67.82
+     - 36.81
+     - 43.04
+     - 5.663 (out)
+     - 5.808 (out)
+   * - ss_hot_low
+     - 67.82
+     - 71.49
+     - 26.66
+     - 26.62
+     - 7.529 (out)
+     - 8.173 (out)
+   * - ff_hot_low
+     - 69.28
+     - 73.66
+     - 25.68
+     - 24.67
+     - 8 (out)
+     - 8.755 (out)
+   * - ff_cold_high
+     - 66.6
+     - 69.63
+     - 37.16
+     - 40.67
+     - 5.927 (out)
+     - 6.081 (out)
+   * - ss_cold_low_rc
+     - 62.8
+     - 61.84
+     - 36.1
+     - 43.94
+     - 5.073 (out)
+     - 5.21 (out)
+   * - ff_hot_high_rc
+     - 72.48
+     - 79.66
+     - 25.59
+     - 23.49
+     - 8.883 (out)
+     - 9.643 (out)
+   * - tt_iref_ua_8.0
+     - 68.17
+     - 70.68
+     - 22.78
+     - 23.52
+     - 8.447 (out)
+     - 9.188 (out)
    * - tt_iref_ua_12.0
-     - 67.72
-     - 71.85
-     - 42.62
-     - 40.39
-     - 5.608 (out)
-     - 5.993 (out)
+     - 67.07
+     - 71.32
+     - 39.91
+     - 39.74
+     - 5.715 (out)
+     - 6.099 (out)
    * - ss_cold_iref_ua_8.0
-     - 72.08
-     - 74.82
-     - 28.8
-     - 31.29
-     - 7.582 (out)
-     - 7.813 (out)
+     - 71.06
+     - 73.81
+     - 27.67
+     - 31.08
+     - 7.721 (out)
+     - 7.928 (out)
    * - ss_cold_iref_ua_12.0
-     - 63.95
-     - 67.73
-     - 53.25
-     - 58.42
-     - 5.317 (out)
-     - 5.299 (out)
+     - 64.06
+     - 68.14
+     - 49.43
+     - 56.41
+     - 5.416 (out)
+     - 5.381 (out)
    * - ff_hot_iref_ua_8.0
-     - 62.75
-     - 66.62
-     - 21.28
-     - 21.12
-     - 8.802 (out)
-     - 9.677 (out)
+     - 61.69
+     - 65.22
+     - 20.37
+     - 20.85
+     - 8.979 (out)
+     - 9.864 (out)
    * - ff_hot_iref_ua_12.0
-     - 65.62
-     - 67.29
-     - 34.82
-     - 33.85
-     - 5.85 (out)
-     - 6.372 (out)
+     - 64.72
+     - 66.72
+     - 33.03
+     - 33.38
+     - 5.969 (out)
+     - 6.497 (out)
 
 .. end crossings
 
@@ -1587,10 +1587,10 @@ the first bit.
 
 .. begin startup
 
-.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874.
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874 (the model runs on ba2f2e2).
 
 The figures below are copied from ``doc/startup.rst``, which ``make startup``
-wrote on revision 123f7b2, with the core extracted.
+wrote on revision ffda874, with every block extracted.
 
 .. list-table::
    :header-rows: 1
@@ -1602,106 +1602,106 @@ wrote on revision 123f7b2, with the core extracted.
      - X - Y settled
      - YS - Y settled
    * - tt
-     - 2.627
-     - -3.937
-     - -10.79
-     - -0.9303
-     - 75
+     - 2.814
+     - -4.225
+     - -13.4
+     - -0.9326
+     - 74.99
    * - ss_cold
-     - 3.146
-     - 4.174
-     - -7.736
-     - -1.414
-     - -84.88
+     - 3.063
+     - 2.69
+     - -9.291
+     - -1.415
+     - -84.89
    * - ff_hot
-     - 5.044
-     - -20.22
-     - -10.32
-     - -0.4906
+     - 5.539
+     - -23.24
+     - -11.77
+     - -0.5002
      - 218.6
    * - sf_cold_low
-     - 3.712
-     - 11.53
-     - -4.316
-     - -0.844
+     - 3.818
+     - 10.55
+     - -5.248
+     - -0.8445
      - -197.4
    * - sf_cold_high
-     - 3.591
-     - 11.58
-     - -3.964
-     - 0.574
+     - 3.716
+     - 11.13
+     - -4.75
+     - 0.5723
      - -197.5
    * - sf_hot_low
-     - 1.404
-     - 1.698
-     - -8.048
-     - -0.3162
-     - -32.52
+     - 1.411
+     - 1.087
+     - -9.02
+     - -0.3198
+     - -32.54
    * - sf_hot_high
-     - 2.294
-     - 2.02
-     - -7.433
-     - 1.127
-     - -32.98
+     - 2.23
+     - 1.375
+     - -8.31
+     - 1.117
+     - -33.01
    * - fs_cold_low
-     - 3.811
-     - -11.42
-     - -11.05
+     - 4.019
+     - -12.68
+     - -15.74
      - -2.817
      - 171.8
    * - fs_cold_high
-     - 3.508
-     - -11.02
-     - -10.88
-     - -1.527
+     - 3.667
+     - -11.44
+     - -13.82
+     - -1.528
      - 171.4
    * - fs_hot_low
-     - 10.48
-     - -94.39
-     - -10.48
-     - -2.464
-     - 335.5 (out)
+     - 10.93
+     - -105.1
+     - -12.75
+     - -2.47
+     - 335.4 (out)
    * - fs_hot_high
-     - 10.21
-     - -86.24
-     - -10.39
-     - -1.114
+     - 10.7
+     - -97.82
+     - -11.33
+     - -1.123
      - 334.7 (out)
    * - ss_cold_high
-     - 2.837
-     - 3.257
-     - -9.182
-     - -0.08064
-     - -85.16
+     - 2.86
+     - 2.545
+     - -10.17
+     - -0.08187
+     - -85.18
    * - ss_hot_low
-     - 3.194
-     - -6.395
-     - -10.82
-     - -0.94
-     - 78.6
+     - 3.409
+     - -7.053
+     - -13.83
+     - -0.9432
+     - 78.58
    * - ff_hot_low
-     - 6.837
-     - -29.85
-     - -10.58
-     - -1.9
+     - 7.149
+     - -33.34
+     - -12.6
+     - -1.904
      - 219.2
    * - ff_cold_high
-     - 2.103
-     - -1.249
-     - -11.2
-     - -0.9607
-     - 54.4
+     - 2.156
+     - -1.604
+     - -12.89
+     - -0.9622
+     - 54.39
    * - ss_cold_low_rc
-     - 2.919
-     - 1.393
-     - -11.66
+     - 2.835
+     - 0.5311
+     - -13.31
      - -1.414
-     - -84.88
+     - -84.89
    * - ff_hot_high_rc
-     - 7.961
-     - -36.9
-     - -10.62
-     - -0.492
+     - 8.328
+     - -41.04
+     - -11.03
+     - -0.5022
      - 218.6
 
 .. end startup
@@ -1720,11 +1720,11 @@ ramp up and down through zero.
 
 .. begin spreads
 
-.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874.
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874 (the model runs on ba2f2e2).
 
 The spreads over the mismatch runs are listed below, from ``signoff sim
 signoff/slicer.toml zx`` and ``offset`` with ``--samples 40 -j 1`` at each
-corner, extracted core. The sigma is that of a sample (n - 1 in the
+corner, every block extracted. The sigma is that of a sample (n - 1 in the
 denominator), as the sign-off tool takes it. The nominal figure comes from the
 run of the same bench and corner without mismatch.
 
@@ -1852,7 +1852,7 @@ of the 40 runs at tt lies between -364 nA and +345 nA, as Figure 3 shows.
 .. figure:: datasheet_offset.png
 
    Figure 3. Offset of the 40 mismatch runs at tt against the normal quantile,
-   extracted core, from ``signoff sim signoff/slicer.toml offset --corner tt
+   every block extracted, from ``signoff sim signoff/slicer.toml offset --corner tt
    --samples 40 -j 1``. The slope of the fitted line is the sigma, and the
    dashed line has the slope of the 250 nA limit.
 
@@ -1905,11 +1905,11 @@ with. The block run behind each parameter is listed below.
 
 .. begin model
 
-.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874.
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874 (the model runs on ba2f2e2).
 
 The card of the Verilog-A model fitted at each corner is listed below, as
 printed by ``signoff sim signoff/slicer.toml model --corner CORNER --samples 0
--j 1`` with the core extracted (build/datasheet/extracted/model).
+-j 1`` with every block extracted (build/datasheet/extracted/model).
 
 .. list-table::
    :header-rows: 1
@@ -1923,81 +1923,81 @@ printed by ``signoff sim signoff/slicer.toml model --corner CORNER --samples 0
      - Ω
      - 107.5
      - 115.7
-     - no figure
+     - 114.6
    * - ``l_x``
      - µH
      - 17.46
      - 14.2
-     - no figure
+     - 19.5
    * - ``r_p``
      - Ω
      - 1303
      - 1023
-     - no figure
+     - 1714
    * - ``i_os``
      - nA
      - -12.5
      - 49.5
-     - no figure
+     - -106.8
    * - ``gain_z``
      - 
      - 0.9719
      - 0.9694
-     - no figure
+     - 0.9704
    * - ``t_z``
      - ns
      - 11.62
      - 10.37
-     - no figure
+     - 12.61
    * - ``c_z``
      - fF
-     - 38.42
-     - 34.64
-     - no figure
+     - 38.99
+     - 37.61
+     - 9.025
    * - ``v_hi``
      - V
      - 0.9245
      - 0.8692
-     - no figure
+     - 1.043
    * - ``v_lo``
      - V
      - 0.8495
      - 0.7447
-     - no figure
+     - 0.9609
    * - ``v_soft``
      - mV
      - 7.035
      - 25.72
-     - no figure
+     - 8.997
    * - ``v_th``
      - V
      - 0.8909
      - 0.7733
-     - no figure
+     - 1.019
    * - ``v_wide``
      - mV
      - 0.2034
      - 0.1103
-     - no figure
+     - 0.5216
    * - ``t_out``
      - ns
      - 3.312
-     - 8.595
-     - no figure
+     - 8.607
+     - 1.963
    * - ``idd``
      - µA
      - 194.8
      - 188.9
-     - no figure
+     - 208.3
 
 .. end model
 
 .. begin agreement
 
-.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874.
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874 (the model runs on ba2f2e2).
 
 The model is set against the transistors below, from the same model runs. The
-transistor figures come from the slicer with the extracted core, the model
+transistor figures come from the slicer with every block extracted, the model
 figures from the fitted card alone.
 
 .. list-table::
@@ -2012,37 +2012,37 @@ figures from the fitted card alone.
      - Ω
      - 159.6
      - 151.9
-     - no figure
+     - 173.4
    * - \|Z_X\| at 1 MHz, transistors
      - Ω
      - 154.4
      - 146
-     - no figure
+     - 167.3
    * - R_X, model
      - Ω
      - 107.6
      - 115.8
-     - no figure
+     - 114.6
    * - R_X, transistors
      - Ω
      - 107.5
      - 115.7
-     - no figure
+     - 114.6
    * - Delay, model
      - ns
-     - 14.46
-     - 17.36
-     - no figure
+     - 14.5
+     - 17.47
+     - 13.96
    * - Delay, transistors
      - ns
      - 13.55
      - 13.07
-     - no figure
+     - 14.5
    * - Delay error
      - \%
-     - 6.674
-     - 32.8
-     - no figure
+     - 6.954
+     - 33.62
+     - 3.716
 
 .. end agreement
 
@@ -2057,7 +2057,7 @@ model alone agrees with it within 0.1 Ω. Figure 4 shows the edge at tt.
 
    Figure 4. OUT of the model and of the transistors on the slower edge at tt,
    from ``signoff sim signoff/slicer.toml model --corner tt --samples 0 -j 1``.
-   The transistors are the slicer with the extracted core, and the model is
+   The transistors are the slicer with every block extracted, and the model is
    the card fitted in the same run.
 
 9. Long records on the model
@@ -2065,9 +2065,11 @@ model alone agrees with it within 0.1 Ω. Figure 4 shows the edge at tt.
 
 Bit errors over 10^4 PRBS7 bits at 2 Mb/s and the toggle point under a slow
 sweep are taken on the model, fitted at each corner, by ``make records``
-(``doc/records.rst``, revision ce9ec4c). Gaussian noise is added to the input
-current, with the rms of a ``.noise`` run of the transistors (extracted core,
-Z held at the threshold of z_gain, 500 Hz to 50 MHz, source resistor silent).
+(``doc/records.rst``, revision ce9ec4c, where only the core was drawn). They
+were not run again with every block drawn. Gaussian noise is added to the
+input current, with the rms of a ``.noise`` run of the transistors (extracted
+core, Z held at the threshold of z_gain, 500 Hz to 50 MHz, source resistor
+silent).
 OUT is read at 0.75 of each bit. The bit errors are listed below.
 
 .. list-table::
