@@ -13,9 +13,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 # Blocks stand in columns with a routing gap between them. A column holds
 # entries one above the other, the first listed keeping its place, and an
-# entry holds blocks side by side, right aligned to face the core. Each block is raised so that its ports line up
-# with those of the same nets on the anchor, or on its right neighbour where
-# it shares no net with the anchor.
+# entry holds blocks side by side, right aligned to face the core. Each block
+# is raised so that its ports line up with those of the same nets on the
+# anchor, or on its right neighbour where it shares no net with the anchor.
 GAP_UM = 10.0
 ANCHOR = "conveyor_core"
 

@@ -5,6 +5,7 @@
 
 import numpy as np
 
+import prbs
 import waves
 
 COLUMNS = ["i(vsense)", "v(x)", "v(y)", "v(out)", "v(vdd)"]
@@ -18,19 +19,15 @@ SAMPLE    = 0.75
 
 def bits_after(data, start, stop):
     """Bits from start to stop sampled at SAMPLE of each bit, as (correct, total)."""
-    time = data["time"]
     count = int(round((stop - start) / BIT_TIME))
     if count < 1:
         raise waves.WaveError("a window holds no bit")
     instants = start + (np.arange(count) + SAMPLE) * BIT_TIME
-    if instants[-1] > time[-1]:
-        raise waves.WaveError(f"the record ends at {time[-1]:g} s, before the last bit at {instants[-1]:g} s")
-    current = np.interp(instants, time, data["i(vsense)"])
-    out = np.interp(instants, time, data["v(out)"])
-    half = np.interp(instants, time, data["v(vdd)"]) / 2
+    high = prbs.out_high(data, instants)
+    current = np.interp(instants, data["time"], data["i(vsense)"])
     if np.any(np.abs(current) < 1e-6):
         raise waves.WaveError("the source carries no bit at a sampling instant")
-    return int(np.count_nonzero((out > half) == (current > 0))), count
+    return int(np.count_nonzero(high == (current > 0))), count
 
 
 def figures(data):

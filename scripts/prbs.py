@@ -77,23 +77,25 @@ def stimulus(arguments):
 # Bit check
 # ------------------------------------------------------------------------------
 
+def out_high(data, instants):
+    """Whether OUT lies above VDD / 2 at each instant, all of which the record must span."""
+    time = data["time"]
+    if instants[0] < time[0]:
+        raise waves.WaveError(f"the record starts at {time[0]:g} s, after the first sample at {instants[0]:g} s")
+    if instants[-1] > time[-1]:
+        raise waves.WaveError(f"the record ends at {time[-1]:g} s, before the last sample at {instants[-1]:g} s")
+    return np.interp(instants, time, data["v(out)"]) > np.interp(instants, time, data["v(vdd)"]) / 2
+
+
 def wrong_bits(data, bits, rate, start, sample):
     """Indices of the bits that OUT got wrong, sampled at start + (n + sample) / rate against VDD / 2."""
     if bits < 1 or rate <= 0:
         raise waves.WaveError("--bits and --rate must be positive")
     if not 0 < sample < 1:
         raise waves.WaveError("--sample must lie inside the bit, between 0 and 1")
-    time = data["time"]
     instants = start + (np.arange(bits) + sample) / rate
-    if instants[0] < time[0]:
-        raise waves.WaveError(f"the record starts at {time[0]:g} s, after the first sample at {instants[0]:g} s")
-    if instants[-1] > time[-1]:
-        raise waves.WaveError(f"the record ends at {time[-1]:g} s, before the last sample at {instants[-1]:g} s")
-
-    out = np.interp(instants, time, data["v(out)"])
-    half = np.interp(instants, time, data["v(vdd)"]) / 2
     expected = np.array(sequence(bits), dtype=bool)
-    return np.flatnonzero((out > half) != expected)
+    return np.flatnonzero(out_high(data, instants) != expected)
 
 
 def decide(data, bits, rate, start, sample):
