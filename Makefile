@@ -19,7 +19,10 @@ PRBS_START := 5e-6
 CORNERS   := tt ss_cold ff_hot
 CROSSINGS := sf_cold_low sf_cold_high sf_hot_low sf_hot_high \
              fs_cold_low fs_cold_high fs_hot_low fs_hot_high \
-             ss_cold_high ss_hot_low ff_hot_low ff_cold_high \
+             ss_cold_high ss_hot_low ff_hot_low ff_cold_high ss_hot_high \
+             ss_cold_high_slow_rc ss_hot_low_slow_rc ss_hot_high_slow_rc \
+             ff_hot_low_fast_rc ff_cold_high_fast_rc \
+             tt_cold_low tt_cold_high tt_hot_low tt_hot_high \
              ss_cold_low_rc ff_hot_high_rc
 SWEEPS    := build/sweeps
 REVISION   = $(shell git describe --always --dirty)
@@ -130,6 +133,7 @@ oppoint: build
 # Every bench of the table at every corner and crossing, then at the three
 # corners with IREF moved by 20 % either way
 CROSSING_BENCHES := zx delay prbs offset mirror_loop
+CROSSING_JOBS    ?= 4
 IREF_LEVELS      := 8.0 12.0
 IREF_CORNERS     := $(foreach corner,$(CORNERS),$(foreach level,$(IREF_LEVELS),$(corner)_iref_ua_$(level)))
 
@@ -139,7 +143,7 @@ crossings: build
 	     echo $$bench $$corner $$corner; done; done; \
 	   for bench in $(CROSSING_BENCHES); do for corner in $(CORNERS); do for level in $(IREF_LEVELS); do \
 	     echo $$bench $$corner $${corner}_iref_ua_$$level --at iref_ua=$$level; done; done; done; } \
-	  | xargs -P 4 -L 1 sh -c 'signoff sim sweeps/crossings.toml $$0 --corner $$1 --samples 0 -j 1 $$3 $$4 \
+	  | xargs -P $(CROSSING_JOBS) -L 1 sh -c 'signoff sim sweeps/crossings.toml $$0 --corner $$1 --samples 0 -j 1 $$3 $$4 \
 	    --out $(SWEEPS)/$$0/$$2 > $(SWEEPS)/$$0/$$2.log 2>&1 || echo "$$0 failed or missed a row at $$2"'
 	$(PYTHON) scripts/sweep.py $(SWEEPS) --title "Corner crossings" --command "make crossings" \
 	  --revision $(REVISION) --name crossings --benches $(CROSSING_BENCHES) \

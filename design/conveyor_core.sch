@@ -274,8 +274,9 @@ C {lab_pin.sym} 1320 -660 0 1 {name=l39 sig_type=std_logic lab=VSS}
 T {W=2 L=0.5 diode, about 0.85 V, the same
 for Mp1 against Mp2} 1340 -720 0 0 0.15 0.15 {}
 T {Follower bias at A and B} -420 -520 0 0 0.25 0.25 {}
-T {Ten sinks at A and ten sources at B carry I_1 less the feedback DC k (I_F - I_q). They run from
-their own low-density diodes so that every device at A and B keeps Vdsat near 0.1 V.} -420 -490 0 0 0.15 0.15 {}
+T {Twelve sinks at A and twelve sources at B carry I_1 less the feedback DC k (I_F - I_q). They run from
+their own low-density diodes so that every device at A and B keeps Vdsat near 0.1 V. I_1 of 34 uA
+holds R0 near 1.0 kOhm at 85 C, where |Z_X| at 1 MHz is set.} -420 -490 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -360 0 0 {name=Mfeed_gan
 W=4
 L=4
@@ -313,7 +314,7 @@ C {lab_pin.sym} 20 -170 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -200 0 1 {name=l47 sig_type=std_logic lab=VSS}
 T {W=16 L=8, four times the n unit's width,
 so the sinks at A sit near 0.1 V of Vdsat} 40 -260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 -200 0 0 {name=Mbias_a[1:10]
+C {sky130_fd_pr/nfet_01v8.sym} 320 -200 0 0 {name=Mbias_a[1:12]
 W=16
 L=8
 nf=1
@@ -367,7 +368,7 @@ C {lab_pin.sym} 660 -330 0 1 {name=l60 sig_type=std_logic lab=GBP}
 C {lab_pin.sym} 660 -390 0 1 {name=l57 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 660 -360 0 1 {name=l59 sig_type=std_logic lab=VDD}
 T {W=16 L=4, four times the p unit's width} 680 -420 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 -200 0 0 {name=Mbias_b[1:10]
+C {sky130_fd_pr/pfet_01v8.sym} 960 -200 0 0 {name=Mbias_b[1:12]
 W=16
 L=4
 nf=1

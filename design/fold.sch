@@ -14,7 +14,7 @@ C {iopin.sym} 640 -250 0 0 {name=p7 lab=FN}
 C {iopin.sym} 640 250 0 0 {name=p8 lab=FP}
 C {iopin.sym} 640 -80 0 0 {name=p9 lab=MN}
 C {iopin.sym} 640 80 0 0 {name=p10 lab=MP}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -340 0 0 {name=Msource[1:12]
+C {sky130_fd_pr/pfet_01v8.sym} 0 -340 0 0 {name=Msource[1:14]
 W=4
 L=4
 nf=1
@@ -56,7 +56,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 0 340 0 0 {name=Msink[1:12]
+C {sky130_fd_pr/nfet_01v8.sym} 0 340 0 0 {name=Msink[1:14]
 W=4
 L=8
 nf=1
@@ -101,10 +101,10 @@ spiceprefix=X
 T {==============================================================================
 fold.sch    Folding sources and common-gate devices
 ==============================================================================} -620 -640 0 0 0.3 0.3 {}
-T {Folding sources, 12 units of 2.5 uA} -40 -530 0 0 0.25 0.25 {}
-T {W=4 L=4, the p unit of bias, so I_F is 30 uA
+T {Folding sources, 14 units of 2.5 uA} -40 -530 0 0 0.25 0.25 {}
+T {W=4 L=4, the p unit of bias, so I_F is 35 uA
 and VDD - FN keeps 0.1 V over its saturation} 80 -410 0 0 0.18 0.18 {}
-T {W=4 L=8, the n unit of bias, so I_F is 30 uA
+T {W=4 L=8, the n unit of bias, so I_F is 35 uA
 and the pair sets the sink side of the offset} 80 380 0 0 0.18 0.18 {}
 C {lab_pin.sym} 50 -340 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 50 340 0 1 {name=l2 sig_type=std_logic lab=VSS}

@@ -57,6 +57,11 @@ set bar_pitch       [um 0.8]
 set bar_min_height  [um 1.3]
 set pin_inset       [um 0.4]
 
+# Optional table entries
+if {![info exists spaced_nets]} { set spaced_nets {} }
+if {![info exists outside_gap]} { set outside_gap 0 }
+set outside_gap [expr {max([um $outside_gap], $m4_space)}]
+
 # Geometry of the generator's cells: contact strips sit 0.145 um inside the
 # diffusion edge with metal 1 0.23 um wide, and the tap ring of a deep n-well
 # runs 0.03 um outside it.
@@ -592,6 +597,17 @@ proc row_terminals {groups} {
     return [list $lower $upper $bar_vias $bars $ties]
 }
 
+# Track slots of a channel, with a free slot on each side of a spaced net
+proc track_slots {nets} {
+    global spaced_nets
+    set count 0
+    foreach net $nets {
+        incr count
+        if {$net in $spaced_nets} { incr count 2 }
+    }
+    return $count
+}
+
 # Nets of a channel in track order, nearest first
 proc track_order {terminals} {
     global short_nets supply_net ground_net
@@ -639,12 +655,14 @@ set previous_deep 0
 set placed_rows {}
 foreach row $rows {
     set lower_tracks {}
-    set count [llength [dict get $row lower_nets]]
+    set count [track_slots [dict get $row lower_nets]]
     set near [expr {$y + ($count - 1) * $track_pitch}]
     if {$count == 0} { set near [expr {$y - $track_pitch}] }
     foreach net [dict get $row lower_nets] {
+        if {$net in $spaced_nets} { set near [expr {$near - $track_pitch}] }
         lappend lower_tracks [list $net $near]
         set near [expr {$near - $track_pitch}]
+        if {$net in $spaced_nets} { set near [expr {$near - $track_pitch}] }
     }
     set outer_bottom [expr {$y + ($count - 1) * $track_pitch + $track_clearance}]
     if {$previous_top ne ""} {
@@ -662,8 +680,10 @@ foreach row $rows {
     set upper_tracks {}
     set far [expr {$outer_top + $track_clearance}]
     foreach net [dict get $row upper_nets] {
+        if {$net in $spaced_nets} { set far [expr {$far + $track_pitch}] }
         lappend upper_tracks [list $net $far]
         set far [expr {$far + $track_pitch}]
+        if {$net in $spaced_nets} { set far [expr {$far + $track_pitch}] }
     }
     dict set row base $base
     dict set row lower_tracks $lower_tracks
@@ -791,9 +811,9 @@ proc trunk_forbidden {net y1 y2 same_net} {
 
 # Forbidden x intervals for a trunk that must stay off every well it passes
 proc well_forbidden {y1 y2} {
-    global rows trunk_width m4_space
+    global rows trunk_width outside_gap
     set forbidden {}
-    set reach [expr {$trunk_width / 2 + $m4_space}]
+    set reach [expr {$trunk_width / 2 + $outside_gap}]
     foreach row $rows {
         set base [dict get $row base]
         if {$base + [dict get $row top] < $y1 || $base + [dict get $row bottom] > $y2} { continue }

@@ -67,7 +67,14 @@ set named_nets {GN GP}
 # Tracks of these nets sit next to the devices, so their straps stay short
 set short_nets {A B X MN MP GN GP Z}
 
-# Trunks of these nets pass beside the wells, never over them. Z swings over
-# most of the supply, and 1.5 fF from its trunk into YS, A, B and the loop
-# devices took R_X at ff_hot from 103 to 88 Ohm.
+# Trunks of these nets pass beside the wells, never over them, and keep
+# outside_gap (um) from them. Z swings over most of the supply, and 1.5 fF from
+# its trunk into YS, A, B and the loop devices took R_X at ff_hot from 103 to
+# 88 Ohm. At 0.2 fF into YS, which X follows, Z still moved R_X by 35 Ohm at
+# ss, 1.89 V, 85 C, so the trunk keeps 5 um from the wells.
 set outside_nets {Z}
+set outside_gap  5.0
+
+# Tracks of these nets keep a free slot on each side, away from MN, MP, DNI
+# and DPI, which feed the mirror loops.
+set spaced_nets {Z}
