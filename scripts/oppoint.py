@@ -14,8 +14,8 @@ DEVICES = [
     ("mn1", 1), ("mn1c", 1), ("mp1", 1), ("mp1c", 1),
     ("mn2", 1), ("mn2c", 1), ("mp2", 1), ("mp2c", 1),
     ("mn_fb", 19), ("mn_in", 20), ("mp_fb", 19), ("mp_in", 20),
-    ("mbias_a", 10), ("mbias_b", 10), ("mfollow_n", 1), ("mfollow_p", 1),
-    ("msource", 12), ("msink", 12),
+    ("mbias_a", 12), ("mbias_b", 12), ("mfollow_n", 1), ("mfollow_p", 1),
+    ("msource", 14), ("msink", 14),
 ]
 
 # Devices of the folded stacks, the followers and the fold references, shown

@@ -58,8 +58,8 @@ def test_table_of_the_case(script, case):
 def test_arrays_are_summed(script, case):
     figures = script("oppoint.py", case).figures
     assert figures["mn_fb_id_ua"] == pytest.approx(9 * 19)
-    assert figures["mbias_b_gm_us"] == pytest.approx(140 * 10)
-    assert figures["i_f_ua"] == pytest.approx(17 * 12)
+    assert figures["mbias_b_gm_us"] == pytest.approx(140 * 12)
+    assert figures["i_f_ua"] == pytest.approx(17 * 14)
     assert figures["i_q_ua"] == pytest.approx(5)
 
 
