@@ -13,7 +13,7 @@ continuous-time current comparator that decides the envelope detector's ±5 µA
 baseband current at 2 Mb/s and drives a logic bit, with no offset trim. The
 input X is held by a class AB translinear second-generation current conveyor of
 low-threshold devices, wrapped in current positive feedback that lowers the X
-resistance from about 1.07 kΩ to about 117 Ω. Each loop device is a composite
+resistance from about 0.93 kΩ to about 104 Ω. Each loop device is a composite
 of two stacked devices on one gate, so the loop gain is held by device ratios.
 The fold carries the push and pull currents of the loop into an N and a P
 mirror. Each mirror's input, Z and feedback units share a gate line that a
@@ -887,11 +887,12 @@ every corner gave one.
 
 I_q is the quiescent current of the output followers Mn2 and Mp2, I_F the
 current of each folding source and I_M the current into each mirror input,
-I_F - I_q. The specification describes a loop near 10 µA, but I_q is 26 µA,
-because the margin of the loop sets it. R_X / sigma(R_X) = (1 - L) / sigma(L)
-does not depend on R0, so the margin needs 1 - L near 0.1. R_X near 110 Ω
-then needs R0 near 1.1 kΩ, which the loop reaches near weak inversion at
-26 µA. A lower I_q would shrink the fold's offset term with I_F, but R0 would
+I_F - I_q. The specification describes a loop near 10 µA, but I_q is 31 µA,
+because the margin of the loop and the impedance at 85 °C set it.
+R_X / sigma(R_X) = (1 - L) / sigma(L) does not depend on R0, so the margin
+needs 1 - L near 0.1. R0 rises with temperature near weak inversion, and
+31 µA holds it near 0.93 kΩ at tt and 1.05 kΩ at 85 °C, where \|Z_X\| at
+1 MHz is largest (design notes, note 41). A lower I_q would shrink the fold's offset term with I_F, but R0 would
 rise and R_X with it. The currents are listed below at each corner.
 
 .. begin currents
@@ -1007,22 +1008,23 @@ systematic offset. Figures marked '(out)' lie outside a budget of the
 architecture, such as R_X of 100 Ω to 160 Ω or a delay of 12.5 ns, or outside
 a limit of the specification.
 
-Every crossing decides all 100 PRBS bits, also at IREF of 8 µA and 12 µA.
-With every block drawn, four hot crossings miss the delay limit of 15 ns,
-with 15.77 ns at fs, 1.71 V, 85 °C, 15.39 ns at fs, 1.89 V, 85 °C, 15.18 ns
-at sf, 1.71 V, 85 °C and 15.06 ns at ss, 1.71 V, 85 °C, and the least
-Re(Z_X) falls to 19.76 Ω and 19.94 Ω at the two fs crossings at 85 °C. With
-only the core drawn every crossing met every limit, at most 14.0 ns and at
-least 22.2 Ω. These misses stand open in ``signoff/pending`` (keys beginning
-``crossing:``), and the attempts on them are in the design notes, note 37.
-\|Z_X\| at 1 MHz is at most 198.7 Ω (ss, 1.71 V, 85 °C), and the
-systematic offset lies within -214 nA to +50 nA, beyond the budget of
-±200 nA at fs, 1.89 V, 85 °C. With IREF at 8 µA every current of the slicer
-falls with the reference, and the delay reaches 19.0 ns at tt, 16.0 ns at
-ss_cold and 22.3 ns at ff_hot, with \|Z_X\| of 224 Ω at ff_hot, beyond the
-limits that the specification sets at 10 µA. At 12 µA every figure is within
-its limit. R_X at ff, 1.89 V, -40 °C is now 75 Ω, against 49 Ω when Z left the
-core on its right (design notes, note 35).
+The crossings are the skewed corners at both supplies and temperatures, ss
+and ff against the other supply and temperature with typical passives and with
+their own corner's passives, tt at both supplies and temperatures, and the
+slow and fast corners with the passives of the other one. Every crossing
+decides all 100 PRBS bits, also at IREF of 8 µA and 12 µA. \|Z_X\| at 1 MHz
+is at most 186.1 Ω (fs, 1.71 V, 85 °C) and 182.8 Ω at ss, 1.89 V, 85 °C with
+high R and C, and the least Re(Z_X) is at least 21.97 Ω (fs, 1.71 V, 85 °C).
+The delay misses the limit of 15 ns at one crossing, with 15.47 ns at fs,
+1.71 V, 85 °C on the falling edge, and meets it at fs, 1.89 V, 85 °C with
+14.9998 ns, at the limit. The miss stands open in ``signoff/pending``
+(``crossing:delay_hot``), and the attempts on it are in the design notes,
+notes 37 and 41. The systematic offset lies within -214 nA to +66 nA, beyond
+the budget of ±200 nA at fs, 1.89 V, 85 °C. With IREF at 8 µA every current
+of the slicer falls with the reference, and the delay reaches 19.1 ns at tt,
+17.1 ns at ss_cold and 21.9 ns at ff_hot, beyond the limit that the
+specification sets at 10 µA, while \|Z_X\| stays within 199.0 Ω and the
+least Re(Z_X) above 21.5 Ω. At 12 µA every figure is within its limit.
 
 .. begin crossings
 
@@ -2163,7 +2165,11 @@ script, ``layout/NAME.tcl``, which reads the block's floorplan from
 of the devices are never typed there. ``scripts/layout_table.py`` derives the
 device table of each block from its schematic's netlist, so a slip in the
 schematic is drawn in the layout too. Every port is labelled on metal 2 at the
-edge of its block that faces the block it connects to. The blocks, their areas
+edge of its block that faces the block it connects to. In the core, the trunk
+of Z keeps 5 µm from the wells and each track of Z has a free slot on each
+side, because Z swings over most of the supply at rest. Z then couples
+0.045 fF into YS, 0.44 fF into MP and at most 0.18 fF into any other net of
+the loop (``signoff extract signoff/conveyor_core.toml conveyor_core``). The blocks, their areas
 and their checks are listed below, from ``signoff run`` of each block's own
 configuration.
 
@@ -2185,13 +2191,13 @@ configuration.
      - input pair and boost pair between dummies, Cint as a 4 by 4 grid of
        MIM units
    * - fold
-     - 6,456
-     - 28
+     - 7,283
+     - 32
      - nfet sinks and pfet sources common-centroid with dummies, the
        cascodes beside them
    * - conveyor_core
-     - 26,833
-     - 180
+     - 29,455
+     - 184
      - P and N mirrors common-centroid with dummies, loop pairs in their own
        wells
    * - z_gain
@@ -2219,12 +2225,12 @@ The bias stands at the left, and a column of blocks between it and the core
 holds the fold, with z_gain and out_buffer below it and the servo above it.
 Each block is raised so that its ports line up with those of the same nets on
 the core, the fold first, because its four nets to the core set the mirrors'
-speed. The floorplan is 604.3 µm by 325.2 µm, and the blocks cover 77,903 µm².
+speed. The floorplan is 619.1 µm by 326.6 µm, and the blocks cover 81,352 µm².
 The top level ``design/slicer.spice`` carries the load of every net between
 blocks, from its half-perimeter length at 0.171 fF/µm, twice that of a metal 3
-track over substrate. The bias lines carry 7.1 to 51.2 fF, X 20.2 fF and YS
+track over substrate. The bias lines carry 3.8 to 51.4 fF, X 20.2 fF and YS
 16.6 fF, and the signal nets between the fold, the core and z_gain 1.9 to
-12.1 fF. The table of every net is the floorplan record written by
+12.4 fF. The table of every net is the floorplan record written by
 ``make floorplan``.
 
 .. figure:: floorplan.png

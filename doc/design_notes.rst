@@ -698,3 +698,61 @@ ff_hot), so the fit failed. Holding Z midway between the clamps failed at
 ss_cold in the same way (-20 fF), because the clamps follow ZB and are on
 wherever ZB has left mid-rail. Z is now held where ZB sits at mid-rail, read
 from the same DC run of z_gain and out_buffer, where both followers are off.
+
+41. \|Z_X\| at 1 MHz at the slow, hot crossings
+-----------------------------------------------
+
+Run with the slow corner's high R and C, ss at 1.89 V, 85 C gave \|Z_X\| at
+1 MHz of 226.2 Ohm against the limit of 200 Ohm (Re 179.3 and Im 137.8 Ohm,
+R_X 122.7 Ohm), 216.6 Ohm with typical passives, and ss at 1.71 V, 85 C gave
+208.4 Ohm with high R and C (zx bench, every block extracted, revision
+c2c0886). The crossings had run ss at 85 C only at 1.71 V and with typical
+passives, where it gave 198.7 Ohm. Scratch runs of the zx deck on the
+extracted netlists of the same revision, with devices added or coupling
+capacitors moved to ground, found two causes.
+
+R0 rises with temperature in a loop near weak inversion, and at ss the loop
+gain is lowest, so R_X at 100 kHz reached 161 Ohm at ss, 1.71 V, 85 C. The
+inductive part that the loop delay adds grows with R0 as well.
+
+At zero input Z comes to rest between its clamps wherever the systematic
+offset is small, and its impedance is then several megohm. The 0.21 fF from
+Z into YS, which X follows, moves X by tens of ohms for each microampere into
+X. At ss, 1.89 V, 85 C it lowered R_X from 158 to 123 Ohm, but it fades
+above Z's pole near 1 MHz, so Re(Z_X) rose from 123 Ohm at 100 kHz to 179 Ohm
+at 1 MHz. About 1.3 fF from Z into MN, MP, DNI and DPI added 24 Ohm of
+Im(Z_X). Because Z's resting level moves with every change, the same 0.21 fF
+set R_X anywhere from 21 to 160 Ohm in the runs below.
+
+Five changes were tried, each in scratch runs at ss, 1.89 V, 85 C with high
+R and C first.
+
+1. Lead capacitors of both mirrors at 75 % and 50 % of their area gave
+   216.6 and 207.3 Ohm. The lead networks hold only about 40 Ohm of Im, and
+   smaller capacitors cost phase margin in the gate loops. Not kept.
+2. Twice the follower bias of both mirrors gave 232.0 Ohm. Not kept.
+3. I_1 and I_q raised by a tenth (eleven follower sinks and sources,
+   thirteen folding sources and sinks) gave 214.3 Ohm, and R_X at ff,
+   1.89 V, -40 C fell to 23.6 Ohm, with Re(Z_X) of 21 Ohm at 10 kHz, where Z
+   had come to rest between its clamps. Not kept.
+4. I_1 and I_q raised by a fifth (twelve and fourteen) gave 179.6 Ohm, and at
+   most 181 Ohm at the slow, hot crossings, but R_X fell to 39 Ohm at fs,
+   1.71 V, 85 C for the same reason. Not kept alone.
+5. The fifth of change 4, with Z kept away from the loop nets in the core.
+   Z's trunk now keeps 5 um from the wells, and each track of Z has a free
+   slot on each side. Z's coupling into YS fell from 0.21 to 0.045 fF, into
+   MN from 0.26 to 0.16 fF, into DNI and DPI from 0.32 and 0.30 to 0.18 and
+   0.17 fF, into A and B from 0.10 and 0.14 to 0.03 and 0.05 fF, and into MP
+   from 0.48 to 0.44 fF (``signoff extract``). Kept.
+
+With change 5 built (``make crossings``, revision 4226bb6), \|Z_X\| at 1 MHz is
+182.8 Ohm at ss, 1.89 V, 85 C with high R and C, 174.3 Ohm with typical
+passives and 181.9 Ohm at ss, 1.71 V, 85 C with high R and C, and at most
+186.1 Ohm (fs, 1.71 V, 85 C) over every crossing. The least Re(Z_X) is at
+least 21.97 Ohm, which lifts the two fs crossings at 85 C over 20 Ohm, and the
+delay fell by 0.3 to 0.5 ns at the hot crossings, to 15.47 ns at fs, 1.71 V,
+85 C. R_X at 100 kHz lies between 70.5 and 140.6 Ohm. The price is a supply
+current of 214.8 uA at tt against 199.4 uA, an offset sigma of 241.0 nA at
+ss_cold against 225.6 nA and of 208.4 nA at tt against 194.9 nA (``signoff run
+signoff/slicer.toml``, 40 mismatch runs), and about 2,600 um2 more core and
+830 um2 more fold.

@@ -527,3 +527,24 @@ ss_cold, the PRBS run decides 100 bits at tt and ff_hot, the delay is
 -40 C with low-resistance passives, and ZBUF stays high at -1 uA at ff_hot
 and at the hot crossings with the shorter nfet. LVS of every block matched
 and every fault patch still applied.
+
+8. Slow, hot crossings
+----------------------
+
+A later run of the crossings found the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by and result
+   * - Z4
+     - \|Z_X\| at 1 MHz was 226 Ohm at ss, 1.89 V, 85 C with high R and C,
+       never run.
+     - High
+     - I_1, I_q and I_F up a fifth, Z kept off YS and mirror nodes (note 41).
+     - ``make crossings``

@@ -9,7 +9,7 @@ continuous-time current comparator that turns the envelope detector's ±5 µA
 baseband current into a logic bit at 2 Mb/s, with no offset trim. Its input X
 is held by a class AB translinear second-generation current conveyor of
 low-threshold devices, wrapped in current positive feedback. The feedback
-lowers the X resistance from R0 of about 1.07 kΩ to about 117 Ω at a loop gain
+lowers the X resistance from R0 of about 0.93 kΩ to about 104 Ω at a loop gain
 near 0.89 (`make oppoint`, schematic, tt). Each loop device is a composite of
 two stacked devices on one gate, so the loop gain is held by device ratios
 rather than by drain voltages. The fold carries the conveyor's push and pull
@@ -93,6 +93,14 @@ ss_cold (1.71 V, −40 °C) and ff_hot (1.89 V, 85 °C).
 | X − Y 1 µs after +200 µA (own row) | within ±20 mV | −2.4 mV | ss_cold | met |
 | X − Y 1 µs after −200 µA (own row) | within ±20 mV | −0.25 mV | tt | met |
 
+The crossings of `make crossings` on revision 4226bb6 (24 crossings of
+process, supply, temperature and passives, every block extracted) keep
+\|Z_X\| at 1 MHz at or below 186 Ω (fs, 1.71 V, 85 °C) and the least
+Re(Z_X) at or above 22.0 Ω, and every one decides all 100 PRBS bits. The delay
+misses 15 ns at fs, 1.71 V, 85 °C with 15.47 ns, and meets it at fs, 1.89 V,
+85 °C with 14.9998 ns. That miss stands open in `signoff/pending`
+(`crossing:delay_hot`).
+
 Every block is drawn, and each has its own configuration `signoff/NAME.toml`,
 which runs DRC (KLayout and Magic), LVS, extraction and one locked row on that
 block alone, with the other blocks as schematics. The blocks are listed below,
@@ -103,12 +111,12 @@ no error in any of them.
 |-------|------|----------------|---------|
 | bias | 11,338 µm² | 81 | 100 PRBS bits decided (`bias_prbs`) |
 | servo | 33,003 µm² | 79 | least Re(Z_X) of at least 20 Ω (`servo_zx_real`) |
-| fold | 6,456 µm² | 28 | delay of at most 15 ns (`fold_delay`) |
-| conveyor_core | 26,833 µm² | 180 | least Re(Z_X) of at least 20 Ω (`core_zx_real`) |
+| fold | 7,283 µm² | 32 | delay of at most 15 ns (`fold_delay`) |
+| conveyor_core | 29,455 µm² | 184 | least Re(Z_X) of at least 20 Ω (`core_zx_real`) |
 | z_gain | 144 µm² | 4 | delay of at most 15 ns (`z_gain_delay`) |
 | out_buffer | 128 µm² | 4 | delay of at most 15 ns (`out_buffer_delay`) |
 
-The floorplan of the six blocks (`doc/floorplan.rst`) is 604 µm by 325 µm.
+The floorplan of the six blocks (`doc/floorplan.rst`) is 619 µm by 327 µm.
 The top level carries the loads of the nets between blocks from its lengths.
 Both planted circuit faults are caught with every block extracted, and the
 planted layout fault fails LVS of the core. The feedback-units fault is caught
@@ -141,7 +149,7 @@ the layout and the main curves.
 
 Sweeps too long for CI are make targets, and each writes its results, misses
 too, into `doc/`: `make crossings` (zx, delay, prbs, offset and mirror_loop at
-14 crossings and at IREF of 8 and 12 µA, `doc/crossings.rst`), `make offset_terms`
+24 crossings and at IREF of 8 and 12 µA, `doc/crossings.rst`), `make offset_terms`
 (the offset split by device group, `doc/offset_terms.rst`), `make oppoint` (operating point, R0 and the loop gain at
 every corner and crossing, `doc/oppoint.rst`), `make level` (R_X with Y at
 0.8 and 1.0 V, `doc/level.rst`), `make startup` (X − Y after the supply
