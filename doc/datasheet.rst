@@ -151,7 +151,7 @@ view.
 
 .. begin rows
 
-.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874 (the model runs on ba2f2e2).
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision 69b9acf.
 
 Every row of ``signoff/slicer.toml`` and of the limits file that it includes is
 listed below. Rows of the specification come from the locked limits, and the
@@ -331,18 +331,18 @@ gates nothing.
 
 .. begin results
 
-.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874 (the model runs on ba2f2e2).
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision 69b9acf.
 
 Every row is listed below at each corner that it applies to, on the schematic
 and with the every block extracted side by side. Each figure comes from
 ``signoff sim signoff/slicer.toml BENCH --corner CORNER --samples 0 -j 1``,
 once with every block extracted (build/datasheet/extracted) and once with
 ``--schematic`` (build/datasheet/schematic), run by ``make datasheet`` on
-revision ffda874 (the model runs on ba2f2e2). Mismatch rows come from
-``--samples 40`` with every block extracted (build/datasheet/mismatch) and are
-not run on the schematic. The margin is the distance of the extracted figure
-inside the limit, in the limit's unit, and is negative where the row is missed.
-'pending' marks a row that ``signoff/pending`` lists with its reason.
+revision 69b9acf. Mismatch rows come from ``--samples 40`` with every block
+extracted (build/datasheet/mismatch) and are not run on the schematic. The
+margin is the distance of the extracted figure inside the limit, in the limit's
+unit, and is negative where the row is missed. 'pending' marks a row that
+``signoff/pending`` lists with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -358,106 +358,106 @@ inside the limit, in the limit's unit, and is negative where the row is missed.
      - tt
      - at most 250 nA
      - not run
-     - 194.9
-     - +55.13
+     - 208.4
+     - +41.61
      - met
    * - ``offset_sigma_stretch``
      - tt
      - at most 100 nA
      - not run
-     - 194.9
-     - -94.87
+     - 208.4
+     - -108.4
      - missed, stretch
    * - ``zx_1mhz``
      - tt
      - at most 200 Ω
-     - 146.2
-     - 154.4
-     - +45.59
+     - 129.6
+     - 142.7
+     - +57.34
      - met
    * - ``zx_1mhz``
      - ss_cold
      - at most 200 Ω
-     - 141.3
-     - 146
-     - +54.02
+     - 126.3
+     - 130.5
+     - +69.49
      - met
    * - ``zx_1mhz``
      - ff_hot
      - at most 200 Ω
-     - 157.1
-     - 167.3
-     - +32.75
+     - 140.3
+     - 149.7
+     - +50.27
      - met
    * - ``zx_1mhz_stretch``
      - tt
      - at most 50 Ω
-     - 146.2
-     - 154.4
-     - -104.4
+     - 129.6
+     - 142.7
+     - -92.66
      - missed, stretch
    * - ``zx_1mhz_stretch``
      - ss_cold
      - at most 50 Ω
-     - 141.3
-     - 146
-     - -95.98
+     - 126.3
+     - 130.5
+     - -80.51
      - missed, stretch
    * - ``zx_1mhz_stretch``
      - ff_hot
      - at most 50 Ω
-     - 157.1
-     - 167.3
-     - -117.3
+     - 140.3
+     - 149.7
+     - -99.73
      - missed, stretch
    * - ``zx_real``
      - tt
      - at least 20 Ω
-     - 47.34
-     - 23.94
-     - +3.943
+     - 51.15
+     - 26.61
+     - +6.613
      - met
    * - ``zx_real``
      - ss_cold
      - at least 20 Ω
-     - 49.37
-     - 25.64
-     - +5.64
+     - 53.39
+     - 28.64
+     - +8.639
      - met
    * - ``zx_real``
      - ff_hot
      - at least 20 Ω
-     - 45.35
-     - 22.69
-     - +2.689
+     - 48.93
+     - 25.16
+     - +5.159
      - met
    * - ``zx_real_mismatch``
      - tt
      - at least 20 Ω
      - not run
-     - 23.62
-     - +3.617
+     - 26.37
+     - +6.37
      - met
    * - ``delay``
      - tt
      - at most 15 ns
-     - 10.09
-     - 13.55
-     - +1.446
+     - 9.609
+     - 13.06
+     - +1.939
      - met
    * - ``delay``
      - ss_cold
      - at most 15 ns
-     - 9.188
-     - 13.07
-     - +1.928
+     - 8.769
+     - 12.63
+     - +2.367
      - met
    * - ``delay``
      - ff_hot
      - at most 15 ns
-     - 11.03
-     - 14.5
-     - +0.4998
+     - 10.57
+     - 14.12
+     - +0.8833
      - met
    * - ``prbs``
      - tt
@@ -490,65 +490,65 @@ inside the limit, in the limit's unit, and is negative where the row is missed.
    * - ``stability``
      - tt
      - at most 1 mV
-     - 0.02505
-     - 0.03179
-     - +0.9682
+     - 0.02304
+     - 0.02782
+     - +0.9722
      - met
    * - ``stability``
      - ss_cold
      - at most 1 mV
-     - 0.03637
-     - 0.0415
-     - +0.9585
+     - 0.03632
+     - 0.03996
+     - +0.96
      - met
    * - ``stability``
      - ff_hot
      - at most 1 mV
-     - 0.02905
-     - 0.03675
-     - +0.9632
+     - 0.02581
+     - 0.03099
+     - +0.969
      - met
    * - ``supply``
      - tt
      - at most 300 µA
-     - 199.2
-     - 199.4
-     - +100.6
+     - 214.6
+     - 214.8
+     - +85.22
      - met
    * - ``model_delay``
      - tt
      - at most 20 %
-     - 8.504
-     - 6.954
-     - +13.05
+     - 11.8
+     - 9.106
+     - +10.89
      - met
    * - ``zx_real_mismatch_corners``
      - ss_cold
      - at least 20 Ω
      - not run
-     - 25.28
-     - +5.285
+     - 28.36
+     - +8.362
      - met
    * - ``zx_real_mismatch_corners``
      - ff_hot
      - at least 20 Ω
      - not run
-     - 22.39
-     - +2.394
+     - 24.94
+     - +4.937
      - met
    * - ``offset_sigma_corners``
      - ss_cold
      - at most 250 nA
      - not run
-     - 225.6
-     - +24.37
+     - 241
+     - +8.981
      - met
    * - ``offset_sigma_corners``
      - ff_hot
      - at most 250 nA
      - not run
-     - 190.5
-     - +59.47
+     - 196.6
+     - +53.41
      - met
    * - ``servo_phase_margin``
      - tt
@@ -574,170 +574,170 @@ inside the limit, in the limit's unit, and is negative where the row is missed.
    * - ``servo_bandwidth``
      - tt
      - at most 3000 Hz
-     - 1206
-     - 1150
-     - +1850
+     - 1205
+     - 1149
+     - +1851
      - met
    * - ``servo_bandwidth``
      - ss_cold
      - at most 3000 Hz
-     - 1233
-     - 1183
-     - +1817
+     - 1232
+     - 1182
+     - +1818
      - met
    * - ``servo_bandwidth``
      - ff_hot
      - at most 3000 Hz
-     - 1213
-     - 1150
-     - +1850
+     - 1212
+     - 1148
+     - +1852
      - met
    * - ``x_minus_y``
      - tt
      - -20 to 20 mV
-     - -0.9322
-     - -0.9323
-     - +19.07
+     - -0.913
+     - -0.9132
+     - +19.09
      - met
    * - ``x_minus_y``
      - ss_cold
      - -20 to 20 mV
-     - -1.419
-     - -1.414
-     - +18.59
+     - -1.404
+     - -1.399
+     - +18.6
      - met
    * - ``x_minus_y``
      - ff_hot
      - -20 to 20 mV
-     - -0.4949
-     - -0.4999
-     - +19.5
+     - -0.4744
+     - -0.4793
+     - +19.52
      - met
    * - ``headroom_a``
      - tt
      - at least 0.15 V
-     - 0.4795
-     - 0.4796
-     - +0.3296
+     - 0.4689
+     - 0.469
+     - +0.319
      - met
    * - ``headroom_a``
      - ss_cold
      - at least 0.15 V
-     - 0.2498
-     - 0.2488
-     - +0.09883
+     - 0.2409
+     - 0.24
+     - +0.08996
      - met
    * - ``headroom_a``
      - ff_hot
      - at least 0.15 V
-     - 0.6849
-     - 0.686
-     - +0.536
+     - 0.673
+     - 0.6742
+     - +0.5242
      - met
    * - ``headroom_b``
      - tt
      - at least 0.15 V
-     - 0.4071
-     - 0.4072
-     - +0.2572
+     - 0.3992
+     - 0.3993
+     - +0.2493
      - met
    * - ``headroom_b``
      - ss_cold
      - at least 0.15 V
-     - 0.2465
-     - 0.2461
-     - +0.09608
+     - 0.2398
+     - 0.2394
+     - +0.08936
      - met
    * - ``headroom_b``
      - ff_hot
      - at least 0.15 V
-     - 0.5597
-     - 0.5602
-     - +0.4102
+     - 0.5505
+     - 0.5511
+     - +0.4011
      - met
    * - ``mirror_n_phase_margin``
      - tt
      - at least 60°
-     - 74.8
-     - 68.46
-     - +8.461
+     - 73.57
+     - 67.17
+     - +7.166
      - met
    * - ``mirror_n_phase_margin``
      - ss_cold
      - at least 60°
-     - 73.22
-     - 67.74
-     - +7.738
+     - 71.31
+     - 65.78
+     - +5.782
      - met
    * - ``mirror_n_phase_margin``
      - ff_hot
      - at least 60°
-     - 69.73
-     - 63.55
-     - +3.555
+     - 69.16
+     - 62.8
+     - +2.804
      - met
    * - ``mirror_p_phase_margin``
      - tt
      - at least 60°
-     - 78.39
-     - 71.46
-     - +11.46
+     - 77.67
+     - 70.52
+     - +10.52
      - met
    * - ``mirror_p_phase_margin``
      - ss_cold
      - at least 60°
-     - 78.23
-     - 72.26
-     - +12.26
+     - 76.1
+     - 70.24
+     - +10.24
      - met
    * - ``mirror_p_phase_margin``
      - ff_hot
      - at least 60°
-     - 72.59
-     - 66.17
-     - +6.17
+     - 72.15
+     - 65.49
+     - +5.488
      - met
    * - ``model_rx``
      - tt
      - at least 20 Ω
-     - 116.7
-     - 107.5
-     - +87.49
+     - 103.8
+     - 100.3
+     - +80.28
      - met
    * - ``model_rx``
      - ss_cold
      - at least 20 Ω
-     - 115.8
-     - 115.7
-     - +95.72
+     - 102.1
+     - 102.4
+     - +82.41
      - met
    * - ``model_rx``
      - ff_hot
      - at least 20 Ω
-     - 116.4
-     - 114.6
-     - +94.55
+     - 105.4
+     - 105.5
+     - +85.52
      - met
    * - ``z_current_gain``
      - tt
      - 0.95 to 1.05
-     - 0.9709
-     - 0.9704
-     - +0.02044
+     - 0.9674
+     - 0.9668
+     - +0.01683
      - met
    * - ``z_current_gain``
      - ss_cold
      - 0.95 to 1.05
-     - 0.9678
-     - 0.9671
-     - +0.01714
+     - 0.9644
+     - 0.9637
+     - +0.01373
      - met
    * - ``z_current_gain``
      - ff_hot
      - 0.95 to 1.05
-     - 0.9677
-     - 0.9672
-     - +0.01719
+     - 0.9639
+     - 0.9633
+     - +0.01331
      - met
    * - ``overload_bits``
      - tt
@@ -763,44 +763,44 @@ inside the limit, in the limit's unit, and is negative where the row is missed.
    * - ``overload_x_minus_y_positive``
      - tt
      - -20 to 20 mV
-     - -2.318
-     - -2.074
-     - +17.93
+     - -2.404
+     - -2.194
+     - +17.81
      - met
    * - ``overload_x_minus_y_positive``
      - ss_cold
      - -20 to 20 mV
-     - -2.677
-     - -2.43
-     - +17.57
+     - -2.76
+     - -2.556
+     - +17.44
      - met
    * - ``overload_x_minus_y_positive``
      - ff_hot
      - -20 to 20 mV
-     - -2.033
-     - -1.805
-     - +18.19
+     - -2.138
+     - -1.917
+     - +18.08
      - met
    * - ``overload_x_minus_y_negative``
      - tt
      - -20 to 20 mV
-     - 0.352
-     - -0.2474
-     - +19.75
+     - 0.2899
+     - -0.3009
+     - +19.7
      - met
    * - ``overload_x_minus_y_negative``
      - ss_cold
      - -20 to 20 mV
-     - 0.2381
-     - -0.2181
+     - 0.1962
+     - -0.2222
      - +19.78
      - met
    * - ``overload_x_minus_y_negative``
      - ff_hot
      - -20 to 20 mV
-     - 0.676
-     - -0.02166
-     - +19.98
+     - 0.5929
+     - -0.0751
+     - +19.92
      - met
 
 .. end results
@@ -810,7 +810,7 @@ inside the limit, in the limit's unit, and is negative where the row is missed.
 
 .. begin summary
 
-.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874 (the model runs on ba2f2e2).
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision 69b9acf.
 
 The least, typical (tt) and greatest figures over tt, ss_cold, ff_hot are
 listed below, with every block extracted. Min and Max read 'no figure' unless
@@ -826,59 +826,59 @@ every corner gave one.
      - Max
    * - R_X at 100 kHz
      - Ω
-     - 107.5
-     - 107.5
-     - 115.7
+     - 100.3
+     - 100.3
+     - 105.5
    * - \|Z_X\| at 1 MHz
      - Ω
-     - 146
-     - 154.4
-     - 167.3
+     - 130.5
+     - 142.7
+     - 149.7
    * - Least Re(Z_X)
      - Ω
-     - 22.69
-     - 23.94
-     - 25.64
+     - 25.16
+     - 26.61
+     - 28.64
    * - X - Y
      - mV
-     - -1.414
-     - -0.9323
-     - -0.4999
+     - -1.399
+     - -0.9132
+     - -0.4793
    * - Delay, worst edge
      - ns
-     - 13.07
-     - 13.55
-     - 14.5
+     - 12.63
+     - 13.06
+     - 14.12
    * - Offset, no mismatch
      - nA
-     - -106.8
-     - -12.5
-     - 49.5
+     - -107.3
+     - -9.003
+     - 66.01
    * - N mirror loop phase margin
      - °
-     - 63.55
-     - 68.46
-     - 68.46
+     - 62.8
+     - 67.17
+     - 67.17
    * - P mirror loop phase margin
      - °
-     - 66.17
-     - 71.46
-     - 72.26
+     - 65.49
+     - 70.52
+     - 70.52
    * - N mirror delay
      - ns
-     - 6.297
-     - 6.793
-     - 7.156
+     - 6.108
+     - 6.636
+     - 7.044
    * - P mirror delay
      - ns
-     - 6.38
-     - 7.322
-     - 7.836
+     - 6.165
+     - 7.117
+     - 7.659
    * - Supply current
      - µA
-     - 192
-     - 199.4
-     - 210.6
+     - 207.4
+     - 214.8
+     - 225.9
 
 .. end summary
 
@@ -897,7 +897,7 @@ rise and R_X with it. The currents are listed below at each corner.
 
 .. begin currents
 
-.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874 (the model runs on ba2f2e2).
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision 69b9acf.
 
 The currents of the conveyor, R0 and the loop gain are listed below at each
 corner, from ``signoff sim sweeps/crossings.toml oppoint --schematic --corner
@@ -913,34 +913,34 @@ CORNER`` (build/datasheet/schematic/oppoint).
      - ff_hot
    * - I_q, in Mn2 and Mp2
      - µA
-     - 26.04
-     - 25.68
-     - 26.27
+     - 30.85
+     - 30.41
+     - 31.12
    * - I_F, each folding source
      - µA
-     - 29.69
-     - 29.5
-     - 29.77
+     - 34.63
+     - 34.41
+     - 34.72
    * - I_M, N mirror input
      - µA
-     - 3.654
-     - 3.824
-     - 3.497
+     - 3.788
+     - 3.998
+     - 3.6
    * - I_M, P mirror input
      - µA
-     - 3.651
-     - 3.885
-     - 3.482
+     - 3.788
+     - 4.074
+     - 3.584
    * - R0
      - Ω
-     - 1065
-     - 907
-     - 1206
+     - 925.6
+     - 785.7
+     - 1051
    * - Loop gain L
      - 
-     - 0.8904
-     - 0.8723
-     - 0.9035
+     - 0.8879
+     - 0.8701
+     - 0.8997
 
 .. end currents
 
@@ -1028,10 +1028,10 @@ least Re(Z_X) above 21.5 Ω. At 12 µA every figure is within its limit.
 
 .. begin crossings
 
-.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874 (the model runs on ba2f2e2).
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision 69b9acf.
 
 The corner crossings are copied below from ``doc/crossings.rst``, which ``make
-crossings`` wrote on revision ffda874. Every figure there comes from the
+crossings`` wrote on revision 4226bb6. Every figure there comes from the
 extracted blocks, one bench at one corner, and '(out)' marks a figure outside
 its limit or budget.
 
@@ -1048,166 +1048,236 @@ The figures of the zx bench at each crossing are listed below.
      - least Re
      - X - Y
    * - tt
-     - 107.5
-     - 123.6
-     - 92.52
-     - 154.4
-     - 23.94
-     - -0.9323
+     - 100.3
+     - 117.9
+     - 80.27
+     - 142.7
+     - 26.61
+     - -0.9132
    * - ss_cold
-     - 115.7
-     - 130.1
-     - 66.24
-     - 146
-     - 25.64
-     - -1.414
+     - 102.4
+     - 117.7
+     - 56.45
+     - 130.5
+     - 28.64
+     - -1.399
    * - ff_hot
-     - 114.6
-     - 130.1
-     - 105.1
-     - 167.3
-     - 22.69
-     - -0.4999
+     - 105.5
+     - 120.8
+     - 88.51
+     - 149.7
+     - 25.16
+     - -0.4793
    * - sf_cold_low
-     - 107.9
-     - 126.3
-     - 68.84
-     - 143.8
-     - 27.43
-     - -0.8444
+     - 96.74 (out)
+     - 117
+     - 59.17
+     - 131.1
+     - 30.46
+     - -0.8286
    * - sf_cold_high
-     - 99.41 (out)
-     - 116.2
-     - 69.68
-     - 135.5
-     - 27.83
-     - 0.5723
+     - 91.23 (out)
+     - 109.3
+     - 58.64
+     - 124
+     - 30.88
+     - 0.5884
    * - sf_hot_low
-     - 144.2
-     - 160.9
-     - 104.3
-     - 191.7
-     - 22.92
-     - -0.319
+     - 127.8
+     - 144.1
+     - 87.48
+     - 168.5
+     - 25.37
+     - -0.3015
    * - sf_hot_high
-     - 138.4
-     - 154.2
-     - 104.7
-     - 186.4
-     - 23.09
-     - 1.118
+     - 125.2
+     - 140.4
+     - 87.83
+     - 165.6
+     - 25.56
+     - 1.136
    * - fs_cold_low
-     - 93.51 (out)
-     - 106.1
-     - 65.47
-     - 124.6
-     - 25.89
-     - -2.817
-   * - fs_cold_high
-     - 80.3 (out)
-     - 91.17
-     - 68.79
-     - 114.2
-     - 26.2
-     - -1.528
-   * - fs_hot_low
-     - 113.5
-     - 142.2
-     - 130.4
-     - 192.9
-     - 19.76 (out)
-     - -2.469
-   * - fs_hot_high
-     - 126.5
-     - 144
-     - 113.6
-     - 183.4
-     - 19.94 (out)
-     - -1.122
-   * - ss_cold_high
-     - 102.2
-     - 113.5
-     - 62.37
-     - 129.5
-     - 25.95
-     - -0.08181
-   * - ss_hot_low
-     - 153.8
-     - 170.1
-     - 102.6
-     - 198.7
-     - 20.19
-     - -0.9419
-   * - ff_hot_low
-     - 122.9
-     - 141.4
-     - 113.4
-     - 181.3
-     - 22.51
-     - -1.903
-   * - ff_cold_high
-     - 75.19 (out)
-     - 88.45
-     - 73.81
-     - 115.2
-     - 29.45
-     - -0.9622
-   * - ss_cold_low_rc
-     - 104.5
-     - 118
-     - 60.92
-     - 132.8
-     - 25.61
-     - -1.414
-   * - ff_hot_high_rc
-     - 130.7
-     - 148.8
-     - 116.2
-     - 188.8
-     - 22.72
-     - -0.4999
-   * - tt_iref_ua_8.0
-     - 135.7
-     - 156.7
-     - 127.6
-     - 202.1 (out)
-     - 20.4
-     - -0.8933
-   * - tt_iref_ua_12.0
-     - 98.58 (out)
-     - 108
-     - 63.18
-     - 125.1
-     - 27.11
-     - -0.9604
-   * - ss_cold_iref_ua_8.0
-     - 139.1
-     - 159.7
-     - 96.37
-     - 186.5
-     - 21.83
-     - -1.392
-   * - ss_cold_iref_ua_12.0
-     - 101
-     - 112.2
-     - 49.84
-     - 122.8
+     - 84.9 (out)
+     - 97.95
+     - 55.62
+     - 112.6
      - 29.02
-     - -1.428
-   * - ff_hot_iref_ua_8.0
-     - 135.2
-     - 160.2
-     - 156.5
-     - 223.9 (out)
-     - 19.32 (out)
-     - -0.4483
-   * - ff_hot_iref_ua_12.0
-     - 101.1
+     - -2.8
+   * - fs_cold_high
+     - 77.86 (out)
+     - 87.48
+     - 54.64
+     - 103.1
+     - 29.37
+     - -1.511
+   * - fs_hot_low
+     - 94.68 (out)
+     - 148.2
+     - 112.5
+     - 186.1
+     - 21.97
+     - -2.448
+   * - fs_hot_high
+     - 117.3
+     - 133.5
+     - 95.25
+     - 164
+     - 22.15
+     - -1.1
+   * - ss_cold_high
+     - 91.25 (out)
+     - 103.1
+     - 52.75
+     - 115.8
+     - 28.98
+     - -0.06631
+   * - ss_hot_low
+     - 134.4
+     - 150.4
+     - 86.47
+     - 173.5
+     - 22.42
+     - -0.9238
+   * - ff_hot_low
+     - 109.4
+     - 127.5
+     - 96.3
+     - 159.8
+     - 24.97
+     - -1.883
+   * - ff_cold_high
+     - 76.28 (out)
+     - 86.78
+     - 57.82
+     - 104.3
+     - 32.94
+     - -0.9453
+   * - ss_hot_high
+     - 130.5
+     - 147.7
+     - 92.56
+     - 174.3
+     - 22.6
+     - 0.4485
+   * - ss_cold_high_slow_rc
+     - 95.75 (out)
+     - 108
+     - 55.11
+     - 121.2
+     - 29
+     - -0.06631
+   * - ss_hot_low_slow_rc
+     - 140.6
+     - 157.5
+     - 90.9
+     - 181.9
+     - 22.43
+     - -0.9238
+   * - ss_hot_high_slow_rc
+     - 136.9
+     - 155.1
+     - 96.84
+     - 182.8
+     - 22.61
+     - 0.4485
+   * - ff_hot_low_fast_rc
+     - 101.6
+     - 118.7
+     - 91.8
+     - 150
+     - 24.95
+     - -1.883
+   * - ff_cold_high_fast_rc
+     - 70.53 (out)
+     - 80.62
+     - 55.49
+     - 97.87
+     - 32.92
+     - -0.9453
+   * - tt_cold_low
+     - 89.16 (out)
+     - 101.3
+     - 53.51
+     - 114.5
+     - 30.67
+     - -1.853
+   * - tt_cold_high
+     - 83.34 (out)
+     - 92.97
+     - 53.08
+     - 107.1
+     - 31.09
+     - -0.5049
+   * - tt_hot_low
+     - 120.9
+     - 137.9
+     - 92.69
+     - 166.2
+     - 23.6
+     - -1.399
+   * - tt_hot_high
+     - 121.6
+     - 136.7
+     - 90.22
+     - 163.8
+     - 23.79
+     - -0.0119
+   * - ss_cold_low_rc
+     - 92.58 (out)
+     - 107.2
+     - 52.11
+     - 119.2
+     - 28.61
+     - -1.399
+   * - ff_hot_high_rc
+     - 119.5
+     - 136.8
+     - 97.87
+     - 168.2
+     - 25.19
+     - -0.4793
+   * - tt_iref_ua_8.0
+     - 124.1
+     - 144.5
+     - 108.2
+     - 180.5
+     - 22.78
+     - -0.8748
+   * - tt_iref_ua_12.0
+     - 89.84 (out)
+     - 98.92
+     - 52.21
      - 111.9
-     - 76.49
-     - 135.5
-     - 25.7
-     - -0.5396
+     - 30
+     - -0.9406
+   * - ss_cold_iref_ua_8.0
+     - 124.1
+     - 144.9
+     - 80.85
+     - 166
+     - 24.49
+     - -1.377
+   * - ss_cold_iref_ua_12.0
+     - 89.05 (out)
+     - 101.4
+     - 43.19
+     - 110.2
+     - 32.29
+     - -1.413
+   * - ff_hot_iref_ua_8.0
+     - 125.9
+     - 149.7
+     - 131.2
+     - 199
+     - 21.53
+     - -0.4293
+   * - ff_hot_iref_ua_12.0
+     - 92.17 (out)
+     - 103
+     - 64.8
+     - 121.7
+     - 28.37
+     - -0.5176
 
 The figures of the delay bench at each crossing are listed below.
 
@@ -1217,51 +1287,71 @@ The figures of the delay bench at each crossing are listed below.
    * - Corner
      - delay
    * - tt
-     - 13.55 (out)
+     - 13.06 (out)
    * - ss_cold
-     - 13.07 (out)
+     - 12.63 (out)
    * - ff_hot
-     - 14.5 (out)
+     - 14.12 (out)
    * - sf_cold_low
-     - 13.38 (out)
+     - 12.97 (out)
    * - sf_cold_high
-     - 12.46
+     - 12
    * - sf_hot_low
-     - 15.18 (out)
+     - 14.69 (out)
    * - sf_hot_high
-     - 15 (out)
+     - 14.48 (out)
    * - fs_cold_low
-     - 12.04
+     - 11.61
    * - fs_cold_high
-     - 11.89
+     - 11.44
    * - fs_hot_low
-     - 15.77 (out)
+     - 15.47 (out)
    * - fs_hot_high
-     - 15.39 (out)
+     - 15 (out)
    * - ss_cold_high
-     - 12.28
+     - 11.82
    * - ss_hot_low
-     - 15.06 (out)
+     - 14.53 (out)
    * - ff_hot_low
-     - 14.91 (out)
+     - 14.63 (out)
    * - ff_cold_high
-     - 11.79
+     - 11.37
+   * - ss_hot_high
+     - 14.29 (out)
+   * - ss_cold_high_slow_rc
+     - 11.77
+   * - ss_hot_low_slow_rc
+     - 14.55 (out)
+   * - ss_hot_high_slow_rc
+     - 14.3 (out)
+   * - ff_hot_low_fast_rc
+     - 14.37 (out)
+   * - ff_cold_high_fast_rc
+     - 11.41
+   * - tt_cold_low
+     - 11.86
+   * - tt_cold_high
+     - 11.5
+   * - tt_hot_low
+     - 14.39 (out)
+   * - tt_hot_high
+     - 14.2 (out)
    * - ss_cold_low_rc
-     - 12.99 (out)
+     - 12.55 (out)
    * - ff_hot_high_rc
-     - 14.96 (out)
+     - 14.58 (out)
    * - tt_iref_ua_8.0
-     - 20.84 (out)
+     - 19.14 (out)
    * - tt_iref_ua_12.0
-     - 10.7
+     - 10.38
    * - ss_cold_iref_ua_8.0
-     - 18.29 (out)
+     - 17.07 (out)
    * - ss_cold_iref_ua_12.0
-     - 10.9
+     - 10.64
    * - ff_hot_iref_ua_8.0
-     - 23.99 (out)
+     - 21.87 (out)
    * - ff_hot_iref_ua_12.0
-     - 11.81
+     - 11.57
 
 The figures of the prbs bench at each crossing are listed below.
 
@@ -1300,6 +1390,26 @@ The figures of the prbs bench at each crossing are listed below.
      - 100
    * - ff_cold_high
      - 100
+   * - ss_hot_high
+     - 100
+   * - ss_cold_high_slow_rc
+     - 100
+   * - ss_hot_low_slow_rc
+     - 100
+   * - ss_hot_high_slow_rc
+     - 100
+   * - ff_hot_low_fast_rc
+     - 100
+   * - ff_cold_high_fast_rc
+     - 100
+   * - tt_cold_low
+     - 100
+   * - tt_cold_high
+     - 100
+   * - tt_hot_low
+     - 100
+   * - tt_hot_high
+     - 100
    * - ss_cold_low_rc
      - 100
    * - ff_hot_high_rc
@@ -1326,74 +1436,104 @@ The figures of the offset bench at each crossing are listed below.
      - systematic offset (nA)
      - hysteresis (nA)
    * - tt
-     - -12.5
-     - 11
+     - -9.003
+     - 10.01
    * - ss_cold
-     - 49.5
-     - 13
+     - 66.01
+     - 13.98
    * - ff_hot
-     - -106.8
-     - 2.811
+     - -107.3
+     - 2.603
    * - sf_cold_low
-     - 47.5
-     - 13
+     - 61.66
+     - 13.31
    * - sf_cold_high
-     - 12
-     - 14
-   * - sf_hot_low
-     - 9.29
-     - 10.58
-   * - sf_hot_high
-     - 4.074
-     - 10.15
-   * - fs_cold_low
-     - -11
-     - 10
-   * - fs_cold_high
-     - -15
-     - 10
-   * - fs_hot_low
-     - -197.5
-     - 3.066
-   * - fs_hot_high
-     - -214.3 (out)
-     - 3.07
-   * - ss_cold_high
-     - 12.5
+     - 17.5
      - 13
+   * - sf_hot_low
+     - 13.49
+     - 10.92
+   * - sf_hot_high
+     - 5.006
+     - 10.01
+   * - fs_cold_low
+     - -1.503
+     - 10.99
+   * - fs_cold_high
+     - -9.502
+     - 11
+   * - fs_hot_low
+     - -196.1
+     - 2.689
+   * - fs_hot_high
+     - -213.8 (out)
+     - 2.824
+   * - ss_cold_high
+     - 20
+     - 14
    * - ss_hot_low
-     - 11.5
-     - 11
+     - 17.05
+     - 10.1
    * - ff_hot_low
-     - -101.8
-     - 2.986
+     - -101.4
+     - 2.69
    * - ff_cold_high
-     - -12.5
-     - 11
+     - -8.488
+     - 10.98
+   * - ss_hot_high
+     - 5.002
+     - 10.01
+   * - ss_cold_high_slow_rc
+     - 20
+     - 14
+   * - ss_hot_low_slow_rc
+     - 17.5
+     - 10.99
+   * - ss_hot_high_slow_rc
+     - 5.061
+     - 10.12
+   * - ff_hot_low_fast_rc
+     - -101.5
+     - 2.565
+   * - ff_cold_high_fast_rc
+     - -8.492
+     - 10.98
+   * - tt_cold_low
+     - 18
+     - 12
+   * - tt_cold_high
+     - 3.99
+     - 12.02
+   * - tt_hot_low
+     - -12.56
+     - 4.974
+   * - tt_hot_high
+     - -11.45
+     - 5.077
    * - ss_cold_low_rc
-     - 49.5
+     - 65.5
      - 13
    * - ff_hot_high_rc
-     - -106.6
-     - 3.037
+     - -107.1
+     - 2.806
    * - tt_iref_ua_8.0
-     - -14.51
-     - 10.99
+     - -12.5
+     - 11
    * - tt_iref_ua_12.0
-     - -5.999
-     - 10
+     - -1.002
+     - 9.996
    * - ss_cold_iref_ua_8.0
-     - 7
+     - 16
      - 14
    * - ss_cold_iref_ua_12.0
-     - 154.5
+     - 189.5
      - 13
    * - ff_hot_iref_ua_8.0
-     - -105
-     - 3.224
+     - -105.8
+     - 3.019
    * - ff_hot_iref_ua_12.0
-     - -106.8
-     - 2.512
+     - -106.9
+     - 2.303
 
 The figures of the mirror_loop bench at each crossing are listed below.
 
@@ -1408,166 +1548,236 @@ The figures of the mirror_loop bench at each crossing are listed below.
      - N delay
      - P delay
    * - tt
-     - 68.46
-     - 71.46
-     - 30.52
-     - 31.1
-     - 6.793 (out)
-     - 7.322 (out)
+     - 67.17
+     - 70.52
+     - 31.57
+     - 32.41
+     - 6.636 (out)
+     - 7.117 (out)
    * - ss_cold
-     - 67.74
-     - 72.26
-     - 37.51
-     - 41.73
-     - 6.297 (out)
-     - 6.38 (out)
+     - 65.78
+     - 70.24
+     - 39.54
+     - 44.23
+     - 6.108 (out)
+     - 6.165 (out)
    * - ff_hot
-     - 63.55
-     - 66.17
-     - 26.34
-     - 26.9
-     - 7.156 (out)
-     - 7.836 (out)
-   * - sf_cold_low
-     - 68.24
-     - 69.04
-     - 37.26
-     - 43.63
-     - 5.679 (out)
-     - 5.797 (out)
-   * - sf_cold_high
-     - 68.2
-     - 68.74
-     - 37.09
-     - 43.53
-     - 5.686 (out)
-     - 5.823 (out)
-   * - sf_hot_low
-     - 68.92
-     - 72.73
-     - 26.63
-     - 26.49
-     - 7.626 (out)
-     - 8.357 (out)
-   * - sf_hot_high
-     - 69.01
-     - 72.39
-     - 26.5
-     - 26.64
-     - 7.629 (out)
-     - 8.343 (out)
-   * - fs_cold_low
-     - 66.52
-     - 69.1
-     - 36.86
-     - 40.54
-     - 5.894 (out)
-     - 6.026 (out)
-   * - fs_cold_high
-     - 66.26
-     - 68.78
-     - 36.39
-     - 40.33
-     - 5.91 (out)
-     - 6.068 (out)
-   * - fs_hot_low
-     - 68.14
-     - 72.43
-     - 25.98
-     - 25.06
-     - 7.921 (out)
-     - 8.604 (out)
-   * - fs_hot_high
-     - 68.28
-     - 72.09
-     - 25.91
-     - 25.32
-     - 7.901 (out)
-     - 8.554 (out)
-   * - ss_cold_high
-     - 66.92
-     - 67.82
-     - 36.81
-     - 43.04
-     - 5.663 (out)
-     - 5.808 (out)
-   * - ss_hot_low
-     - 67.82
-     - 71.49
-     - 26.66
-     - 26.62
-     - 7.529 (out)
-     - 8.173 (out)
-   * - ff_hot_low
-     - 69.28
-     - 73.66
-     - 25.68
-     - 24.67
-     - 8 (out)
-     - 8.755 (out)
-   * - ff_cold_high
-     - 66.6
-     - 69.63
-     - 37.16
-     - 40.67
-     - 5.927 (out)
-     - 6.081 (out)
-   * - ss_cold_low_rc
      - 62.8
-     - 61.84
-     - 36.1
-     - 43.94
-     - 5.073 (out)
-     - 5.21 (out)
+     - 65.49
+     - 26.92
+     - 27.65
+     - 7.044 (out)
+     - 7.659 (out)
+   * - sf_cold_low
+     - 66.85
+     - 67.59
+     - 38.65
+     - 45.85
+     - 5.525 (out)
+     - 5.605 (out)
+   * - sf_cold_high
+     - 66.77
+     - 67.29
+     - 38.44
+     - 45.68
+     - 5.527 (out)
+     - 5.637 (out)
+   * - sf_hot_low
+     - 67.8
+     - 72.02
+     - 27.35
+     - 27.33
+     - 7.474 (out)
+     - 8.136 (out)
+   * - sf_hot_high
+     - 67.9
+     - 71.66
+     - 27.3
+     - 27.6
+     - 7.459 (out)
+     - 8.109 (out)
+   * - fs_cold_low
+     - 65.08
+     - 67.79
+     - 38.05
+     - 42.2
+     - 5.753 (out)
+     - 5.857 (out)
+   * - fs_cold_high
+     - 64.69
+     - 67.43
+     - 37.74
+     - 42.13
+     - 5.771 (out)
+     - 5.911 (out)
+   * - fs_hot_low
+     - 67.02
+     - 71.75
+     - 26.55
+     - 25.73
+     - 7.809 (out)
+     - 8.429 (out)
+   * - fs_hot_high
+     - 67.28
+     - 71.36
+     - 26.57
+     - 26.16
+     - 7.747 (out)
+     - 8.337 (out)
+   * - ss_cold_high
+     - 65.38
+     - 66.33
+     - 38.14
+     - 45.03
+     - 5.497 (out)
+     - 5.629 (out)
+   * - ss_hot_low
+     - 66.74
+     - 70.73
+     - 27.42
+     - 27.51
+     - 7.358 (out)
+     - 7.935 (out)
+   * - ff_hot_low
+     - 68.15
+     - 73.02
+     - 26.3
+     - 25.33
+     - 7.898 (out)
+     - 8.585 (out)
+   * - ff_cold_high
+     - 64.88
+     - 68.33
+     - 38.55
+     - 42.36
+     - 5.797 (out)
+     - 5.921 (out)
+   * - ss_hot_high
+     - 66.91
+     - 70.37
+     - 27.48
+     - 27.91
+     - 7.336 (out)
+     - 7.912 (out)
+   * - ss_cold_high_slow_rc
+     - 65.36
+     - 69.78
+     - 39.95
+     - 44.86
+     - 6.111 (out)
+     - 6.215 (out)
+   * - ss_hot_low_slow_rc
+     - 70.34
+     - 77.09
+     - 27.35
+     - 25.92
+     - 8.166 (out)
+     - 8.771 (out)
+   * - ss_hot_high_slow_rc
+     - 70.44
+     - 76.73
+     - 27.43
+     - 26.36
+     - 8.147 (out)
+     - 8.751 (out)
+   * - ff_hot_low_fast_rc
+     - 62.66
+     - 65.87
+     - 26.88
+     - 27.22
+     - 7.082 (out)
+     - 7.73 (out)
+   * - ff_cold_high_fast_rc
+     - 62.73
+     - 62.57
+     - 37.67
+     - 43.55
+     - 5.19 (out)
+     - 5.335 (out)
+   * - tt_cold_low
+     - 64.97
+     - 67.51
+     - 39.04
+     - 43.8
+     - 5.608 (out)
+     - 5.735 (out)
+   * - tt_cold_high
+     - 64.96
+     - 67.21
+     - 38.6
+     - 43.77
+     - 5.634 (out)
+     - 5.779 (out)
+   * - tt_hot_low
+     - 67.41
+     - 71.84
+     - 27.07
+     - 26.62
+     - 7.606 (out)
+     - 8.255 (out)
+   * - tt_hot_high
+     - 67.55
+     - 71.49
+     - 26.97
+     - 26.89
+     - 7.587 (out)
+     - 8.212 (out)
+   * - ss_cold_low_rc
+     - 61.83
+     - 60.66
+     - 37.45
+     - 45.85
+     - 4.932 (out)
+     - 5.045 (out)
    * - ff_hot_high_rc
-     - 72.48
-     - 79.66
-     - 25.59
-     - 23.49
-     - 8.883 (out)
-     - 9.643 (out)
+     - 70.93
+     - 78.91
+     - 26.37
+     - 24.27
+     - 8.724 (out)
+     - 9.415 (out)
    * - tt_iref_ua_8.0
-     - 68.17
-     - 70.68
-     - 22.78
+     - 67.09
+     - 69.83
      - 23.52
-     - 8.447 (out)
-     - 9.188 (out)
+     - 24.44
+     - 8.245 (out)
+     - 8.914 (out)
    * - tt_iref_ua_12.0
-     - 67.07
-     - 71.32
-     - 39.91
-     - 39.74
-     - 5.715 (out)
-     - 6.099 (out)
+     - 65.42
+     - 70.16
+     - 41.26
+     - 41.42
+     - 5.59 (out)
+     - 5.938 (out)
    * - ss_cold_iref_ua_8.0
-     - 71.06
-     - 73.81
-     - 27.67
-     - 31.08
-     - 7.721 (out)
-     - 7.928 (out)
+     - 69.4
+     - 72.36
+     - 28.52
+     - 32.37
+     - 7.475 (out)
+     - 7.648 (out)
    * - ss_cold_iref_ua_12.0
-     - 64.06
-     - 68.14
-     - 49.43
-     - 56.41
-     - 5.416 (out)
-     - 5.381 (out)
+     - 62.19
+     - 65.51
+     - 52.24
+     - 60.73
+     - 5.268 (out)
+     - 5.208 (out)
    * - ff_hot_iref_ua_8.0
-     - 61.69
-     - 65.22
-     - 20.37
-     - 20.85
-     - 8.979 (out)
-     - 9.864 (out)
+     - 60.89
+     - 64.52
+     - 20.79
+     - 21.39
+     - 8.834 (out)
+     - 9.624 (out)
    * - ff_hot_iref_ua_12.0
-     - 64.72
-     - 66.72
-     - 33.03
-     - 33.38
-     - 5.969 (out)
-     - 6.497 (out)
+     - 63.87
+     - 66.05
+     - 33.81
+     - 34.37
+     - 5.881 (out)
+     - 6.36 (out)
 
 .. end crossings
 
@@ -1589,7 +1799,7 @@ the first bit.
 
 .. begin startup
 
-.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874 (the model runs on ba2f2e2).
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision 69b9acf.
 
 The figures below are copied from ``doc/startup.rst``, which ``make startup``
 wrote on revision ffda874, with every block extracted.
@@ -1722,7 +1932,7 @@ ramp up and down through zero.
 
 .. begin spreads
 
-.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874 (the model runs on ba2f2e2).
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision 69b9acf.
 
 The spreads over the mismatch runs are listed below, from ``signoff sim
 signoff/slicer.toml zx`` and ``offset`` with ``--samples 40 -j 1`` at each
@@ -1743,100 +1953,100 @@ run of the same bench and corner without mismatch.
      - Largest
    * - Least Re(Z_X) (Ω)
      - tt
-     - 23.94
+     - 26.61
      - 40 of 40
-     - 23.92
-     - 0.1038
-     - 23.62
-     - 24.12
+     - 26.61
+     - 0.1125
+     - 26.37
+     - 26.85
    * - Least Re(Z_X) (Ω)
      - ss_cold
-     - 25.64
+     - 28.64
      - 40 of 40
-     - 25.61
-     - 0.1272
-     - 25.28
-     - 25.86
+     - 28.65
+     - 0.1643
+     - 28.36
+     - 29.06
    * - Least Re(Z_X) (Ω)
      - ff_hot
-     - 22.69
+     - 25.16
      - 40 of 40
-     - 22.67
-     - 0.09339
-     - 22.39
-     - 22.84
+     - 25.16
+     - 0.09603
+     - 24.94
+     - 25.36
    * - R_X at 100 kHz (Ω)
      - tt
-     - 107.5
+     - 100.3
      - 40 of 40
-     - 116.1
-     - 14.19
-     - 81.1
-     - 145.7
+     - 104.6
+     - 11.74
+     - 83.47
+     - 128.3
    * - R_X at 100 kHz (Ω)
      - ss_cold
-     - 115.7
+     - 102.4
      - 40 of 40
-     - 116.1
-     - 14.58
-     - 81.34
-     - 147.1
+     - 103
+     - 11.89
+     - 78.75
+     - 128.5
    * - R_X at 100 kHz (Ω)
      - ff_hot
+     - 105.5
+     - 40 of 40
+     - 106.5
+     - 11.93
+     - 87.16
+     - 129.8
+   * - \|Z_X\| at 1 MHz (Ω)
+     - tt
+     - 142.7
+     - 40 of 40
+     - 137
+     - 9.494
+     - 122.5
+     - 156.6
+   * - \|Z_X\| at 1 MHz (Ω)
+     - ss_cold
+     - 130.5
+     - 40 of 40
+     - 131.3
+     - 9.844
      - 114.6
-     - 40 of 40
-     - 115.1
-     - 15.17
-     - 80.01
-     - 144.1
-   * - \|Z_X\| at 1 MHz (Ω)
-     - tt
-     - 154.4
-     - 40 of 40
-     - 153.2
-     - 10.77
-     - 130.3
-     - 176
-   * - \|Z_X\| at 1 MHz (Ω)
-     - ss_cold
-     - 146
-     - 40 of 40
-     - 146.1
-     - 11.77
-     - 120.5
-     - 172.1
+     - 151.4
    * - \|Z_X\| at 1 MHz (Ω)
      - ff_hot
-     - 167.3
+     - 149.7
      - 40 of 40
-     - 167
-     - 9.958
-     - 146.7
-     - 186.3
+     - 150.3
+     - 9.509
+     - 137.2
+     - 171.7
    * - Offset (nA)
      - tt
-     - -12.5
+     - -9.003
      - 40 of 40
-     - -21.65
-     - 194.9
-     - -508
-     - 420.5
+     - -23.97
+     - 208.4
+     - -417.5
+     - 452
    * - Offset (nA)
      - ss_cold
-     - 49.5
+     - 66.01
      - 40 of 40
-     - 41.75
-     - 225.6
-     - -509
-     - 583.7
+     - 53.73
+     - 241
+     - -387.7
+     - 621.5
    * - Offset (nA)
      - ff_hot
-     - -106.8
+     - -107.3
      - 40 of 40
-     - -132.6
-     - 190.5
-     - -728.6
-     - 205.4
+     - -136.7
+     - 196.6
+     - -496.2
+     - 270.5
 
 .. end spreads
 
@@ -1907,7 +2117,7 @@ with. The block run behind each parameter is listed below.
 
 .. begin model
 
-.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874 (the model runs on ba2f2e2).
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision 69b9acf.
 
 The card of the Verilog-A model fitted at each corner is listed below, as
 printed by ``signoff sim signoff/slicer.toml model --corner CORNER --samples 0
@@ -1923,54 +2133,54 @@ printed by ``signoff sim signoff/slicer.toml model --corner CORNER --samples 0
      - ff_hot
    * - ``r_x``
      - Ω
-     - 107.5
-     - 115.7
-     - 114.6
+     - 100.3
+     - 102.4
+     - 105.5
    * - ``l_x``
      - µH
-     - 17.46
-     - 14.2
-     - 19.5
+     - 15.75
+     - 13.03
+     - 17.17
    * - ``r_p``
      - Ω
-     - 1303
-     - 1023
-     - 1714
+     - 1108
+     - 854.3
+     - 1464
    * - ``i_os``
      - nA
-     - -12.5
-     - 49.5
-     - -106.8
+     - -9.003
+     - 66.01
+     - -107.3
    * - ``gain_z``
      - 
-     - 0.9719
-     - 0.9694
-     - 0.9704
+     - 0.9681
+     - 0.9654
+     - 0.9662
    * - ``t_z``
      - ns
-     - 11.62
-     - 10.37
-     - 12.61
+     - 11.42
+     - 10.16
+     - 12.46
    * - ``c_z``
      - fF
-     - 38.99
-     - 37.61
-     - 9.025
+     - 38.94
+     - 37.55
+     - 8.981
    * - ``v_hi``
      - V
      - 0.9245
-     - 0.8692
+     - 0.8691
      - 1.043
    * - ``v_lo``
      - V
      - 0.8495
      - 0.7447
-     - 0.9609
+     - 0.961
    * - ``v_soft``
      - mV
-     - 7.035
-     - 25.72
-     - 8.997
+     - 7.013
+     - 25.63
+     - 8.979
    * - ``v_th``
      - V
      - 0.8909
@@ -1983,20 +2193,20 @@ printed by ``signoff sim signoff/slicer.toml model --corner CORNER --samples 0
      - 0.5216
    * - ``t_out``
      - ns
-     - 3.312
-     - 8.607
-     - 1.963
+     - 3.314
+     - 8.61
+     - 1.964
    * - ``idd``
      - µA
-     - 194.8
-     - 188.9
-     - 208.3
+     - 214.9
+     - 204.2
+     - 223.7
 
 .. end model
 
 .. begin agreement
 
-.. Written by scripts/datasheet.py in ``make datasheet`` on revision ffda874 (the model runs on ba2f2e2).
+.. Written by scripts/datasheet.py in ``make datasheet`` on revision 69b9acf.
 
 The model is set against the transistors below, from the same model runs. The
 transistor figures come from the slicer with every block extracted, the model
@@ -2012,39 +2222,39 @@ figures from the fitted card alone.
      - ff_hot
    * - \|Z_X\| at 1 MHz, model
      - Ω
-     - 159.6
-     - 151.9
-     - 173.4
+     - 146.7
+     - 136.8
+     - 156.1
    * - \|Z_X\| at 1 MHz, transistors
      - Ω
-     - 154.4
-     - 146
-     - 167.3
+     - 142.7
+     - 130.5
+     - 149.7
    * - R_X, model
      - Ω
-     - 107.6
-     - 115.8
-     - 114.6
+     - 100.4
+     - 102.5
+     - 105.6
    * - R_X, transistors
      - Ω
-     - 107.5
-     - 115.7
-     - 114.6
+     - 100.3
+     - 102.4
+     - 105.5
    * - Delay, model
      - ns
-     - 14.5
-     - 17.47
-     - 13.96
+     - 14.25
+     - 17.27
+     - 13.76
    * - Delay, transistors
      - ns
-     - 13.55
-     - 13.07
-     - 14.5
+     - 13.06
+     - 12.63
+     - 14.12
    * - Delay error
      - \%
-     - 6.954
-     - 33.62
-     - 3.716
+     - 9.106
+     - 36.7
+     - 2.513
 
 .. end agreement
 
