@@ -944,11 +944,12 @@ CORNER`` (build/datasheet/schematic/oppoint).
 
 .. end currents
 
-Every row of the specification is met at every corner that it applies to,
-with every block extracted. The offset sigma over 40 mismatch runs is 195 nA
-at tt against 250 nA (``signoff sim signoff/slicer.toml offset --corner tt
---samples 40 -j 1`` in ``make datasheet``), and the own row holds 226 nA at
-ss_cold and 191 nA at ff_hot. The two stretch rows (\|Z_X\| at 1 MHz of at
+Every row of the specification is met at tt, ss_cold and ff_hot wherever it
+applies, with every block extracted. Of the crossings outside CI (section 6),
+only fs, 1.71 V, 85 °C misses a row, the delay, with 15.47 ns. The offset
+sigma over 40 mismatch runs is 208 nA at tt against 250 nA (``signoff sim
+signoff/slicer.toml offset --corner tt --samples 40 -j 1`` in ``make
+datasheet``), and the own row holds 241 nA at ss_cold and 197 nA at ff_hot. The two stretch rows (\|Z_X\| at 1 MHz of at
 most 50 Ω and an offset sigma of at most 100 nA) are missed and gate nothing.
 The model's delay error is printed at ss_cold and ff_hot without a limit.
 
@@ -971,9 +972,11 @@ where the wells on X and the wiring of the extracted blocks add capacitance.
 One decision is shown in Figure 2 at the corner whose decision run has the
 longest delay, on its slower edge. The run is
 ``signoff sim sweeps/datasheet.toml decision --corner CORNER --samples 0 -j 1``
-with the delay bench's stimulus cut to one rising and one falling step. X rises
-by about 15 mV within 4 ns of the crossing and settles within about 15 ns. Z waits at its upper clamp, about 30 mV above the
-threshold of z_gain, so it reaches the threshold without slewing from a rail.
+with the delay bench's stimulus cut to one rising and one falling step. On the
+slowest edge, the falling one at ff_hot, X moves by about 13 mV within 4 ns of
+the crossing and recovers over about 25 ns. Z waits at its lower clamp, about
+60 mV below the threshold of z_gain, so it reaches the threshold without
+slewing from a rail.
 ZB swings through the threshold of the buffer, and OUT follows.
 
 .. figure:: datasheet_decision.png
@@ -989,9 +992,9 @@ The ``overload`` bench starts from the operating point, drives alternating
 -200 µA for 2 µs. Each overload ends where the next bit takes the opposite
 sign. With every block extracted all 44 bits after the two overloads are
 decided correctly at tt, ss_cold and ff_hot, and X - Y 1 µs after the
-overloads is -2.1 and -0.2 mV at tt, -2.4 and -0.2 mV at ss_cold and -1.8 and
-0.0 mV at ff_hot, and within 3 mV 10 µs after them (``make datasheet``,
-revision ffda874). The servo's boost, which would move YS at about 50 mV/µs
+overloads is -2.2 and -0.3 mV at tt, -2.6 and -0.2 mV at ss_cold and -1.9 and
+-0.1 mV at ff_hot, and within 3 mV 10 µs after them (``make datasheet``,
+revision 69b9acf). The servo's boost, which would move YS at about 50 mV/µs
 while X is driven past its rails, acts only in the first 30 µs or so after the
 supply ramp, so an overload moves YS only through the slow main pair. An
 overload inside that window still moves YS (``signoff/pending``,
@@ -1793,7 +1796,8 @@ ramp. The main pair alone then brings X - Y within 3 mV after 263 to 302 µs at
 the three corners and up to 562 µs at fs, 1.71 V, -40 °C, later than the 240
 to 270 µs with the boost always on (``signoff/pending``, ``servo_settling``).
 The figures below are copied from ``doc/startup.rst``, which names the
-revision that it ran on. A receiver
+revision that it ran on. ``make startup`` has not been run since I_1, I_q and
+I_F were raised by a fifth (design notes, note 41). A receiver
 should allow 15 µs after the supply reaches its level before it relies on
 the first bit.
 
@@ -2053,13 +2057,10 @@ run of the same bench and corner without mismatch.
 The least real part of Z_X barely moves under mismatch, because it lies at
 1 GHz, where the loop no longer acts and the capacitance at X sets it. R_X at
 100 kHz carries the spread of the loop gain, and \|Z_X\| at 1 MHz follows it.
-R_X over its sigma is 8.0 at tt, 8.4 at ss_cold and 9.0 at ff_hot against a
-budget of 6, with the nominal R_X of the run without mismatch. The mean R_X
-of the runs at tt (112.6 Ω) lies above the nominal 101.2 Ω, because at zero
-input the nominal run leaves Z between its clamps, where its layout coupling
-into YS lowers R_X (design notes, note 33), while an offset puts Z on a clamp.
-The largest \|Z_X\| at 1 MHz of the 40 runs is 186 Ω, at ff_hot. The offset
-of the 40 runs at tt lies between -364 nA and +345 nA, as Figure 3 shows.
+R_X over its sigma is 8.5 at tt, 8.6 at ss_cold and 8.8 at ff_hot against a
+budget of 6, with the nominal R_X of the run without mismatch. The largest
+\|Z_X\| at 1 MHz of the 40 runs is 172 Ω, at ff_hot. The offset of the
+40 runs at tt lies between -418 nA and +452 nA, as Figure 3 shows.
 
 .. figure:: datasheet_offset.png
 
@@ -2260,7 +2261,7 @@ figures from the fitted card alone.
 
 The model's delay is held to the transistors' at tt by the row ``model_delay``
 (section 4.2). At ss_cold and ff_hot its error is printed and gates nothing.
-The model's \|Z_X\| at 1 MHz stays within 6.2 Ω of the transistors' at
+The model's \|Z_X\| at 1 MHz stays within 6.4 Ω of the transistors' at
 every corner. The fitted R_X (``r_x``, read at 100 kHz from the transistors) is the
 figure of the own row ``model_rx``, and the R_X of the card in an AC run of the
 model alone agrees with it within 0.1 Ω. Figure 4 shows the edge at tt.
@@ -2278,7 +2279,8 @@ model alone agrees with it within 0.1 Ω. Figure 4 shows the edge at tt.
 Bit errors over 10^4 PRBS7 bits at 2 Mb/s and the toggle point under a slow
 sweep are taken on the model, fitted at each corner, by ``make records``
 (``doc/records.rst``, revision ce9ec4c, where only the core was drawn). They
-were not run again with every block drawn. Gaussian noise is added to the
+were not run again with every block drawn, nor after I_1, I_q and I_F were
+raised by a fifth (design notes, note 41). Gaussian noise is added to the
 input current, with the rms of a ``.noise`` run of the transistors (extracted
 core, Z held at the threshold of z_gain, 500 Hz to 50 MHz, source resistor
 silent).
@@ -2479,11 +2481,9 @@ of ``make layout``.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The figures below set the slicer with every block as a schematic against the
-previous revision, where only the core was drawn, and against the slicer with
-every block drawn. The first and last come from the zx, delay and supply
-benches of ``make datasheet`` on revision ffda874 (the schematic view keeps
-the floorplan's loads between blocks), and the middle one from ``make
-datasheet`` on revision ce9ec4c, which ran the supply bench at tt alone.
+slicer with every block drawn. Both come from the zx, delay and supply
+benches of ``make datasheet`` on revision 69b9acf, and the schematic view
+keeps the floorplan's loads between blocks.
 
 .. list-table::
    :header-rows: 1
@@ -2491,33 +2491,27 @@ datasheet`` on revision ce9ec4c, which ran the supply bench at tt alone.
    * - Figure
      - Corner
      - Schematic blocks
-     - Core drawn
      - Every block drawn
    * - \|Z_X\| at 1 MHz
      - tt / ss_cold / ff_hot
-     - 146 / 141 / 157 Ω
-     - 149 / 143 / 160 Ω
-     - 154 / 146 / 167 Ω
+     - 130 / 126 / 140 Ω
+     - 143 / 131 / 150 Ω
    * - Least Re(Z_X)
      - tt / ss_cold / ff_hot
-     - 47.3 / 49.4 / 45.3 Ω
-     - 26.9 / 28.6 / 25.6 Ω
-     - 23.9 / 25.6 / 22.7 Ω
+     - 51.2 / 53.4 / 48.9 Ω
+     - 26.6 / 28.6 / 25.2 Ω
    * - Delay, worst edge
      - tt / ss_cold / ff_hot
-     - 10.1 / 9.2 / 11.0 ns
-     - 12.1 / 11.1 / 13.4 ns
-     - 13.6 / 13.1 / 14.5 ns
+     - 9.6 / 8.8 / 10.6 ns
+     - 13.1 / 12.6 / 14.1 ns
    * - Supply current
      - tt / ss_cold / ff_hot
-     - 199.2 / 192.0 / 209.9 µA
-     - 199.7 µA at tt
-     - 199.4 / 192.0 / 210.6 µA
+     - 214.6 / 207.3 / 225.3 µA
+     - 214.8 / 207.4 / 225.9 µA
 
-One block drawn at a time at ff_hot, the fold adds 0.71 ns to the delay,
-z_gain 0.34 ns and out_buffer 0.27 ns, and the core about 2.0 ns (design notes,
-note 36). The least Re(Z_X) falls by about 3 Ω where the drawn blocks and the
-floorplan add capacitance at X.
+Drawing the blocks adds wiring at X, at the folded nodes and at Z, which slows
+the mirrors and the output stage. The least Re(Z_X) lies at 1 GHz, where the
+wells on X and the drawn blocks' wiring add capacitance.
 
 12. Verification scope
 ----------------------

@@ -56,11 +56,9 @@ The slicer has the following ports.
 
 ## 2. Results
 
-The table below comes from the runs of `make datasheet` on revision ffda874,
+The table below comes from the runs of `make datasheet` on revision 69b9acf,
 which repeat every bench of `signoff/slicer.toml` one corner at a time, with
-the same 40 fixed seeds for the mismatch rows. The model's runs were repeated on
-a later revision with the same design, once its Z node run held Z where both
-clamps are off (design notes, note 40). CI runs the same benches through
+the same 40 fixed seeds for the mismatch rows. CI runs the same benches through
 `signoff run` and leaves its table in `build/signoff/slicer/spec/table.md`.
 Every block is simulated from its layout, extracted in the same run (Magic,
 capacitance only), and the top level carries the loads of the nets between
@@ -69,29 +67,29 @@ ss_cold (1.71 V, −40 °C) and ff_hot (1.89 V, 85 °C).
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
-| Offset, sigma of 40 runs | at most 250 nA | 195 nA | tt | met |
-| Offset, sigma of 40 runs at ss_cold and ff_hot (own row) | at most 250 nA | 226 nA | ss_cold | met |
-| \|Z_X\| at 1 MHz | at most 200 Ω | 167 Ω | ff_hot (tt 154 Ω) | met |
-| Least Re(Z_X), 10 kHz to 1 GHz | at least 20 Ω | 22.7 Ω | ff_hot, at 1 GHz | met |
-| Least Re(Z_X), 40 mismatch runs | at least 20 Ω | 23.6 Ω | tt | met |
-| Least Re(Z_X), 40 runs at ss_cold and ff_hot (own row) | at least 20 Ω | 22.4 Ω | ff_hot | met |
-| Delay, worst edge | at most 15 ns | 14.5 ns | ff_hot (tt 13.6 ns) | met |
+| Offset, sigma of 40 runs | at most 250 nA | 208 nA | tt | met |
+| Offset, sigma of 40 runs at ss_cold and ff_hot (own row) | at most 250 nA | 241 nA | ss_cold | met |
+| \|Z_X\| at 1 MHz | at most 200 Ω | 150 Ω | ff_hot (tt 143 Ω) | met |
+| Least Re(Z_X), 10 kHz to 1 GHz | at least 20 Ω | 25.2 Ω | ff_hot, at 1 GHz | met |
+| Least Re(Z_X), 40 mismatch runs | at least 20 Ω | 26.4 Ω | tt | met |
+| Least Re(Z_X), 40 runs at ss_cold and ff_hot (own row) | at least 20 Ω | 24.9 Ω | ff_hot | met |
+| Delay, worst edge | at most 15 ns | 14.1 ns | ff_hot (tt 13.1 ns) | met |
 | PRBS, 100 bits at 2 Mb/s | 100 bits | 100 | every corner | met |
-| X ripple after a step | at most 1 mV | 0.041 mV | ss_cold | met |
-| Supply current | at most 300 µA | 199 µA | tt | met |
-| Model delay error | at most 20 % | 7.0 % | tt (ss_cold 33.6 %, ff_hot 3.7 %, not gated) | met |
-| Model R_X (own row) | at least 20 Ω | 107 Ω | tt | met |
-| N mirror gate loop, phase margin (own row) | at least 60° | 63.6° | ff_hot | met |
-| P mirror gate loop, phase margin (own row) | at least 60° | 66.2° | ff_hot | met |
+| X ripple after a step | at most 1 mV | 0.040 mV | ss_cold | met |
+| Supply current | at most 300 µA | 215 µA | tt | met |
+| Model delay error | at most 20 % | 9.1 % | tt (ss_cold 36.7 %, ff_hot 2.5 %, not gated) | met |
+| Model R_X (own row) | at least 20 Ω | 100 Ω | tt | met |
+| N mirror gate loop, phase margin (own row) | at least 60° | 62.8° | ff_hot | met |
+| P mirror gate loop, phase margin (own row) | at least 60° | 65.5° | ff_hot | met |
 | Servo phase margin (own row) | at least 60° | 89.6° | ff_hot | met |
 | Servo unity gain (own row) | at most 3 kHz | 1.2 kHz | ss_cold | met |
 | X − Y, servo settled (own row) | within ±20 mV | −1.4 mV | ss_cold | met |
-| Node A (own row) | at least 0.15 V | 0.25 V | ss_cold | met |
-| VDD − B (own row) | at least 0.15 V | 0.25 V | ss_cold | met |
-| Current gain X to Z (own row) | 0.95 to 1.05 | 0.967 | ss_cold | met |
+| Node A (own row) | at least 0.15 V | 0.24 V | ss_cold | met |
+| VDD − B (own row) | at least 0.15 V | 0.24 V | ss_cold | met |
+| Current gain X to Z (own row) | 0.95 to 1.05 | 0.963 | ff_hot | met |
 | Bits after ±200 µA overloads (own row) | 44 of 44 | 44 | every corner | met |
-| X − Y 1 µs after +200 µA (own row) | within ±20 mV | −2.4 mV | ss_cold | met |
-| X − Y 1 µs after −200 µA (own row) | within ±20 mV | −0.25 mV | tt | met |
+| X − Y 1 µs after +200 µA (own row) | within ±20 mV | −2.6 mV | ss_cold | met |
+| X − Y 1 µs after −200 µA (own row) | within ±20 mV | −0.30 mV | tt | met |
 
 The crossings of `make crossings` on revision 4226bb6 (24 crossings of
 process, supply, temperature and passives, every block extracted) keep
@@ -123,24 +121,22 @@ planted layout fault fails LVS of the core. The feedback-units fault is caught
 twice, by the least Re(Z_X) of the transistors and by the R_X of the fitted
 model, so it moves a figure of the model.
 
-The drawn slicer is set against its schematic below, with the figures of the
-previous revision between them, where only the core was drawn. The schematic
-and drawn columns come from the zx, delay, supply and mirror_loop benches of
-`make datasheet` on revision ffda874 (the schematic with `--schematic`, which
-keeps the floorplan's loads between blocks), and the middle column from
-`make datasheet` on revision ce9ec4c. Drawing the other five blocks adds
-wiring at X, at the folded nodes and at Z, which slows the mirrors and the
-output stage and lowers the least Re(Z_X), which lies at 1 GHz.
+The drawn slicer is set against its schematic below. Both columns come from
+the zx, delay, supply and mirror_loop benches of `make datasheet` on revision
+69b9acf (the schematic with `--schematic`, which keeps the floorplan's loads
+between blocks). Drawing the blocks adds wiring at X, at the folded nodes and
+at Z, which slows the mirrors and the output stage and lowers the least
+Re(Z_X), which lies at 1 GHz.
 
 | Figure | tt | ss_cold | ff_hot |
 |--------|----|---------|--------|
-| R_X at 100 kHz: schematic / core drawn / all drawn | 117 / 101 / 107 Ω | 116 / 114 / 116 Ω | 116 / 110 / 115 Ω |
-| \|Z_X\| at 1 MHz | 146 / 149 / 154 Ω | 141 / 143 / 146 Ω | 157 / 160 / 167 Ω |
-| Im(Z_X) at 1 MHz | 74 / 92 / 93 Ω | 60 / 64 / 66 Ω | 91 / 100 / 105 Ω |
-| Least Re(Z_X) | 47.3 / 26.9 / 23.9 Ω | 49.4 / 28.6 / 25.6 Ω | 45.3 / 25.6 / 22.7 Ω |
-| Delay | 10.1 / 12.1 / 13.6 ns | 9.2 / 11.1 / 13.1 ns | 11.0 / 13.4 / 14.5 ns |
-| Supply current | 199.2 / 199.7 / 199.4 µA | 192.0 / not run / 192.0 µA | 209.9 / not run / 210.6 µA |
-| N and P gate loop margins | 75 and 78° / 69 and 72° / 68 and 71° | 73 and 78° / 68 and 73° / 68 and 72° | 70 and 73° / 65 and 67° / 64 and 66° |
+| R_X at 100 kHz: schematic / all drawn | 104 / 100 Ω | 102 / 102 Ω | 105 / 106 Ω |
+| \|Z_X\| at 1 MHz | 130 / 143 Ω | 126 / 131 Ω | 140 / 150 Ω |
+| Im(Z_X) at 1 MHz | 62 / 80 Ω | 51 / 56 Ω | 77 / 89 Ω |
+| Least Re(Z_X) | 51.2 / 26.6 Ω | 53.4 / 28.6 Ω | 48.9 / 25.2 Ω |
+| Delay | 9.6 / 13.1 ns | 8.8 / 12.6 ns | 10.6 / 14.1 ns |
+| Supply current | 214.6 / 214.8 µA | 207.3 / 207.4 µA | 225.3 / 225.9 µA |
+| N and P gate loop margins | 74 and 78° / 67 and 71° | 71 and 76° / 66 and 70° | 69 and 72° / 63 and 65° |
 
 The datasheet, `doc/datasheet.rst`, gives every row at each corner with every
 block extracted and as a schematic side by side, the mismatch spreads, the
