@@ -716,9 +716,9 @@ gain is lowest, so R_X at 100 kHz reached 161 Ohm at ss, 1.71 V, 85 C. The
 inductive part that the loop delay adds grows with R0 as well.
 
 At zero input Z comes to rest between its clamps wherever the systematic
-offset is small, and its impedance is then several megohm. The 0.21 fF from
-Z into YS, which X follows, moves X by tens of ohms for each microampere into
-X. At ss, 1.89 V, 85 C it lowered R_X from 158 to 123 Ohm, but it fades
+offset is small, and its impedance is then several megohm. X follows YS, so
+the 0.21 fF from Z into YS turns Z's swing into a voltage at X. At ss,
+1.89 V, 85 C it lowered R_X from 158 to 123 Ohm, but it fades
 above Z's pole near 1 MHz, so Re(Z_X) rose from 123 Ohm at 100 kHz to 179 Ohm
 at 1 MHz. About 1.3 fF from Z into MN, MP, DNI and DPI added 24 Ohm of
 Im(Z_X). Because Z's resting level moves with every change, the same 0.21 fF
