@@ -597,15 +597,15 @@ proc row_terminals {groups} {
     return [list $lower $upper $bar_vias $bars $ties]
 }
 
-# Track slots of a channel, with a free slot on each side of a spaced net
+# Track slots of a channel in order, with a free slot ("") on each side of a
+# spaced net
 proc track_slots {nets} {
     global spaced_nets
-    set count 0
+    set slots {}
     foreach net $nets {
-        incr count
-        if {$net in $spaced_nets} { incr count 2 }
+        if {$net in $spaced_nets} { lappend slots "" $net "" } else { lappend slots $net }
     }
-    return $count
+    return $slots
 }
 
 # Nets of a channel in track order, nearest first
@@ -655,14 +655,13 @@ set previous_deep 0
 set placed_rows {}
 foreach row $rows {
     set lower_tracks {}
-    set count [track_slots [dict get $row lower_nets]]
+    set slots [track_slots [dict get $row lower_nets]]
+    set count [llength $slots]
     set near [expr {$y + ($count - 1) * $track_pitch}]
     if {$count == 0} { set near [expr {$y - $track_pitch}] }
-    foreach net [dict get $row lower_nets] {
-        if {$net in $spaced_nets} { set near [expr {$near - $track_pitch}] }
-        lappend lower_tracks [list $net $near]
+    foreach net $slots {
+        if {$net ne ""} { lappend lower_tracks [list $net $near] }
         set near [expr {$near - $track_pitch}]
-        if {$net in $spaced_nets} { set near [expr {$near - $track_pitch}] }
     }
     set outer_bottom [expr {$y + ($count - 1) * $track_pitch + $track_clearance}]
     if {$previous_top ne ""} {
@@ -679,11 +678,9 @@ foreach row $rows {
     set outer_top [expr {$base + [dict get $row top]}]
     set upper_tracks {}
     set far [expr {$outer_top + $track_clearance}]
-    foreach net [dict get $row upper_nets] {
-        if {$net in $spaced_nets} { set far [expr {$far + $track_pitch}] }
-        lappend upper_tracks [list $net $far]
+    foreach net [track_slots [dict get $row upper_nets]] {
+        if {$net ne ""} { lappend upper_tracks [list $net $far] }
         set far [expr {$far + $track_pitch}]
-        if {$net in $spaced_nets} { set far [expr {$far + $track_pitch}] }
     }
     dict set row base $base
     dict set row lower_tracks $lower_tracks
